@@ -1,0 +1,37 @@
+# Digrail build and checks
+
+PYTHON ?= python3
+VENV := build/venv
+CONFIG := signoff/digrail.toml
+BENCH ?= esd
+CORNER ?= tt
+
+.PHONY: all setup test signoff sim ci clean
+
+all: signoff
+
+# Python environment for the figures and tests
+setup: $(VENV)/bin/python
+
+$(VENV)/bin/python: requirements.txt
+	$(PYTHON) -m venv $(VENV) || { apt-get update -q && apt-get install -y -q python3-venv && /usr/bin/python3 -m venv $(VENV); }
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
+
+# Unit tests of the figure extraction
+test: setup
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(VENV)/bin/python -m pytest -v tests
+
+# Every bench at every corner, judged against the specification
+signoff: setup
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run $(CONFIG)
+
+# One bench at one corner while designing
+sim: setup
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --out build/sim/$(BENCH)-$(CORNER)
+
+ci:
+	bash .ci/run
+
+clean:
+	rm -rf build

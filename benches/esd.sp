@@ -1,0 +1,20 @@
+Digrail unpowered 1 A pulse
+.include cells/digrail.spice
+
+* Device under test on the clamp bus
+Xdut vdd 0 vssc digrail
+Vrail pad rail 0
+Rbus rail vdd 0.2
+Vmeter vssc 0 0
+
+* Unpowered rail, so the pulse sees 1 A at a 4.5 V pad
+Vpulse source 0 pulse(0 54.5 10n 100p 100p 100n 1)
+Rsource source pad 50
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 20p 300n
+wrdata esd.txt v(pad) v(vdd) v(source) i(vmeter) v(xdut.mid) v(xdut.vg1) v(xdut.vg2) v(xdut.trigl) v(xdut.x) v(xdut.rel)
+.endc
+.end

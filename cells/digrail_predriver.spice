@@ -1,0 +1,25 @@
+* Digrail stacked predriver
+
+.subckt digrail_predriver VDD VSS MID TRIGL VG1 VG2 X A AL BL
+
+* Stage 1 ratioed inverter
+XP1 A MID VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak load, sets the trip point on TRIGL
+XN1C A MID AL AL sky130_fd_pr__nfet_01v8 l=0.15 w=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ cascode, in deep n-well, equal to XN1 so the split holds
+XN1 AL TRIGL VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ trigger input, strong against XP1
+
+* Stage 2 inverter
+XP2 BH A VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=60 nf=6 ad=5.8 as=8.7 pd=61.8 ps=82.4 $ charges both clamp gates, about 10 pF, within 10 ns
+XP2C VG1 MID BH BH sky130_fd_pr__pfet_01v8 l=0.15 w=60 nf=6 ad=5.8 as=8.7 pd=61.8 ps=82.4 $ cascode, own n-well on BH
+XN2C VG1 MID BL BL sky130_fd_pr__nfet_01v8 l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=12.9 ps=25.8 $ cascode, in deep n-well, holds VG1 low through bounce
+XN2 BL AL VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=12.9 ps=25.8 $ pull-down, on while AL idles at MID
+
+* Upper clamp gate
+XPD VG2 VG2 VG1 VDD sky130_fd_pr__pfet_01v8 l=0.15 w=40 nf=4 ad=5.8 as=8.7 pd=44.6 ps=66.9 $ diode lifts VG2 to VG1 less one threshold
+XPS VG2 VG1 MID VG2 sky130_fd_pr__pfet_01v8 l=0.15 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ holds VG2 at MID in idle, opens as VG1 rises
+
+* Idle ties to MID
+XPAL AL VG1 MID MID sky130_fd_pr__pfet_01v8 l=1 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds AL at MID in idle, weak so a trigger draws little charge from MID
+XPX X VG1 MID MID sky130_fd_pr__pfet_01v8 l=1 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the clamp middle at MID in idle, weak so X settles in 1 us without draining MID as the clamp fires
+XNBH BH A MID MID sky130_fd_pr__nfet_01v8 l=1 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds BH at MID in idle, in deep n-well, weak against XP2 while A falls
+
+.ends digrail_predriver

@@ -1,0 +1,103 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn (R1 to R9), and a second
+reading of it gave two more cases (S1 and S2). Each finding is a concrete
+failing case. S1 and S2 were simulated on the plan's version of the circuit and
+bench, at fs_cold, before the fix went in. The last column names the bench or
+run that now covers the case. Every bench named here runs at all five corners
+in ``signoff run signoff/digrail.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 28 15
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A latch half that held itself through a PMOS on the upper trigger
+       node kept the clamp on for 0.1 ms or more after a pulse on a
+       powered rail.
+     - blocks
+     - The latch runs through VG1 alone, and stage 1 has a ratioed pull-up
+       with its gate at MID, so pulling VG1 low resets every part of it.
+     - release bench, idle levels and the second pulse
+   * - R2
+     - With the release timer idling at MID, release became a static
+       contest between the shunt and stage 2 that no single shunt width won
+       at every corner and supply.
+     - misses a row
+     - The timer node REL idles at 0 and charges only while the latch is
+       set. The shunt is sized against stage 2 at the strong-PMOS corner.
+     - release bench at fs_cold
+   * - R3
+     - Bias currents returned into MID during a latched unpowered pulse
+       lifted MID by 20 mV/ns, starved the cascodes and raised the pad
+       above 4.5 V.
+     - blocks
+     - VG2, AL and X are tied to MID by switches that open when VG1 rises,
+       the divider capacitors are 8 pF each, and MID drift is printed.
+     - esd and hbm benches, mid_drift_mv
+   * - R4
+     - A stage 2 pull-up gated from a cascoded node had only VDD/2 less a
+       threshold of drive at fs_cold, so the latch held only above 3.3 V.
+     - blocks
+     - The pull-up takes stage 1's full-swing output A.
+     - esd bench at fs_cold and ss_hot
+   * - R5
+     - A 1 A pulse on a rail held at 3.3 V through 1 ohm lifted the pad by
+       0.9 V, below the trip point, so the release row passed with the
+       latch never set.
+     - misses a row
+     - The release pulse is sized to set the latch at every corner, and the
+       bench fails unless the clamp carried 0.9 A and the latch is still set
+       20 ns after the pulse.
+     - release bench, its own failures and the release_latched row
+   * - R6
+     - Nodes held by leakage alone (AL, BH, X) ended a power-up ramp 0.3 to
+       0.45 V off MID at -40 C and crept back over tens of microseconds, so
+       cascode devices saw 2.1 V or more.
+     - misses a row
+     - AL, BH and X have weak ties to MID that open in a pulse. The oxide
+       and standby benches take ``.op`` from the idle state and fail on a
+       transient fallback or a point off idle.
+     - oxide bench with offsets printed, powerup bench with the peak device
+       voltage printed
+   * - R7
+     - The first corner list paired the kit's fs and sf files with the
+       wrong temperatures, so no hot fast-NMOS case was run.
+     - margin risk
+     - The corners are fs_cold and sf_hot, named as in the kit.
+     - every row at five corners
+   * - R8
+     - Stage 2 carries both clamp gates and about 0.3 mA of DC load, and
+       the pad passes 8 V within the first nanosecond of an unpowered edge.
+     - margin risk
+     - Stage 2 is sized for both gates and its loads. The overshoot is
+       printed with the time to 4.5 V and the time above 8 V, with no limit.
+     - esd bench, vpeak_v, t45_ns and t8_ns
+   * - R9
+     - Standby, stack and divider budgets and the CI time were recomputed.
+     - none
+     - Budgets kept.
+     - standby bench, CI wall time
+   * - S1
+     - With REL charged from BL, REL stops near MID less a threshold while
+       the latched clamp sags a stiff rail. At fs_cold the clamp stayed on
+       at 1.1 A for the whole 10 us between pulses (REL reached 0.43 V).
+     - misses a row
+     - REL charges from VG1, which reaches the full rail and idles at 0.
+       The release timer has a time constant of 3 us.
+     - release bench at fs_cold, release_idle row
+   * - S2
+     - A bias-tee inductor in the release bench starves the rail. With
+       5 uH the pad fell to 0.7 V within 10 ns of the pulse's end and the
+       latch half dropped, so the result depended on the inductor and not on
+       the shunt.
+     - misses a row (false pass)
+     - The bench feeds 3.3 V through 1 ohm alone and fails unless the latch
+       is still set just after the pulse.
+     - release bench, release_latched row

@@ -1,0 +1,50 @@
+Design failures
+===============
+
+Each note gives what failed, its cause and the fix. Runs were made with
+``signoff sim`` on the schematic netlists.
+
+Kit junction diodes gave a false operating point
+------------------------------------------------
+The standby operating point put MID at 3.77 V, above the 3.3 V rail, with the
+supply absorbing 1 mA. The kit's parasitic deep n-well diodes
+(``diode_pw2dn`` and ``diode_ps2dn``) were instantiated with areas in square
+micrometres, and under the kit's ``scale`` option ngspice warned that their
+IKR was too small and solved a point that is not physical. The two junctions
+are now estimated linear capacitors (1.2 pF from X to VDD and 0.4 pF from VDD
+to VSS), which the extracted netlist will replace.
+
+Trapezoidal integration made a false clamp current
+--------------------------------------------------
+After a release the clamp meter read 10 to 29 uA, decaying over
+microseconds, while the lower clamp device's own drain current was 4 nA. The
+trapezoidal method rings on the large junction and gate charges when the step
+grows to microseconds. Every bench now runs with ``method=gear``, which gives
+the 4 nA that the device carries.
+
+Trip point above 1.0 V
+----------------------
+With 1 um input and cascode devices in stage 1, the trip point on TRIGL was
+0.95 to 1.06 V over the five corners, at the top of the 0.6 to 1.0 V window
+and close to the kick of a powered pulse. Both devices are now 3 um wide, which
+puts the trip point between 0.75 and 0.85 V at every corner.
+
+Release pulse too small to set the latch
+----------------------------------------
+A 40 V source through 50 ohm lifted the powered pad by only 0.8 V. TRIGL
+reached 0.78 V, below the trip point, and the clamp never fired. The source is
+now 75 V, which lifts the unclamped pad by about 1.5 V, and the bench fails
+unless the latch is still set after the pulse.
+
+Rail current included the pulse source
+--------------------------------------
+On the release bench the 50 ohm source loads the pad with 65 mA at 3.3 V, and
+the supply current included it. Every bench now measures the rail current
+with a 0 V meter between the pad and the clamp bus.
+
+Release timer charged from BL
+-----------------------------
+With REL charged from BL, as first planned, REL stopped at 0.43 V at fs_cold
+while the latched clamp held the rail near 2.1 V, and the clamp carried 1.1 A
+for the whole 10 us between pulses. REL now charges from VG1, and the clamp
+releases 1.4 us after the pulse at fs_cold.

@@ -1,0 +1,1 @@
+"""Digrail testbench measurements."""

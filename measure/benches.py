@@ -1,0 +1,335 @@
+"""Figures of each Digrail testbench."""
+
+import sys
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from .netlist import worst_stress
+from .waveform import (
+    MeasureError,
+    check_operating_point,
+    falling_edges,
+    first_above,
+    last_above,
+    mean_over,
+    read_raw,
+    read_table,
+    rising_edges,
+    time_above,
+    value_at,
+    window,
+)
+
+CLAMP_DELAY = 25e-9
+DRIFT_SPAN = 400e-9
+ESD_SETTLED_V = 4.5
+ESD_HIGH_V = 8.0
+RAMP_TOLERANCE_V = 1e-3
+SETTLE_DELAY = 2e-6
+RELEASE_PULSE = 100e-9
+RELEASE_PERIOD = 10e-6
+RELEASE_LATCH_DELAY = 20e-9
+RELEASE_QUIET_LEAD = 10e-9
+RELEASE_TRIGGER_A = 0.5
+RELEASE_MIN_CLAMP_A = 0.9
+RELEASE_BAND_A = 10e-6
+
+
+@dataclass
+class Result:
+    figures: dict = field(default_factory=dict)
+    info: list = field(default_factory=list)
+    failures: list = field(default_factory=list)
+
+
+def progress(message):
+    print(f"measure: {message}", file=sys.stderr, flush=True)
+
+
+def _table(folder, name):
+    progress(f"reading {name}")
+    return read_table(folder / name)
+
+
+def _operating_point(folder, name, result):
+    """Read an .op record and check that the clamp idles there."""
+    progress("checking run.log for a transient operating point")
+    check_operating_point(folder / "run.log")
+    progress(f"reading {name}")
+    record = read_raw(folder / name)
+
+    vdd = record.point("v(vdd)")
+    vg1 = record.point("v(xdut.vg1)")
+    a = record.point("v(xdut.a)")
+    rel = record.point("v(xdut.rel)")
+    if vg1 > 0.1 * vdd:
+        result.failures.append(f"{name} is not at idle, vg1 {vg1:.4g} V is above 10% of vdd {vdd:.4g} V")
+    if a < 0.9 * vdd:
+        result.failures.append(f"{name} is not at idle, a {a:.4g} V is below 90% of vdd {vdd:.4g} V")
+    if rel > 0.1 * vdd:
+        result.failures.append(f"{name} is not at idle, rel {rel:.4g} V is above 10% of vdd {vdd:.4g} V")
+    return record
+
+
+def _stress(folder, record):
+    progress("reading run.sp and its included netlists")
+    return worst_stress(folder / "run.sp", record)
+
+
+def _discharge(record, start_fraction, end_fraction):
+    """Start, end and clamp-window figures of a pulse on the source."""
+    time = record.time
+    source = record["v(source)"]
+    peak = source.max()
+    if not peak > 0:
+        raise MeasureError(f"{record.name}: v(source) never rises above 0 V")
+    start = first_above(time, source, start_fraction * peak)
+    end = last_above(time, source, end_fraction * peak)
+    if end <= start + CLAMP_DELAY:
+        raise MeasureError(f"{record.name}: the pulse ends before the window 25 ns after its start")
+
+    def late(column, stop=end):
+        return window(time, record[column], start + CLAMP_DELAY, stop, f"{record.name} clamp window")[1]
+
+    # MID drift is budgeted over the first 400 ns of a latched pulse
+    drift_end = min(end, start + DRIFT_SPAN)
+    drift = late("v(xdut.mid)", drift_end) - late("v(vdd)", drift_end) / 2
+    figures = {
+        "vclamp_max_v": float(late("v(pad)").max()),
+        "vpeak_v": float(record["v(pad)"].max()),
+        "mid_drift_mv": float(np.abs(drift).max() * 1e3),
+    }
+    return start, end, figures, late
+
+
+def esd(folder):
+    record = _table(folder, "esd.txt")
+    # The window ends where the source leaves its flat top
+    start, end, shared, late = _discharge(record, 0.5, 0.99)
+    time = record.time
+    pad = record["v(pad)"]
+
+    # Settling below 4.5 V
+    pulse_time, pulse_pad = window(time, pad, start, end, "esd pulse")
+    if pulse_pad.max() <= ESD_SETTLED_V:
+        t45 = 0.0
+    elif pulse_pad[-1] > ESD_SETTLED_V:
+        raise MeasureError(f"esd.txt: v(pad) is still above {ESD_SETTLED_V} V when the pulse ends")
+    else:
+        t45 = falling_edges(pulse_time, pulse_pad, ESD_SETTLED_V)[-1] - start
+
+    result = Result()
+    result.figures["vclamp_max_v"] = shared["vclamp_max_v"]
+    result.figures["vpeak_v"] = shared["vpeak_v"]
+    result.figures["t45_ns"] = t45 * 1e9
+    result.figures["t8_ns"] = time_above(time, pad, ESD_HIGH_V) * 1e9
+    result.figures["mid_drift_mv"] = shared["mid_drift_mv"]
+    result.figures["iclamp_min_a"] = float(late("i(vmeter)").min())
+    result.info.append(f"esd: pulse from {start * 1e9:.3f} ns to {end * 1e9:.3f} ns")
+    return result
+
+
+def hbm(folder):
+    record = _table(folder, "hbm.txt")
+    start, end, shared, _ = _discharge(record, 0.01, 0.01)
+
+    result = Result()
+    result.figures.update(shared)
+    result.figures["iclamp_peak_a"] = float(record["i(vmeter)"].max())
+    result.info.append(f"hbm: discharge from {start * 1e9:.3f} ns to {end * 1e9:.3f} ns")
+    return result
+
+
+def _powerup(folder, bench):
+    result = Result()
+    standby = _operating_point(folder, f"{bench}_standby.raw", result)
+    istandby = standby.point("i(vrail)")
+    progress(f"reading {bench}.raw")
+    record = read_raw(folder / f"{bench}.raw")
+    time = record.time
+    supply = record["v(supply)"]
+    vdd = record["v(vdd)"]
+    rail = record["i(vrail)"]
+
+    # Ramp edges
+    initial, final = supply[0], supply[-1]
+    if final - initial <= 2 * RAMP_TOLERANCE_V:
+        raise MeasureError(f"{bench}.raw: v(supply) does not ramp up, {initial:.4g} V to {final:.4g} V")
+    ramp_start = first_above(time, supply, initial + RAMP_TOLERANCE_V)
+    ramp_end = first_above(time, supply, final - RAMP_TOLERANCE_V)
+
+    # Settling
+    settle_time = ramp_end + SETTLE_DELAY
+    if settle_time > time[-1]:
+        raise MeasureError(
+            f"{bench}.raw ends at {time[-1] * 1e6:.4f} us, before the ramp end plus 2 us at {settle_time * 1e6:.4f} us"
+        )
+    isettle = value_at(time, rail, settle_time)
+
+    # Rail capacitance over the middle half of the ramp
+    quarter = (ramp_end - ramp_start) / 4
+    middle_start, middle_end = ramp_start + quarter, ramp_end - quarter
+    slope = (value_at(time, vdd, middle_end) - value_at(time, vdd, middle_start)) / (middle_end - middle_start)
+    if not slope > 0:
+        raise MeasureError(f"{bench}.raw: v(vdd) does not rise over the middle of the ramp")
+    rail_cap = mean_over(time, rail, middle_start, middle_end) / slope
+
+    stress = _stress(folder, record)
+
+    result.figures["ipeak_ua"] = float(rail.max() * 1e6)
+    result.figures["istandby_ua"] = istandby * 1e6
+    result.figures["isettle_dev_ua"] = abs(isettle - istandby) * 1e6
+    result.figures["vdevice_max_v"] = stress.volts
+    result.figures["rail_cap_pf"] = rail_cap * 1e12
+    result.info.append(
+        f"{bench} worst device: {stress.device} ({stress.kind}) at {time[stress.index] * 1e6:.4f} us"
+    )
+    result.info.append(f"{bench}: ramp from {ramp_start * 1e6:.4f} us to {ramp_end * 1e6:.4f} us")
+    return result
+
+
+def powerup(folder):
+    return _powerup(folder, "powerup")
+
+
+def powerup500(folder):
+    return _powerup(folder, "powerup500")
+
+
+def bounce(folder):
+    record = _table(folder, "bounce.txt")
+    pin = -record["i(vsupply)"]
+
+    result = Result()
+    result.figures["iclamp_peak_ua"] = float(np.abs(record["i(vmeter)"]).max() * 1e6)
+    result.figures["ipin_peak_ua"] = float(np.abs(pin - pin[0]).max() * 1e6)
+    result.figures["trigl_peak_v"] = float(record["v(xdut.trigl)"].max())
+    return result
+
+
+def static(folder):
+    record = _table(folder, "static.txt")
+
+    result = Result()
+    result.figures["ipeak_ua"] = float(record["i(vrail)"].max() * 1e6)
+    result.figures["vpad_max_v"] = float(record["v(pad)"].max())
+    return result
+
+
+def release(folder):
+    record = _table(folder, "release.txt")
+    time = record.time
+    clamp = record["i(vmeter)"]
+    rail = record["i(vrail)"]
+    result = Result()
+
+    # Pulses
+    rises = rising_edges(time, clamp, RELEASE_TRIGGER_A)
+    if not rises:
+        raise MeasureError(f"release.txt: i(vmeter) never rises through {RELEASE_TRIGGER_A} A")
+    start = rises[0]
+    end = start + RELEASE_PULSE
+    later = [rise for rise in rises if rise > end]
+    if later:
+        second_start = later[0]
+    else:
+        # Place the second pulse one period after the first when the clamp never fires again,
+        # so that its low peak is still reported.
+        second_start = start + RELEASE_PERIOD
+        result.info.append(
+            f"release: no second rise through {RELEASE_TRIGGER_A} A, second pulse taken one period after the first"
+        )
+    result.info.append(f"release: pulses start at {start * 1e6:.4f} us and {second_start * 1e6:.4f} us")
+
+    def clamp_peak(pulse_start):
+        return float(window(time, clamp, pulse_start, pulse_start + RELEASE_PULSE, "release pulse")[1].max())
+
+    # Stop the quiet windows 10 ns ahead of each pulse start, since the pad and rail current
+    # move about a nanosecond before the clamp current reaches 0.5 A.
+    quiet_end = start - RELEASE_QUIET_LEAD
+    second_quiet_end = second_start - RELEASE_QUIET_LEAD
+
+    # Standby and latch
+    standby = mean_over(time, rail, quiet_end - RELEASE_PULSE, quiet_end, "release standby window")
+    latch_time = end + RELEASE_LATCH_DELAY
+    latched_vg1 = value_at(time, record["v(xdut.vg1)"], latch_time)
+    latch_pad = value_at(time, record["v(pad)"], latch_time)
+
+    # Settling into the standby band
+    settle_time, settle_rail = window(time, rail, end, second_quiet_end, "release settling window")
+    deviation = np.abs(settle_rail - standby)
+    if deviation[-1] > RELEASE_BAND_A:
+        raise MeasureError("release.txt: the rail current never stays within 10 uA of standby before the second pulse")
+    entered = last_above(settle_time, deviation, RELEASE_BAND_A)
+    settle = 0.0 if entered is None else entered - end
+    if deviation[0] <= RELEASE_BAND_A:
+        first_entry = settle_time[0]
+    else:
+        first_entry = falling_edges(settle_time, deviation, RELEASE_BAND_A)[0]
+    exits = rising_edges(settle_time, deviation, RELEASE_BAND_A)
+    rebounds = sum(1 for leave in exits if leave > first_entry)
+
+    # Idle levels before the second pulse
+    def idle(column):
+        return value_at(time, record[column], second_quiet_end, "release idle time")
+
+    result.figures["iclamp_peak_a"] = clamp_peak(start)
+    result.figures["latched_vg1_v"] = latched_vg1
+    result.figures["settle_us"] = settle * 1e6
+    result.figures["rebounds"] = rebounds
+    result.figures["istandby_ua"] = standby * 1e6
+    result.figures["idle_vg1_v"] = idle("v(xdut.vg1)")
+    result.figures["idle_a_v"] = idle("v(xdut.a)")
+    result.figures["idle_trigl_v"] = idle("v(xdut.trigl)")
+    result.figures["idle_rel_v"] = idle("v(xdut.rel)")
+    result.figures["idle_mid_offset_mv"] = (idle("v(xdut.mid)") - idle("v(pad)") / 2) * 1e3
+    result.figures["iclamp2_peak_a"] = clamp_peak(second_start)
+
+    if result.figures["iclamp_peak_a"] < RELEASE_MIN_CLAMP_A:
+        result.failures.append(f"clamp current in the first pulse peaks below {RELEASE_MIN_CLAMP_A} A")
+    if not latched_vg1 > latch_pad / 2:
+        result.failures.append(
+            f"latch is not set 20 ns after the first pulse, vg1 {latched_vg1:.4g} V with pad {latch_pad:.4g} V"
+        )
+    if result.figures["iclamp2_peak_a"] < RELEASE_MIN_CLAMP_A:
+        result.failures.append(f"clamp current in the second pulse peaks below {RELEASE_MIN_CLAMP_A} A")
+    return result
+
+
+def oxide(folder):
+    result = Result()
+    record = _operating_point(folder, "oxide.raw", result)
+    stress = _stress(folder, record)
+    mid = record.point("v(xdut.mid)")
+
+    result.figures["vmax_v"] = stress.volts
+    result.figures["offset_mid_mv"] = (mid - record.point("v(vdd)") / 2) * 1e3
+    for name, node in (("x", "xdut.x"), ("vg2", "xdut.vg2"), ("al", "xdut.al"), ("bh", "xdut.xpredriver.bh")):
+        result.figures[f"offset_{name}_mv"] = (record.point(f"v({node})") - mid) * 1e3
+    result.info.append(f"oxide worst device: {stress.device} ({stress.kind})")
+    return result
+
+
+def standby(folder):
+    result = Result()
+    record = _operating_point(folder, "standby.raw", result)
+
+    result.figures["idd_ua"] = record.point("i(vrail)") * 1e6
+    result.figures["vg1_v"] = record.point("v(xdut.vg1)")
+    result.figures["a_v"] = record.point("v(xdut.a)")
+    result.figures["rel_v"] = record.point("v(xdut.rel)")
+    return result
+
+
+BENCHES = {
+    "esd": esd,
+    "hbm": hbm,
+    "powerup": powerup,
+    "powerup500": powerup500,
+    "bounce": bounce,
+    "static": static,
+    "release": release,
+    "oxide": oxide,
+    "standby": standby,
+}

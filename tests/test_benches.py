@@ -1,0 +1,141 @@
+"""Figures on synthetic cases with known answers."""
+
+import pytest
+
+ESD = {
+    "vclamp_max_v": 3.4,
+    "vpeak_v": 9.0,
+    "t45_ns": 10.5,
+    "t8_ns": 0.5 / 9 + 0.4,
+    "mid_drift_mv": 50.0,
+    "iclamp_min_a": 0.8,
+}
+HBM = {"vclamp_max_v": 3.5, "vpeak_v": 6.0, "mid_drift_mv": 70.0, "iclamp_peak_a": 1.02}
+BOUNCE = {"iclamp_peak_ua": 500.0, "ipin_peak_ua": 2500.0, "trigl_peak_v": 0.4}
+STATIC = {"ipeak_ua": 5.0, "vpad_max_v": 4.2}
+
+# The idle levels are read 10 ns before the second start at 11.001 us
+IDLE_FRACTION = 0.009 / 8
+RELEASE = {
+    "iclamp_peak_a": 1.2,
+    "latched_vg1_v": 1.8,
+    "settle_us": 3.2 + 0.2 * 10 / 15 - 1.101,
+    "rebounds": 0,
+    "istandby_ua": 1.0,
+    "idle_vg1_v": 0.001 + 0.01 * IDLE_FRACTION,
+    "idle_a_v": 3.25 - 0.25 * IDLE_FRACTION,
+    "idle_trigl_v": 0.002 + 0.048 * IDLE_FRACTION,
+    "idle_rel_v": 0.05 + 0.45 * IDLE_FRACTION,
+    "idle_mid_offset_mv": (1.70 + 0.06 * IDLE_FRACTION - 1.65) * 1e3,
+    "iclamp2_peak_a": 1.1,
+}
+RELEASE_REBOUNDS = dict(RELEASE, settle_us=4.0 + 0.5 * 5 / 13 - 1.101, rebounds=1)
+
+# Ramps reach 3.0 V less 1 mV at 0.1 us plus the ramp times 2.999 / 3
+POWERUP = {
+    "ipeak_ua": 80.0,
+    "istandby_ua": 1.2,
+    "isettle_dev_ua": 2.0 - (0.1 + 2.999 / 3 + 2 - 3.0) / 0.2 - 1.2,
+    "vdevice_max_v": 1.9,
+    "rail_cap_pf": 30e-6 / (0.99 * 3.0 / 1e-6) * 1e12,
+}
+POWERUP500 = {
+    "ipeak_ua": 80.0,
+    "istandby_ua": 1.2,
+    "isettle_dev_ua": 2.0 - (0.1 + 0.5 * 2.999 / 3 + 2 - 2.5) / 0.2 - 1.2,
+    "vdevice_max_v": 1.9,
+    "rail_cap_pf": 30e-6 / (0.99 * 3.0 / 0.5e-6) * 1e12,
+}
+OXIDE_OFFSETS = {
+    "offset_mid_mv": 10.0,
+    "offset_x_mv": -4.0,
+    "offset_vg2_mv": 7.0,
+    "offset_al_mv": -2.0,
+    "offset_bh_mv": 3.0,
+}
+STANDBY = {"idd_ua": 2.5, "vg1_v": 0.002, "a_v": 3.29, "rel_v": 0.001}
+
+CASES = [
+    ("esd", "esd_first", ESD),
+    ("esd", "esd_last", ESD),
+    ("hbm", "hbm_first", HBM),
+    ("hbm", "hbm_last", HBM),
+    ("bounce", "bounce_first", BOUNCE),
+    ("bounce", "bounce_last", BOUNCE),
+    ("static", "static_first", STATIC),
+    ("static", "static_last", STATIC),
+    ("release", "release", RELEASE),
+    ("release", "release_rebounds", RELEASE_REBOUNDS),
+    ("powerup", "powerup", POWERUP),
+    ("powerup500", "powerup500", POWERUP500),
+    ("oxide", "oxide_first", dict(vmax_v=1.95, **OXIDE_OFFSETS)),
+    ("oxide", "oxide_last", dict(vmax_v=2.0, **OXIDE_OFFSETS)),
+    ("standby", "standby", STANDBY),
+]
+
+
+@pytest.mark.parametrize("bench, case, expected", CASES, ids=[case for _, case, _ in CASES])
+def test_figures(measure, cases, bench, case, expected):
+    run = measure(bench, cases / case)
+    assert run.returncode == 0, run.stderr
+    assert list(run.figures) == list(expected)
+    for name, value in expected.items():
+        assert run.figures[name] == pytest.approx(value, rel=1e-4, abs=1e-9), name
+
+
+@pytest.mark.parametrize(
+    "bench, case, line",
+    [
+        ("powerup", "powerup", "powerup worst device: xdut.xcore.xn1 (vgs) at 1.5000 us"),
+        ("powerup500", "powerup500", "powerup500 worst device: xdut.xcore.xn2 (vds) at 2.5000 us"),
+        ("oxide", "oxide_first", "oxide worst device: xdut.xcore.xn1 (vds)"),
+        ("oxide", "oxide_last", "oxide worst device: xdut.xcore.xn2 (vds)"),
+    ],
+)
+def test_worst_device_named(measure, cases, bench, case, line):
+    run = measure(bench, cases / case)
+    assert line in run.info
+
+
+def test_rebounds_printed_as_integer(measure, cases):
+    run = measure("release", cases / "release_rebounds")
+    assert "rebounds = 1" in run.stdout.splitlines()
+
+
+def test_progress_goes_to_stderr(measure, cases):
+    run = measure("esd", cases / "esd_first")
+    assert "measure: reading esd.txt" in run.stderr
+    assert "measure:" not in run.stdout
+
+
+def test_signoff_dir_environment(measure, cases):
+    run = measure("static", environment={"SIGNOFF_DIR": str(cases / "static_first")})
+    assert run.returncode == 0, run.stderr
+    assert run.figures == pytest.approx(STATIC, rel=1e-4)
+
+
+def test_columns_found_by_name(measure, cases, tmp_path):
+    lines = (cases / "static_first" / "static.txt").read_text().splitlines()
+    order = [0, 5, 3, 1, 4, 2]
+    shuffled = [lines[0]] + [" ".join(line.split()[column] for column in order) for line in lines[1:]]
+    (tmp_path / "static.txt").write_text("\n".join(shuffled) + "\n")
+    run = measure("static", tmp_path)
+    assert run.returncode == 0, run.stderr
+    assert run.figures == pytest.approx(STATIC, rel=1e-4)
+
+
+def test_esd_pad_never_above_thresholds(measure, cases, tmp_path):
+    lines = (cases / "esd_first" / "esd.txt").read_text().splitlines()
+    column = lines[1].split().index("v(pad)")
+    scaled = lines[:2]
+    for line in lines[2:]:
+        fields = line.split()
+        fields[column] = repr(float(fields[column]) * 0.4)
+        scaled.append(" ".join(fields))
+    (tmp_path / "esd.txt").write_text("\n".join(scaled) + "\n")
+    run = measure("esd", tmp_path)
+    assert run.returncode == 0, run.stderr
+    assert run.figures["t45_ns"] == 0.0
+    assert run.figures["t8_ns"] == 0.0
+    assert run.figures["vclamp_max_v"] == pytest.approx(3.4 * 0.4, rel=1e-4)
+    assert run.figures["vpeak_v"] == pytest.approx(9.0 * 0.4, rel=1e-4)
