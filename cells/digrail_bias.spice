@@ -3,7 +3,7 @@
 .subckt digrail_bias VDD VSS MID
 
 * Upper divider half, four segments of about 412 kohm
-XRU1 VDD U1 VSS sky130_fd_pr__res_high_po w=0.35 l=440 $ 1.65 Mohm a half sets 1.0 uA at 3.3 V
+XRU1 VDD U1 VSS sky130_fd_pr__res_high_po w=0.35 l=440 $ four segments make a half of about 1.7 Mohm, under 1 uA at 3.3 V
 XRU2 U1 U2 VSS sky130_fd_pr__res_high_po w=0.35 l=440 $ segment, interdigitated with the lower half
 XRU3 U2 U3 VSS sky130_fd_pr__res_high_po w=0.35 l=440 $ segment
 XRU4 U3 MID VSS sky130_fd_pr__res_high_po w=0.35 l=440 $ segment

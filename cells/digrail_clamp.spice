@@ -9,7 +9,7 @@ XMU VDD VG2 X X sky130_fd_pr__nfet_01v8 m=24 l=0.15 w=100 nf=20 ad=14.5 as=15.95
 XML X VG1 VSSC VSS sky130_fd_pr__nfet_01v8 m=24 l=0.15 w=100 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4 $ equal to the upper device, so X splits the rail in idle
 
 * Deep n-well junctions of the upper device
-CJPW X VDD 1.2p $ estimated p-well to deep n-well junction, 4000 um2
+CJPW X VDD 1.2p $ estimated p-well to deep n-well junction
 CJNW VDD VSS 0.4p $ estimated deep n-well to substrate junction
 
 * Clamp bus wires

@@ -5,10 +5,10 @@
 * Stage 1 ratioed inverter
 XP1 A MID VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak load, sets the trip point on TRIGL
 XN1C A MID AL AL sky130_fd_pr__nfet_01v8 l=0.15 w=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ cascode, in deep n-well, equal to XN1 so the split holds
-XN1 AL TRIGL VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ trigger input, strong against XP1
+XN1 AL TRIGL VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ trigger input, 3 um puts the trip point at 0.75 to 0.85 V
 
 * Stage 2 inverter
-XP2 BH A VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=60 nf=6 ad=5.8 as=8.7 pd=61.8 ps=82.4 $ charges both clamp gates, about 10 pF, within 10 ns
+XP2 BH A VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=60 nf=6 ad=5.8 as=8.7 pd=61.8 ps=82.4 $ charges both clamp gates, about 7 pF, within 10 ns
 XP2C VG1 MID BH BH sky130_fd_pr__pfet_01v8 l=0.15 w=60 nf=6 ad=5.8 as=8.7 pd=61.8 ps=82.4 $ cascode, own n-well on BH
 XN2C VG1 MID BL BL sky130_fd_pr__nfet_01v8 l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=12.9 ps=25.8 $ cascode, in deep n-well, holds VG1 low through bounce
 XN2 BL AL VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=12.9 ps=25.8 $ pull-down, on while AL idles at MID

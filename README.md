@@ -31,25 +31,33 @@ the design does not rely on snapback.
 
 Each figure is from the schematic netlists at the typical corner (tt, 3.3 V, 27 C)
 in `signoff run signoff/digrail.toml`, which judges every row at all five
-corners. The stretch row at the fast corner is from the same run at ff_hot. No
-figure is from the model or an extracted layout yet.
+corners, and the last column gives the worst of those five. No figure is from
+the model or an extracted layout yet.
 
-| Row | Condition | Limit | Figure |
-|---|---|---|---|
-| esd_clamp | Unpowered 1 A, 100 ns pulse: pad voltage from 25 ns | 4.5 V max | 2.66 V |
-| function_tt, function | Unpowered HBM-shaped discharge, 1 A peak: pad voltage after 25 ns | 4.5 V max | 2.46 V |
-| powerup_peak | 1 us ramp to 3.47 V: peak rail current | 1000 uA max | 25.1 uA |
-| powerup_settle | Rail current 2 us after the ramp, less standby | 10 uA max | 0.0017 uA |
-| bounce | 400 mV step with 1 ns edges on 3.3 V: peak clamp current | 1000 uA max | 43.0 uA |
-| static_trigger | 3.47 to 4.0 V at 1 V/ms: peak rail current | 1000 uA max | 1.16 uA |
-| release_settle | Release after a 1 A pulse on 3.3 V: settling time | 5 us max | 1.78 us |
-| release_ringing | Release: rebounds out of the 10 uA band | 0 max | 0 |
-| oxide_stress | 3.47 V DC: largest 1.8 V device voltage | 1.98 V max | 1.735 V |
-| oxide_stress_mismatch | The same over 20 mismatch samples | 1.98 V max | 1.737 V |
-| standby | Standby current, 3.3 V, 27 C | 3 uA max | 0.95 uA |
-| standby_fast_hot (stretch) | Standby current, ff, 3.47 V, 125 C | 20 uA max | 8.45 uA at ff_hot |
-| powerup_500ns (stretch) | 500 ns ramp to 3.47 V: peak rail current | 1000 uA max | 51.7 uA |
-| model_agreement | Verilog-A model against the extracted clamp voltage | 8 % max | not built |
+| Row | Condition | Limit | Figure at tt | Worst of five corners |
+|---|---|---|---|---|
+| esd_clamp | Unpowered 1 A, 100 ns pulse: pad voltage from 25 ns | 4.5 V max | 2.66 V | 2.84 V at ss_hot |
+| function_tt, function | Unpowered HBM-shaped discharge, 1 A peak: pad voltage after 25 ns | 4.5 V max | 2.46 V | 2.56 V at ss_hot |
+| powerup_peak | 1 us ramp to 3.47 V: peak rail current | 1000 uA max | 25.1 uA | 28.5 uA at ff_hot |
+| powerup_settle | Rail current 2 us after the ramp, less standby | 10 uA max | 0.0017 uA | 0.047 uA at ff_hot |
+| bounce | 400 mV step with 1 ns edges on 3.3 V: peak clamp current | 1000 uA max | 43.0 uA | 50.2 uA at ff_hot |
+| static_trigger | 3.47 to 4.0 V at 1 V/ms: peak rail current | 1000 uA max | 1.16 uA | 13.9 uA at ff_hot |
+| release_settle | Release after a 1 A pulse on 3.3 V: settling time | 5 us max | 1.78 us | 2.56 us at sf_hot |
+| release_ringing | Release: rebounds out of the 10 uA band | 0 max | 0 | 0 |
+| oxide_stress | 3.47 V DC: largest 1.8 V device voltage | 1.98 V max | 1.735 V | 1.749 V at ff_hot |
+| oxide_stress_mismatch | The same over 20 mismatch samples | 1.98 V max | 1.737 V | 1.737 V (tt only) |
+| standby | Standby current, 3.3 V, 27 C | 3 uA max | 0.95 uA | tt only |
+| standby_fast_hot (stretch) | Standby current, ff, 3.47 V, 125 C | 20 uA max | not run at tt | 8.45 uA at ff_hot |
+| powerup_500ns (stretch) | 500 ns ramp to 3.47 V: peak rail current | 1000 uA max | 51.7 uA | 54.5 uA at ss_hot |
+| model_agreement | Verilog-A model against the extracted clamp voltage | 8 % max | not built | not built |
+| release_latched (own) | Release: lower clamp gate 20 ns after the pulse | 1.0 V min | 1.92 V | 1.89 V at fs_cold |
+| release_idle (own) | Release: lower clamp gate before the second pulse | 0.1 V max | 0.00001 V | 0.0012 V at ff_hot |
+
+The last two rows are the project's own. They show that the release bench set
+the latch and that the clamp let go on a stiff rail. After a release on a
+powered rail, MID is left about 110 mV above VDD/2 at tt (release bench,
+`idle_mid_offset_mv`) and returns with the divider's time constant of about
+13 us.
 
 ## Ports
 
