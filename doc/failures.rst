@@ -47,4 +47,4 @@ Release timer charged from BL
 With REL charged from BL, as first planned, REL stopped at 0.43 V at fs_cold
 while the latched clamp held the rail near 2.1 V, and the clamp carried 1.1 A
 for the whole 10 us between pulses. REL now charges from VG1, and the clamp
-releases 1.4 us after the pulse at fs_cold.
+releases 1.3 us after the pulse at fs_cold.
