@@ -81,15 +81,20 @@ def _check_time(path, columns, minimum_rows):
         raise MeasureError(f"{path.name}: time runs backwards")
 
 
+def _skip_comments(lines):
+    """Index of the first line after the leading '#' lines."""
+    number = 0
+    while number < len(lines) and lines[number].lstrip().startswith("#"):
+        number += 1
+    return number
+
+
 def read_table(path):
     """Read a wrdata file written with wr_singlescale and wr_vecnames."""
     path = Path(path)
     lines = _open(path)
 
-    # Leading comment lines
-    number = 0
-    while number < len(lines) and lines[number].lstrip().startswith("#"):
-        number += 1
+    number = _skip_comments(lines)
     if number == len(lines) or not lines[number].strip():
         raise MeasureError(f"{path.name}: no header line")
 
@@ -126,9 +131,7 @@ def read_raw(path):
     lines = _open(path)
 
     # Header
-    number = 0
-    while number < len(lines) and lines[number].lstrip().startswith("#"):
-        number += 1
+    number = _skip_comments(lines)
     header = {}
     while number < len(lines) and lines[number].strip() != "Variables:":
         key, colon, value = lines[number].partition(":")
