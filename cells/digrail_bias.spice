@@ -2,29 +2,29 @@
 
 .subckt digrail_bias VDD VSS MID
 
-* Upper divider half, four segments of about 412 kohm
+* Upper divider half, four equal segments
 XRU1 VDD U1 VSS sky130_fd_pr__res_high_po w=0.35 l=440 $ four segments make a half of about 1.7 Mohm, under 1 uA at 3.3 V
 XRU2 U1 U2 VSS sky130_fd_pr__res_high_po w=0.35 l=440 $ segment, interdigitated with the lower half
-XRU3 U2 U3 VSS sky130_fd_pr__res_high_po w=0.35 l=440 $ segment
-XRU4 U3 MID VSS sky130_fd_pr__res_high_po w=0.35 l=440 $ segment
+XRU3 U2 U3 VSS sky130_fd_pr__res_high_po w=0.35 l=440 $ equal segment, so the halves match when interdigitated
+XRU4 U3 MID VSS sky130_fd_pr__res_high_po w=0.35 l=440 $ equal segment, so the halves match when interdigitated
 
 * Lower divider half
 XRL1 MID L1 VSS sky130_fd_pr__res_high_po w=0.35 l=440 $ equal to the upper half, so MID is VDD/2
-XRL2 L1 L2 VSS sky130_fd_pr__res_high_po w=0.35 l=440 $ segment
-XRL3 L2 L3 VSS sky130_fd_pr__res_high_po w=0.35 l=440 $ segment
-XRL4 L3 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=440 $ segment
+XRL2 L1 L2 VSS sky130_fd_pr__res_high_po w=0.35 l=440 $ equal segment, so the halves match when interdigitated
+XRL3 L2 L3 VSS sky130_fd_pr__res_high_po w=0.35 l=440 $ equal segment, so the halves match when interdigitated
+XRL4 L3 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=440 $ equal segment, so the halves match when interdigitated
 
 * Upper ratio capacitor, 8 pF in four units
 XCU1 VDD MID sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ 2 pF unit, holds MID against latched-state loads
-XCU2 VDD MID sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ unit
-XCU3 VDD MID sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ unit
-XCU4 VDD MID sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ unit
+XCU2 VDD MID sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ equal 2 pF unit, so both sides of MID match
+XCU3 VDD MID sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ equal 2 pF unit, so both sides of MID match
+XCU4 VDD MID sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ equal 2 pF unit, so both sides of MID match
 
 * Lower ratio capacitor
 XCL1 MID VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ equal to the upper units, so a fast edge splits at VDD/2
-XCL2 MID VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ unit
-XCL3 MID VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ unit
-XCL4 MID VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ unit
+XCL2 MID VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ equal 2 pF unit, so both sides of MID match
+XCL3 MID VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ equal 2 pF unit, so both sides of MID match
+XCL4 MID VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ equal 2 pF unit, so both sides of MID match
 
 * MID wire to the cascode gates and ties
 CWMID MID VSS 60f $ estimated wire load

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit was drawn (R1 to R9), and a second
 reading of it gave two more cases (S1 and S2). Each finding is a concrete
 failing case. S1 and S2 were simulated on the plan's version of the circuit and
-bench, at fs_cold, before the fix went in. The last column names the bench or
+bench, at fs_cold, with ``signoff sim`` on the schematic netlists, before the
+fix went in. The last column names the bench or
 run that now covers the case. Every bench named here runs at all five corners
 in ``signoff run signoff/digrail.toml``.
 
