@@ -6,7 +6,7 @@ CONFIG := signoff/digrail.toml
 BENCH ?= esd
 CORNER ?= tt
 
-.PHONY: all setup test signoff sim ci clean
+.PHONY: all setup test signoff sim layout ci clean
 
 all: signoff
 
@@ -29,6 +29,14 @@ signoff: setup
 # One bench at one corner while designing
 sim: setup
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --out build/sim/$(BENCH)-$(CORNER)
+
+# Leaf layouts from the kit's device generators
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CELLS ?=
+
+layout:
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && CELLS="$(CELLS)" magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/digrail.tcl </dev/null
 
 ci:
 	bash .ci/run
