@@ -6,7 +6,7 @@ CONFIG := signoff/digrail.toml
 BENCH ?= esd
 CORNER ?= tt
 
-.PHONY: all setup test signoff sim layout ci clean
+.PHONY: all setup test signoff sim layout crossings ci clean
 
 all: signoff
 
@@ -29,6 +29,10 @@ signoff: setup
 # One bench at one corner while designing
 sim: setup
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --out build/sim/$(BENCH)-$(CORNER)
+
+# Block benches at the corner crossings, outside CI
+crossings: setup
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(VENV)/bin/python scripts/crossings.py
 
 # Leaf layouts from the kit's device generators
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

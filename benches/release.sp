@@ -14,7 +14,8 @@ Vsupply supply 0 3.3
 Rsupply supply pad 1
 
 * Two 100 ns pulses through 50 ohm, 10 us apart, sized so the clamp carries 1 A
-Vpulse source 0 pulse(0 75 1u 100p 100p 100n 10u)
+* The generator rests at the rail, so it draws no current from the powered pad between pulses.
+Vpulse source 0 pulse(3.3 75 1u 100p 100p 100n 10u)
 Rsource source pad 50
 
 .control

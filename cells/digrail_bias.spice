@@ -2,13 +2,13 @@
 
 .subckt digrail_bias VDD VSS MID
 
-* Upper divider half, four equal segments
+* Upper divider half, four equal segments, each drawn as eight 55 um pieces
 XRU1 VDD U1 VSS sky130_fd_pr__res_high_po w=0.35 l=440 $ four segments make a half of about 1.7 Mohm, under 1 uA at 3.3 V
 XRU2 U1 U2 VSS sky130_fd_pr__res_high_po w=0.35 l=440 $ segment, interdigitated with the lower half
 XRU3 U2 U3 VSS sky130_fd_pr__res_high_po w=0.35 l=440 $ equal segment, so the halves match when interdigitated
 XRU4 U3 MID VSS sky130_fd_pr__res_high_po w=0.35 l=440 $ equal segment, so the halves match when interdigitated
 
-* Lower divider half
+* Lower divider half, drawn the same way and interdigitated with the upper
 XRL1 MID L1 VSS sky130_fd_pr__res_high_po w=0.35 l=440 $ equal to the upper half, so MID is VDD/2
 XRL2 L1 L2 VSS sky130_fd_pr__res_high_po w=0.35 l=440 $ equal segment, so the halves match when interdigitated
 XRL3 L2 L3 VSS sky130_fd_pr__res_high_po w=0.35 l=440 $ equal segment, so the halves match when interdigitated
@@ -25,8 +25,5 @@ XCL1 MID VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ equal to the upper units, so
 XCL2 MID VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ equal 2 pF unit, so both sides of MID match
 XCL3 MID VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ equal 2 pF unit, so both sides of MID match
 XCL4 MID VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ equal 2 pF unit, so both sides of MID match
-
-* MID wire to the cascode gates and ties
-CWMID MID VSS 60f $ estimated wire load
 
 .ends digrail_bias

@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before any circuit was drawn (R1 to R9), and a second
-reading of it gave two more cases (S1 and S2). Each finding is a concrete
+reading of it gave two more cases (S1 and S2). A review of the first circuit
+and its benches gave C1 and C2. Each finding is a concrete
 failing case. S1 and S2 were simulated on the plan's version of the circuit and
 bench, at fs_cold, with ``signoff sim`` on the schematic netlists, before the
 fix went in. The last column names the bench or
@@ -102,3 +103,26 @@ in ``signoff run signoff/digrail.toml``.
      - The bench feeds 3.3 V through 1 ohm alone and fails unless the latch
        is still set just after the pulse.
      - release bench, release_latched row
+   * - C1
+     - The release bench's 50 ohm pulse source rested at 0 V, so it loaded
+       the powered pad with 65 mA between pulses and the rail idled at
+       3.235 V instead of the 3.3 V that the release row names.
+     - misses a row (wrong condition)
+     - The generator rests at 3.3 V and pulses to 75 V, so it draws no
+       current from the pad between pulses. The bench still fails when
+       the clamp current stays under 0.9 A or the latch is not set.
+     - release bench at every corner in
+       ``signoff run signoff/digrail.toml`` (release_settle,
+       release_ringing, release_latched, release_idle)
+   * - C2
+     - On the 100 ps edge of the unpowered 1 A pulse at tt the pad
+       overshoots to 9.8 V, stays above 8 V for 0.13 ns and above 4.5 V
+       for about 1 ns, while VG1 takes about 1.5 ns to reach the rail. A
+       stacked 1.8 V circuit on the same rail sees this.
+     - margin risk
+     - No limit applies, and ngspice has no breakdown, so the source and
+       the rail capacitance set the first nanosecond. The peak (vpeak_v)
+       and the time above 8 V (t8_ns) of the extracted run are printed in
+       the README's results.
+     - esd bench on the extracted netlists in
+       ``signoff run signoff/digrail_layout.toml`` (esd_clamp_drawn)

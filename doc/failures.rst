@@ -48,3 +48,12 @@ With REL charged from BL, as first planned, REL stopped at 0.43 V at fs_cold
 while the latched clamp held the rail near 2.1 V, and the clamp carried 1.1 A
 for the whole 10 us between pulses. REL now charges from VG1, and the clamp
 releases 1.3 us after the pulse at fs_cold.
+
+Release glitch taken for the second pulse
+-----------------------------------------
+In a crossing run, three of 20 mismatch samples at ss and -40 C reported that the
+rail current never settled. The clamp current had crossed 0.5 A again for
+2 ns as the latch let go, and the release figures took that crossing for the
+start of the second pulse, so the settling window closed before the clamp
+had released. The second pulse is now the first crossing at least half a
+period after the first, and the synthetic case ``release_blip`` covers it.

@@ -230,7 +230,10 @@ def release(folder):
         raise MeasureError(f"release.txt: i(vmeter) never rises through {RELEASE_TRIGGER_A} A")
     start = rises[0]
     end = start + RELEASE_PULSE
-    later = [rise for rise in rises if rise > end]
+
+    # Take the second pulse from half a period on, since the clamp current can cross 0.5 A
+    # again for a few nanoseconds as the latch lets go.
+    later = [rise for rise in rises if rise > start + RELEASE_PERIOD / 2]
     if later:
         second_start = later[0]
     else:

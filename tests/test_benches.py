@@ -66,6 +66,7 @@ CASES = [
     ("static", "static_last", STATIC),
     ("release", "release", RELEASE),
     ("release", "release_rebounds", RELEASE_REBOUNDS),
+    ("release", "release_blip", RELEASE),
     ("powerup", "powerup", POWERUP),
     ("powerup500", "powerup500", POWERUP500),
     ("oxide", "oxide_first", dict(vmax_v=1.95, **OXIDE_OFFSETS)),

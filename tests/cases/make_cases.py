@@ -288,10 +288,14 @@ def broken_static_cases(writer):
     writer.log("static_bad_header")
 
 
-def release_case(writer, case, first_scale=1.0, second_scale=1.0, latched=True, rail_tail="settles"):
+def release_case(writer, case, first_scale=1.0, second_scale=1.0, latched=True, rail_tail="settles", blip=False):
     """Two clamp pulses starting at 1.001 us and 11.001 us."""
     writer.folder(case)
     first = [(1.002, 1.0), (1.05, 1.2), (1.1, 1.0), (1.15, 1.5), (1.2, 1.0), (2.9, 1.0)]
+
+    # Clamp current crossing 0.5 A again for 2 ns as the latch lets go
+    if blip:
+        first += [(2.95, 0.3), (2.951, 0.7), (2.953, 0.7), (2.954, 0.3)]
     second = [(11.002, 1.0), (11.05, 1.1), (11.1, 0.8)]
     clamp = ([(0, 0), (1.0, 0)] + [(time, value * first_scale) for time, value in first] + [(3.0, 0), (11.0, 0)]
              + [(time, value * second_scale) for time, value in second] + [(11.2, 0), (12, 0)])
@@ -440,6 +444,7 @@ def main():
     release_case(writer, "release_low_clamp", first_scale=0.6)
     release_case(writer, "release_no_latch", latched=False)
     release_case(writer, "release_no_second", second_scale=0.3)
+    release_case(writer, "release_blip", blip=True)
 
     powerup_case(writer, "powerup", "powerup", 1.0, worst_first=True)
     powerup_case(writer, "powerup500", "powerup500", 0.5, worst_first=False)
