@@ -3,10 +3,11 @@
 PYTHON ?= python3
 VENV := build/venv
 CONFIG := signoff/digrail.toml
+CONFIGS := signoff/digrail.toml signoff/digrail_layout.toml
 BENCH ?= esd
 CORNER ?= tt
 
-.PHONY: all setup test signoff sim layout crossings ci clean
+.PHONY: all setup test signoff sim layout layout-plot crossings ci clean
 
 all: signoff
 
@@ -23,8 +24,10 @@ test: setup
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(VENV)/bin/python -m pytest -v tests
 
 # Every bench at every corner, judged against the specification
-signoff: setup
-	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run $(CONFIG)
+signoff: setup layout
+	status=0; for config in $(CONFIGS); do \
+	    PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run $$config || status=$$?; \
+	done; exit $$status
 
 # One bench at one corner while designing
 sim: setup
@@ -38,9 +41,14 @@ crossings: setup
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS ?=
 
+# Magic runs in an empty folder, so no cell left from an earlier run is read back
 layout:
-	rm -rf build/layout && mkdir -p build/layout
-	cd build/layout && CELLS="$(CELLS)" magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/digrail.tcl </dev/null
+	rm -rf build/layout/work && mkdir -p build/layout/work
+	cd build/layout/work && CELLS="$(CELLS)" magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/digrail.tcl </dev/null
+
+# Picture of the assembly for the documents
+layout-plot: layout
+	python3 scripts/layout_plot.py
 
 ci:
 	bash .ci/run

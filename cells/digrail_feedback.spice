@@ -6,7 +6,7 @@
 XND VG1 VG1 TRIGL VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds TRIGL one threshold below VG1 against the detector resistor
 
 * Release shunt
-XNS VG1 REL VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=40 nf=4 ad=5.8 as=8.7 pd=44.6 ps=66.9 $ overcomes stage 2 once REL nears VG1, at every corner
+XNS VG1 REL VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=40 nf=4 ad=6.6 as=9.5 pd=41.32 ps=61.9 $ overcomes stage 2 once REL nears VG1, at every corner
 
 * Release timer
 XRR VG1 REL VSS sky130_fd_pr__res_high_po w=0.35 l=800 $ 740 kohm

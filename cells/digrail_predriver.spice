@@ -8,13 +8,13 @@ XN1C A MID AL AL sky130_fd_pr__nfet_01v8 l=0.15 w=3 ad=0.87 as=0.87 pd=6.58 ps=6
 XN1 AL TRIGL VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ trigger input, 3 um puts the trip point at 0.75 to 0.85 V
 
 * Stage 2 inverter
-XP2 BH A VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=60 nf=6 ad=5.8 as=8.7 pd=61.8 ps=82.4 $ charges both clamp gates, about 7 pF, within 10 ns
-XP2C VG1 MID BH BH sky130_fd_pr__pfet_01v8 l=0.15 w=60 nf=6 ad=5.8 as=8.7 pd=61.8 ps=82.4 $ cascode, own n-well on BH
-XN2C VG1 MID BL BL sky130_fd_pr__nfet_01v8 l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=12.9 ps=25.8 $ cascode, in deep n-well, holds VG1 low through bounce
-XN2 BL AL VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=12.9 ps=25.8 $ pull-down, on while AL idles at MID
+XP2 BH A VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=60 nf=6 ad=9.9 as=12.8 pd=61.98 ps=82.56 $ charges both clamp gates, about 7 pF, within 10 ns
+XP2C VG1 MID BH BH sky130_fd_pr__pfet_01v8 l=0.15 w=60 nf=6 ad=9.9 as=12.8 pd=61.98 ps=82.56 $ cascode, own n-well on BH
+XN2C VG1 MID BL BL sky130_fd_pr__nfet_01v8 l=0.15 w=10 nf=2 ad=1.65 as=3.1 pd=10.66 ps=21.24 $ cascode, in deep n-well, holds VG1 low through bounce
+XN2 BL AL VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=10 nf=2 ad=1.65 as=3.1 pd=10.66 ps=21.24 $ pull-down, on while AL idles at MID
 
 * Upper clamp gate
-XPD VG2 VG2 VG1 VDD sky130_fd_pr__pfet_01v8 l=0.15 w=40 nf=4 ad=5.8 as=8.7 pd=44.6 ps=66.9 $ diode lifts VG2 to VG1 less one threshold
+XPD VG2 VG2 VG1 VDD sky130_fd_pr__pfet_01v8 l=0.15 w=40 nf=4 ad=6.6 as=9.5 pd=41.32 ps=61.9 $ diode lifts VG2 to VG1 less one threshold
 XPS VG2 VG1 MID VG2 sky130_fd_pr__pfet_01v8 l=0.15 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ holds VG2 at MID in idle, opens as VG1 rises
 
 * Idle ties to MID

@@ -45,3 +45,78 @@ proc finish {name folder} {
     gds write $folder/$name.gds
     puts "layout: wrote $folder/$name.gds"
 }
+
+# Size of a cell in micrometres
+proc cell_size {name} {
+    load $name -silent
+    select top cell
+    set bbox [box values]
+    select clear
+    return [lmap value $bbox {expr {$value / 200.0}}]
+}
+
+# Print the size and area of a cell
+proc report_size {name} {
+    lassign [cell_size $name] x0 y0 x1 y1
+    set width [expr {$x1 - $x0}]
+    set height [expr {$y1 - $y0}]
+    puts [format "layout: %s is %.2f x %.2f um, %.0f um2" $name $width $height [expr {$width * $height}]]
+}
+
+# Place an instance of a drawn cell with its lower left corner at x y
+proc place_cell {name x y} {
+    lassign [cell_size $name] x0 y0 x1 y1
+    load digrail -silent
+    box values [um [expr {$x - $x0}]] [um [expr {$y - $y0}]] [um [expr {$x - $x0}]] [um [expr {$y - $y0}]]
+    getcell $name
+    select clear
+    return [list [expr {$x1 - $x0}] [expr {$y1 - $y0}]]
+}
+
+# Divider with the core blocks above it, clamp beside them
+proc draw_assembly {} {
+    set gap 5.0
+    lassign [place_cell digrail_bias 0 0] bias_width bias_height
+    set x 0.0
+    set y [expr {$bias_height + $gap}]
+    foreach name {digrail_detector digrail_predriver digrail_feedback} {
+        lassign [place_cell $name $x $y] width height
+        set x [expr {$x + $width + $gap}]
+    }
+    place_cell digrail_clamp [expr {$bias_width + $gap}] 0
+}
+
+# Extract a drawn cell with its parallel devices merged
+# Fingers that share every terminal and size become one device with M, which
+# keeps the netlist exact and cuts the simulation time of a wide array. The
+# cell is flattened first, as for sign-off, so that wells joined across
+# generator cells are seen whole.
+proc extract_merged {name folder schematic} {
+    load $name -silent
+    flatten ${name}_flat
+    load ${name}_flat -silent
+    extract no resistance
+    extract all
+    ext2spice lvs
+    ext2spice hierarchy off
+    ext2spice subcircuit top on
+    ext2spice cthresh 0
+    ext2spice merge aggressive
+    ext2spice -o $folder/$name.spice
+
+    # Name and port order of the schematic
+    set handle [open $schematic]
+    regexp -line -nocase "^\\.subckt\\s+$name\\s+(.*)$" [read $handle] -> ports
+    close $handle
+    set handle [open $folder/$name.spice]
+    set netlist [read $handle]
+    close $handle
+    regexp -line -nocase "^\\.subckt\\s+${name}_flat\\s+(.*)$" $netlist line drawn
+    if {[lsort [string toupper $drawn]] ne [lsort [string toupper $ports]]} {
+        error "extracted ports of $name ($drawn) differ from the schematic's ($ports)"
+    }
+    set handle [open $folder/$name.spice w]
+    puts -nonewline $handle [string map [list $line ".subckt $name [string trim $ports]"] $netlist]
+    close $handle
+    puts "layout: extracted $folder/$name.spice"
+}

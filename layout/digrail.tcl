@@ -1,6 +1,7 @@
 # Digrail layout
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+set output [file dirname [pwd]]
 source $root/layout/common.tcl
 foreach part {clamp bias core} {
     if {[file exists $root/layout/$part.tcl]} {
@@ -9,7 +10,8 @@ foreach part {clamp bias core} {
 }
 
 # Cells to draw, all by default
-set cells {digrail_clamp digrail_bias digrail_detector digrail_predriver digrail_feedback}
+set leaves {digrail_clamp digrail_bias digrail_detector digrail_predriver digrail_feedback}
+set cells $leaves
 if {[info exists env(CELLS)] && $env(CELLS) ne ""} {
     set cells $env(CELLS)
 }
@@ -19,6 +21,20 @@ foreach cell $cells {
     puts "layout: drawing $cell"
     open_cell $cell
     draw_$cell
-    finish $cell [pwd]
+    finish $cell $output
+}
+
+# Clamp netlist with its 960 fingers merged
+if {"digrail_clamp" in $cells} {
+    extract_merged digrail_clamp $output $root/cells/digrail_clamp.spice
+}
+
+# Assembly of all five leaves
+if {$cells eq $leaves} {
+    puts "layout: placing the assembly digrail"
+    open_cell digrail
+    draw_assembly
+    finish digrail $output
+    report_size digrail
 }
 quit -noprompt

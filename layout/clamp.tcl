@@ -1,0 +1,240 @@
+# Clamp finger array
+
+# Finger rows
+set clamp_device sky130_fd_pr__nfet_01v8
+set clamp_finger_width 5.0
+set clamp_fingers 120
+set clamp_rows 4
+
+# Pitches of the kit's generator at l = 0.15
+set clamp_finger_pitch 0.48
+set clamp_row_height 5.88
+set clamp_row_pitch 6.09
+
+# Tap band width
+set clamp_band 0.53
+
+# Power buses
+# The kit's standard-cell technology LEF (sky130_fd_sc_hd) rates metal3 at
+# 6.8 mA/um of average DC current at a 90 C junction. ESD Design for Analog
+# Circuits (Vashchenko and Shibkov), section 4.2.1.6, takes 40 times the DC
+# rating as the safe density for an ESD pulse of about 100 ns, which gives
+# 272 mA/um. The book calls the factor a rule of thumb to confirm for each
+# process, and this project has not measured it on this kit. A 1 A pulse
+# then needs 3.7 um of metal3, so every bus here is at least 5 um wide.
+set clamp_bus_width 5.0
+
+# Straight tap band with contacts and first metal
+proc clamp_tap_band {diffusion contact x0 y0 x1 y1 {inset 0.18}} {
+    rect $diffusion $x0 $y0 $x1 $y1
+    rect locali [expr {$x0 + 0.1}] [expr {$y0 + 0.1}] [expr {$x1 - 0.1}] [expr {$y1 - 0.1}]
+    rect metal1 [expr {$x0 + 0.1}] [expr {$y0 + 0.1}] [expr {$x1 - 0.1}] [expr {$y1 - 0.1}]
+
+    if {$x1 - $x0 >= $y1 - $y0} {
+        set middle [expr {($y0 + $y1) / 2.0}]
+        set box [list [expr {$x0 + $inset}] [expr {$middle - 0.085}] [expr {$x1 - $inset}] [expr {$middle + 0.085}]]
+    } else {
+        set middle [expr {($x0 + $x1) / 2.0}]
+        set box [list [expr {$middle - 0.085}] [expr {$y0 + $inset}] [expr {$middle + 0.085}] [expr {$y1 - $inset}]]
+    }
+    rect $contact {*}$box
+    rect mcon {*}$box
+}
+
+# Tap ring inside an outer rectangle
+# The side contacts stop short of the corners, so that no contact array bends.
+proc clamp_tap_ring {diffusion contact x0 y0 x1 y1} {
+    global clamp_band
+    set corner [expr {$clamp_band + 0.2}]
+    clamp_tap_band $diffusion $contact $x0 $y0 $x1 [expr {$y0 + $clamp_band}]
+    clamp_tap_band $diffusion $contact $x0 [expr {$y1 - $clamp_band}] $x1 $y1
+    clamp_tap_band $diffusion $contact $x0 $y0 [expr {$x0 + $clamp_band}] $y1 $corner
+    clamp_tap_band $diffusion $contact [expr {$x1 - $clamp_band}] $y0 $x1 $y1 $corner
+}
+
+# Centre of one source or drain strip
+proc clamp_strip_centre {index} {
+    global clamp_finger_pitch
+    return [expr {0.145 + $index * $clamp_finger_pitch}]
+}
+
+# One device of clamp_rows rows with its gate buses and straps
+# Even strips are the source and odd strips the drain. The source strap lies
+# over the lower half of each row and the drain strap over the upper half.
+# Returns the lower edges of the rows.
+proc clamp_device_block {name y width} {
+    global clamp_device clamp_finger_width clamp_fingers clamp_rows
+    global clamp_row_height clamp_row_pitch
+
+    # Finger rows
+    set rows {}
+    for {set row 0} {$row < $clamp_rows} {incr row} {
+        set bottom [expr {$y + $row * $clamp_row_pitch}]
+        place ${name}$row $clamp_device 0 $bottom \
+            w $clamp_finger_width l 0.15 nf $clamp_fingers m 1 guard 0
+        lappend rows $bottom
+    }
+    set top [expr {[lindex $rows end] + $clamp_row_height}]
+
+    # Gate strips over the poly contacts
+    rect metal1 -0.62 [expr {$y - 0.2}] [expr {$width + 0.62}] [expr {$y + 0.28}]
+    for {set row 1} {$row < $clamp_rows} {incr row} {
+        set bottom [lindex $rows $row]
+        rect metal1 -0.62 [expr {$bottom - $clamp_row_pitch + 5.6}] [expr {$width + 0.62}] [expr {$bottom + 0.28}]
+    }
+    rect metal1 -0.62 [expr {$top - 0.28}] [expr {$width + 0.62}] [expr {$top + 0.2}]
+
+    # Gate buses at both ends of the rows
+    rect metal1 -0.62 [expr {$y - 0.2}] -0.16 [expr {$top + 0.2}]
+    rect metal1 [expr {$width + 0.16}] [expr {$y - 0.2}] [expr {$width + 0.62}] [expr {$top + 0.2}]
+
+    # Source and drain straps
+    foreach bottom $rows {
+        rect metal2 0 [expr {$bottom + 0.15}] $width [expr {$bottom + 2.85}]
+        rect metal2 0 [expr {$bottom + 3.15}] $width [expr {$bottom + 5.94}]
+        for {set index 0} {$index <= $clamp_fingers} {incr index} {
+            set centre [clamp_strip_centre $index]
+            if {$index % 2 == 0} {
+                set span [list [expr {$bottom + 0.54}] [expr {$bottom + 2.75}]]
+            } else {
+                set span [list [expr {$bottom + 3.25}] [expr {$bottom + 5.34}]]
+            }
+            lassign $span y0 y1
+
+            # The strip is narrower than the via, so widen it past both ends
+            rect metal1 [expr {$centre - 0.13}] [expr {$y0 - 0.03}] [expr {$centre + 0.13}] [expr {$y1 + 0.03}]
+            rect via1 [expr {$centre - 0.13}] $y0 [expr {$centre + 0.13}] $y1
+        }
+    }
+    return $rows
+}
+
+# Comb of metal3 columns between a lower and an upper bus
+# Columns alternate, lower net first. Each column takes via2 to the straps of
+# its own net that it crosses. Straps are given as lists of y0 y1.
+proc clamp_comb {width pairs low_top high_bottom low_straps high_straps} {
+    set gap 0.4
+    set count [expr {2 * $pairs}]
+    set column [expr {($width - ($count - 1) * $gap) / $count}]
+    for {set index 0} {$index < $count} {incr index} {
+        set x0 [expr {$index * ($column + $gap)}]
+        set x1 [expr {$x0 + $column}]
+        if {$index % 2 == 0} {
+            set straps $low_straps
+            set y0 [expr {$low_top - 0.1}]
+            set y1 [lindex $low_straps end end]
+        } else {
+            set straps $high_straps
+            set y0 [lindex $high_straps 0 0]
+            set y1 [expr {$high_bottom + 0.1}]
+        }
+        rect metal3 $x0 $y0 $x1 $y1
+        foreach strap $straps {
+            rect via2 [expr {$x0 + 0.1}] [expr {[lindex $strap 0] + 0.1}] [expr {$x1 - 0.1}] [expr {[lindex $strap 1] - 0.1}]
+        }
+    }
+}
+
+# Clamp cell
+proc draw_digrail_clamp {} {
+    global clamp_fingers clamp_finger_pitch clamp_row_height clamp_row_pitch
+    global clamp_rows clamp_band clamp_bus_width
+
+    set width [expr {$clamp_fingers * $clamp_finger_pitch + 0.29}]
+    set height [expr {($clamp_rows - 1) * $clamp_row_pitch + $clamp_row_height}]
+
+    # Vertical plan
+    # The generator drops each new instance with its corner at the origin and
+    # refuses to drop it onto an equal one, so no row sits at the origin.
+    set lower_bottom [expr {$clamp_bus_width - 2.75}]
+    set lower_top [expr {$lower_bottom + $height}]
+    set upper_bottom [expr {$lower_top + 4.15}]
+    set upper_top [expr {$upper_bottom + $height}]
+    set left -4.03
+    set right [expr {$width + 4.03}]
+    set bottom [expr {$lower_bottom + 2.75 - $clamp_bus_width}]
+    set top [expr {$upper_top + 3.63}]
+
+    # Lower device
+    set lower_rows [clamp_device_block XML $lower_bottom $width]
+
+    # Upper device
+    set upper_rows [clamp_device_block XMU $upper_bottom $width]
+
+    # Body ring of the upper device on X
+    # Magic rebuilds this p-well from the diffusion when it reads the GDS and
+    # bridges gaps under 1.1 um only, so the rows and this ring stay closer.
+    clamp_tap_ring psd psc -1.45 [expr {$upper_bottom - 1.05}] [expr {$width + 1.45}] [expr {$upper_top + 1.05}]
+
+    # Deep n-well and its n-well ring on VDD
+    set inner [list -1.75 [expr {$upper_bottom - 1.35}] [expr {$width + 1.75}] [expr {$upper_top + 1.35}]]
+    set outer [list -3.2 [expr {$upper_bottom - 2.8}] [expr {$width + 3.2}] [expr {$upper_top + 2.8}]]
+    lassign $inner ix0 iy0 ix1 iy1
+    lassign $outer ox0 oy0 ox1 oy1
+    rect dnwell [expr {$ix0 - 1.03}] [expr {$iy0 - 1.03}] [expr {$ix1 + 1.03}] [expr {$iy1 + 1.03}]
+    rect nwell $ox0 $oy0 $ox1 $iy0
+    rect nwell $ox0 $iy1 $ox1 $oy1
+    rect nwell $ox0 $iy0 $ix0 $iy1
+    rect nwell $ix1 $iy0 $ox1 $iy1
+    clamp_tap_ring nsd nsc -2.74 [expr {$upper_bottom - 2.34}] [expr {$width + 2.74}] [expr {$upper_top + 2.34}]
+
+    # Substrate guard ring on VSS, with a band between the two devices
+    clamp_tap_ring psd psc $left [expr {$lower_bottom - 1.05}] $right $top
+    set corner [expr {$clamp_band + 0.2}]
+    clamp_tap_band psd psc $left [expr {$upper_bottom - 3.63}] $right [expr {$upper_bottom - 3.1}] $corner
+
+    # Strap positions
+    foreach part {lower upper} {
+        set ${part}_sources {}
+        set ${part}_drains {}
+        foreach row [set ${part}_rows] {
+            lappend ${part}_sources [list [expr {$row + 0.15}] [expr {$row + 2.85}]]
+            lappend ${part}_drains [list [expr {$row + 3.15}] [expr {$row + 5.94}]]
+        }
+    }
+
+    # Bus edges over the outer straps
+    set vssc_top [expr {$lower_bottom + 2.75}]
+    set x_bottom [expr {[lindex $lower_rows end] + 3.25}]
+    set x_top [expr {$upper_bottom + 2.75}]
+    set vdd_bottom [expr {[lindex $upper_rows end] + 3.25}]
+
+    # Body ring of the upper device to X
+    rect metal2 0 [expr {$upper_bottom - 1.0}] $width [expr {$upper_bottom + 0.15}]
+    rect via1 0 [expr {$upper_bottom - 0.915}] $width [expr {$upper_bottom - 0.655}]
+
+    # N-well ring to VDD
+    rect metal2 0 [expr {$upper_top - 0.1}] $width [expr {$upper_top + 2.34}]
+    rect via1 0 [expr {$upper_top + 1.945}] $width [expr {$upper_top + 2.205}]
+
+    # Buses
+    rect metal3 $left $bottom $right $vssc_top
+    rect metal3 $left $x_bottom $right $x_top
+    rect metal3 $left $vdd_bottom $right $top
+
+    # Bus vias to the outer straps
+    rect via2 0.1 [expr {$lower_bottom + 0.25}] [expr {$width - 0.1}] [expr {$vssc_top - 0.1}]
+    rect via2 0.1 [expr {$x_bottom + 0.1}] [expr {$width - 0.1}] [expr {[lindex $lower_drains end 1] - 0.1}]
+    rect via2 0.1 [expr {$upper_bottom - 0.9}] [expr {$width - 0.1}] [expr {$x_top - 0.1}]
+    rect via2 0.1 [expr {$vdd_bottom + 0.1}] [expr {$width - 0.1}] [expr {$upper_top + 2.24}]
+
+    # Combs over the inner straps
+    clamp_comb $width 10 $vssc_top $x_bottom [lrange $lower_sources 1 end] [lrange $lower_drains 0 end-1]
+    clamp_comb $width 10 $x_top $vdd_bottom [lrange $upper_sources 1 end] [lrange $upper_drains 0 end-1]
+
+    # Gate feeds across the rings
+    set middle [expr {$clamp_rows / 2}]
+    foreach {net rows} [list VG1 $lower_rows VG2 $upper_rows] {
+        set y0 [expr {[lindex $rows $middle] - $clamp_row_pitch + 5.6}]
+        set y1 [expr {[lindex $rows $middle] + 0.28}]
+        rect metal2 $left $y0 -0.16 $y1
+        rect via1 -0.62 [expr {$y0 + 0.05}] -0.16 [expr {$y1 - 0.05}]
+        pin $net metal2 $left $y0 [expr {$left + 1.0}] $y1
+    }
+
+    # Ports
+    pin VDD metal3 $left $vdd_bottom [expr {$left + 2.0}] $top
+    pin VSSC metal3 $left $bottom [expr {$left + 2.0}] $vssc_top
+    pin X metal3 $left $x_bottom [expr {$left + 2.0}] $x_top
+    pin VSS metal1 [expr {$left + 0.1}] [expr {$lower_bottom + 2.0}] [expr {$left + 0.43}] [expr {$lower_bottom + 4.0}]
+}

@@ -1,0 +1,437 @@
+# Detector, predriver and feedback layouts
+
+# Metals below and above each contact type
+set core_contact_layers {
+    mcon {locali metal1}
+    via1 {metal1 metal2}
+    via2 {metal2 metal3}
+    via3 {metal3 metal4}
+}
+
+# Paint one contact with its two metals around it
+proc core_contact {type x0 y0 x1 y1} {
+    global core_contact_layers
+    set margin 0.1
+    foreach layer [dict get $core_contact_layers $type] {
+        rect $layer [expr {$x0 - $margin}] [expr {$y0 - $margin}] \
+            [expr {$x1 + $margin}] [expr {$y1 + $margin}]
+    }
+    rect $type $x0 $y0 $x1 $y1
+}
+
+# Stack contacts from one metal up to another
+proc core_stack {from to x0 y0 x1 y1} {
+    set order {mcon via1 via2 via3}
+    set levels {locali metal1 metal2 metal3 metal4}
+    set first [lsearch $levels $from]
+    set last [lsearch $levels $to]
+    for {set level $first} {$level < $last} {incr level} {
+        core_contact [lindex $order $level] $x0 $y0 $x1 $y1
+    }
+}
+
+# Minimum via1 centred on a point, metal1 taller than the cut
+proc core_via1 {x y} {
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+# Minimum via2 centred on a point
+proc core_via2 {x y} {
+    rect metal2 [expr {$x - 0.185}] [expr {$y - 0.185}] [expr {$x + 0.185}] [expr {$y + 0.185}]
+    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+# Vertical metal3 riser between two heights
+proc core_riser {x ya yb} {
+    set low [expr {min($ya, $yb) - 0.2}]
+    set high [expr {max($ya, $yb) + 0.2}]
+    rect metal3 [expr {$x - 0.2}] $low [expr {$x + 0.2}] $high
+}
+
+# Horizontal metal2 bar between two points
+proc core_bar {xa xb y} {
+    set low [expr {min($xa, $xb) - 0.2}]
+    set high [expr {max($xa, $xb) + 0.2}]
+    rect metal2 $low [expr {$y - 0.2}] $high [expr {$y + 0.2}]
+}
+
+# Place a MOS device and return its geometry
+#
+# The offsets below are those of the kit generator with its guard ring. Where
+# fingers are shorter than 0.26 um, it contacts the gates alternately below
+# and above the diffusion, starting below.
+proc core_mos {instance device x y w l nf} {
+    lassign [place $instance sky130_fd_pr__$device $x $y w $w l $l nf $nf] x0 y0 x1 y1
+    set pitch [expr {$l + 0.33}]
+
+    # Source and drain stripes, left to right
+    set stripes {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        lappend stripes [expr {$x0 + 0.835 + $k * $pitch}]
+    }
+
+    # Diffusion and gate pad heights
+    if {[string match p* $device]} {
+        set bottom 1.095
+        set topgap 0.205
+    } else {
+        set bottom 1.05
+        set topgap 0.16
+    }
+    set high [expr {$y0 + $bottom + $w + $topgap + 0.115}]
+    set low [expr {$y0 + 0.775}]
+
+    # Gate fingers with their pads
+    set lower {}
+    set upper {}
+    for {set k 0} {$k < $nf} {incr k} {
+        set centre [expr {$x0 + 0.835 + ($k + 0.5) * $pitch}]
+        if {$nf == 1 || $k % 2 == 0} {
+            lappend lower $centre
+        }
+        if {$nf == 1 || $k % 2 == 1} {
+            lappend upper $centre
+        }
+    }
+    return [dict create x0 $x0 y0 $y0 x1 $x1 y1 $y1 stripes $stripes \
+        low $low high $high lower $lower upper $upper nf $nf]
+}
+
+# Join the gate pads on one side and bring them to metal2 at the left edge
+proc core_gate {mos side} {
+    set x0 [dict get $mos x0]
+    set y [dict get $mos $side]
+    set pads [dict get $mos [expr {$side eq "low" ? "lower" : "upper"}]]
+    rect metal1 [expr {$x0 + 0.05}] [expr {$y - 0.115}] [lindex $pads end] [expr {$y + 0.115}]
+    core_via1 [expr {$x0 + 0.18}] $y
+
+    # A single finger's unused pad is below the metal1 area minimum, so lengthen it too
+    if {[dict get $mos nf] == 1} {
+        set other [dict get $mos [expr {$side eq "low" ? "high" : "low"}]]
+        rect metal1 [expr {$x0 + 0.05}] [expr {$other - 0.115}] [lindex $pads end] [expr {$other + 0.115}]
+    }
+    return [list [expr {$x0 + 0.18}] $y]
+}
+
+# Tie the guard ring to the leftmost stripe in local interconnect
+proc core_tie {mos ya yb} {
+    set x0 [dict get $mos x0]
+    set y0 [dict get $mos y0]
+    rect locali [expr {$x0 + 0.18}] [expr {$y0 + $ya}] [expr {$x0 + 0.92}] [expr {$y0 + $yb}]
+}
+
+# Bring stripes of one terminal to a metal2 bar at a height above the device origin
+proc core_strap {mos indices y {reach {}}} {
+    set y [expr {[dict get $mos y0] + $y}]
+    set stripes [dict get $mos stripes]
+    set xs {}
+    foreach k $indices {
+        set x [lindex $stripes $k]
+        core_via1 $x $y
+        lappend xs $x
+    }
+    foreach x $reach {
+        lappend xs $x
+    }
+    core_bar [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $y
+    return $y
+}
+
+# RC detector
+proc draw_digrail_detector {} {
+
+    # Resistor in four legs, both ends at the bottom
+    set resistor [place XRD sky130_fd_pr__res_high_po_0p69 0.5 0 \
+        w 0.69 l 14.86 nx 4 snake 1]
+    lassign $resistor rx0 ry0 rx1 ry1
+
+    # Capacitor above the resistor ends
+    set capacitor [place XCD sky130_fd_pr__cap_mim_m3_1 0 2.0 w 22 l 22]
+    lassign $capacitor cx0 cy0 cx1 cy1
+
+    # Resistor end to the bottom plate
+    set ax0 [expr {$rx0 + 0.83}]
+    set ax1 [expr {$rx0 + 1.52}]
+    rect metal3 [expr {$ax0 - 0.4}] 0.4 [expr {$ax1 + 0.4}] $cy0
+    core_stack locali metal3 $ax0 0.95 $ax1 1.55
+
+    # Resistor end to the guard ring
+    set bx0 [expr {$rx1 - 1.52}]
+    set bx1 [expr {$rx1 - 0.83}]
+    rect locali $bx0 [expr {$ry0 + 0.18}] $bx1 [expr {$ry0 + 2.99}]
+
+    # Ports
+    core_stack locali metal1 [expr {$bx1 + 0.6}] [expr {$ry0 + 0.18}] \
+        [expr {$bx1 + 1.6}] [expr {$ry0 + 0.35}]
+    pin VSS metal1 [expr {$bx1 + 0.5}] [expr {$ry0 + 0.08}] \
+        [expr {$bx1 + 1.7}] [expr {$ry0 + 0.45}]
+    pin TRIGL metal3 [expr {$ax0 - 0.4}] 0.4 [expr {$ax1 + 0.4}] $cy0
+    pin VDD metal4 [expr {$cx0 + 2}] [expr {$cy0 + 2}] \
+        [expr {$cx0 + 20}] [expr {$cy0 + 20}]
+}
+
+# Stacked predriver
+#
+# The deep n-well block on top holds the PMOS devices on VDD and the three
+# isolated p-well pockets. The separate n-wells and the substrate NMOS
+# devices sit in the lower row. Terminals rise on metal3 to one metal2
+# track per net in the channel between the rows.
+proc draw_digrail_predriver {} {
+    set lowtop 12.2
+    set uptop [expr {$lowtop + 7.0}]
+    set tracks {VG1 AL BL BH MID VG2 A}
+    set ports {MID VG1 VG2 A AL BL}
+
+    # Upper row in the deep n-well
+    set p1 [core_mos XP1 pfet_01v8 1.0 $uptop 1 0.5 1]
+    set p2 [core_mos XP2 pfet_01v8 3.96 $uptop 10 0.15 6]
+    set pd [core_mos XPD pfet_01v8 9.01 $uptop 10 0.15 4]
+    set n1c [core_mos XN1C nfet_01v8 14.04 $uptop 3 0.15 1]
+    set nbh [core_mos XNBH nfet_01v8 17.59 $uptop 0.42 1 1]
+    set n2c [core_mos XN2C nfet_01v8 21.99 $uptop 5 0.15 2]
+
+    # Lower row, tops aligned
+    set p2c [core_mos XP2C pfet_01v8 1.0 [expr {$lowtop - 12.19}] 10 0.15 6]
+    set ps [core_mos XPS pfet_01v8 7.15 [expr {$lowtop - 6.19}] 4 0.15 1]
+    set pal [core_mos XPAL pfet_01v8 10.53 [expr {$lowtop - 2.61}] 0.42 1 1]
+    set px [core_mos XPX pfet_01v8 14.99 [expr {$lowtop - 2.61}] 0.42 1 1]
+    set n1 [core_mos XN1 nfet_01v8 18.55 [expr {$lowtop - 5.1}] 3 0.15 1]
+    set n2 [core_mos XN2 nfet_01v8 21.16 [expr {$lowtop - 7.1}] 5 0.15 2]
+
+    # Deep n-well with its n-well ring and the pocket holes
+    set wellbottom [expr {$uptop - 1.33}]
+    set welltop [expr {$uptop + 12.19}]
+    rect dnwell 0.5 $wellbottom 25.95 $welltop
+    rect nwell 0.1 [expr {$wellbottom - 0.4}] 26.35 [expr {$welltop + 0.4}]
+    foreach pocket [list $n1c $nbh $n2c] {
+        box values [um [expr {[dict get $pocket x0] - 0.3}]] [um [expr {[dict get $pocket y0] - 0.3}]] \
+            [um [expr {[dict get $pocket x1] + 0.3}]] [um [expr {[dict get $pocket y1] + 0.3}]]
+        erase nwell
+    }
+
+    # Shared n-well of the two MID ties
+    rect nwell [dict get $pal x0] [dict get $pal y0] [dict get $px x1] [dict get $px y1]
+
+    # Rails
+    set vddrail [expr {$welltop + 0.5}]
+    set vssrail [expr {[dict get $n2 y0] - 0.4}]
+
+    # Terminal accesses as net, x, y
+    set access {}
+
+    # XP1, load of stage 1
+    lappend access MID {*}[core_gate $p1 low]
+    set y [core_strap $p1 0 1.595]
+    lappend access VDD [lindex [dict get $p1 stripes] 0] $y
+    set y [core_strap $p1 1 1.595]
+    lappend access A [lindex [dict get $p1 stripes] 1] $y
+    core_tie $p1 1.2 1.45
+
+    # XP2, pull-up of stage 2
+    lassign [core_gate $p2 high] x y
+    lappend access A $x $y
+    lappend access A {*}[core_gate $p2 low]
+    set x [expr {[dict get $p2 x0] + 2.0}]
+    lappend access BH $x [core_strap $p2 {1 3 5} 1.6]
+    set x [expr {[dict get $p2 x0] + 3.0}]
+    lappend access VDD $x [core_strap $p2 {0 2 4 6} 10.6]
+    core_tie $p2 1.2 1.5
+
+    # XPD, diode from VG1 to VG2
+    set x [expr {[dict get $pd x0] + 0.18}]
+    lappend access VG2 {*}[core_gate $pd high]
+    lappend access VG2 {*}[core_gate $pd low]
+    lappend access VG2 $x [core_strap $pd {1 3} 2.4 $x]
+    set x [expr {[dict get $pd x0] + 1.6}]
+    lappend access VG1 $x [core_strap $pd {0 2 4} 1.6]
+
+    # XN1C, stage 1 cascode in its AL pocket
+    lappend access MID {*}[core_gate $n1c low]
+    set x [expr {[dict get $n1c x0] + 0.93}]
+    lappend access AL $x [core_strap $n1c 0 2.55 $x]
+    set x [expr {[dict get $n1c x0] + 1.68}]
+    lappend access A $x [core_strap $n1c 1 1.6 $x]
+    core_tie $n1c 3.0 3.3
+
+    # XNBH, BH tie in its MID pocket
+    lappend access A {*}[core_gate $nbh low]
+    set x [expr {[dict get $nbh x0] + 0.93}]
+    lappend access MID $x [core_strap $nbh 0 1.26 $x]
+    set x [lindex [dict get $nbh stripes] 1]
+    lappend access BH $x [core_strap $nbh 1 1.26]
+    core_tie $nbh 1.1 1.42
+
+    # XN2C, stage 2 cascode in its BL pocket
+    lappend access MID {*}[core_gate $n2c high]
+    lappend access MID {*}[core_gate $n2c low]
+    set x [expr {[dict get $n2c x0] + 0.93}]
+    lappend access BL $x [core_strap $n2c {0 2} 2.2 $x]
+    set x [expr {[dict get $n2c x0] + 1.68}]
+    lappend access VG1 $x [core_strap $n2c 1 1.5 $x]
+    core_tie $n2c 3.0 3.3
+
+    # XP2C, stage 2 cascode in its BH well
+    lappend access MID {*}[core_gate $p2c low]
+    lappend access MID {*}[core_gate $p2c high]
+    set x [expr {[dict get $p2c x0] + 0.93}]
+    lappend access BH $x [core_strap $p2c {0 2 4 6} 9.8 $x]
+    set x [expr {[dict get $p2c x0] + 1.68}]
+    lappend access VG1 $x [core_strap $p2c {1 3 5} 10.6 $x]
+    core_tie $p2c 1.2 1.5
+
+    # XPS, VG2 switch in its VG2 well
+    lappend access VG1 {*}[core_gate $ps high]
+    set x [expr {[dict get $ps x0] + 0.93}]
+    lappend access VG2 $x [core_strap $ps 0 4.5 $x]
+    set x [expr {[dict get $ps x0] + 1.68}]
+    lappend access MID $x [core_strap $ps 1 3.8 $x]
+    core_tie $ps 1.2 1.5
+
+    # XPAL and XPX, idle ties in the MID well
+    foreach mos [list $pal $px] {
+        lappend access VG1 {*}[core_gate $mos high]
+        set x [expr {[dict get $mos x0] + 0.93}]
+        lappend access MID $x [core_strap $mos 0 1.305 $x]
+        core_tie $mos 1.15 1.46
+    }
+    set x [lindex [dict get $pal stripes] 1]
+    lappend access AL $x [core_strap $pal 1 1.305]
+    set x [lindex [dict get $px stripes] 1]
+    set y [core_strap $px 1 1.305]
+    pin X metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+
+    # XN1, trigger input on the substrate
+    lassign [core_gate $n1 high] x y
+    pin TRIGL metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    set x [expr {[dict get $n1 x0] + 0.93}]
+    lappend access VSS $x [core_strap $n1 0 1.5 $x]
+    set x [expr {[dict get $n1 x0] + 1.68}]
+    lappend access AL $x [core_strap $n1 1 3.5 $x]
+    core_tie $n1 1.1 1.35
+
+    # XN2, pull-down of stage 2 on the substrate
+    lappend access AL {*}[core_gate $n2 low]
+    lappend access AL {*}[core_gate $n2 high]
+    set x [expr {[dict get $n2 x0] + 0.93}]
+    lappend access VSS $x [core_strap $n2 {0 2} 1.6 $x]
+    set x [expr {[dict get $n2 x0] + 1.68}]
+    lappend access BL $x [core_strap $n2 1 5.5 $x]
+    core_tie $n2 2.0 2.3
+
+    # Risers to the tracks and rails
+    set spans {}
+    foreach {net x y} $access {
+        set index [lsearch $tracks $net]
+        if {$index >= 0} {
+            set target [expr {$lowtop + 0.6 + 0.8 * $index}]
+        } elseif {$net eq "VDD"} {
+            set target $vddrail
+        } else {
+            set target $vssrail
+        }
+        core_via2 $x $y
+        core_via2 $x $target
+        core_riser $x $y $target
+        dict lappend spans $net $x
+    }
+
+    # Tracks, rails and their ports
+    dict for {net xs} $spans {
+        set index [lsearch $tracks $net]
+        if {$index >= 0} {
+            set y [expr {$lowtop + 0.6 + 0.8 * $index}]
+        } elseif {$net eq "VDD"} {
+            set y $vddrail
+        } else {
+            set y $vssrail
+        }
+        set xa [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
+        set xb [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
+        if {$net in $ports || $net in {VDD VSS}} {
+            pin $net metal2 $xa [expr {$y - 0.2}] $xb [expr {$y + 0.2}]
+        } else {
+            rect metal2 $xa [expr {$y - 0.2}] $xb [expr {$y + 0.2}]
+        }
+    }
+}
+
+# Latch and release feedback
+#
+# The release timer's resistor lies under the first capacitor, and the hold
+# resistor, the shunt and the latch diode under the second. The capacitors'
+# bottom plate is VSS and their top plate REL. Nothing under a capacitor
+# reaches metal3, which is the bottom plate there.
+proc draw_digrail_feedback {} {
+    set vg1 0.4
+    set rel 1.2
+
+    # Capacitors, bottom plates abutted
+    place XCR sky130_fd_pr__cap_mim_m3_1 0 3.0 w 31 l 31 wmax 31 lmax 31
+    place XCR2 sky130_fd_pr__cap_mim_m3_1 32.86 3.0 w 31 l 31 wmax 31 lmax 31
+
+    # Release timer resistor in 32 legs, both ends at the bottom
+    lassign [place XRR sky130_fd_pr__res_high_po_0p35 1.5 2.0 \
+        w 0.35 l 25 nx 32 snake 1] rx0 ry0 rx1 ry1
+    foreach {x net} [list [expr {$rx0 + 1.005}] $vg1 [expr {$rx1 - 1.005}] $rel] {
+        core_contact mcon [expr {$x - 0.085}] [expr {$ry0 + 1.0}] [expr {$x + 0.085}] [expr {$ry0 + 1.3}]
+        rect metal1 [expr {$x - 0.175}] [expr {$net - 0.2}] [expr {$x + 0.175}] [expr {$ry0 + 1.3}]
+        core_via1 $x $net
+    }
+
+    # Hold resistor in six legs, VSS end tied to its guard ring
+    lassign [place XRB sky130_fd_pr__res_high_po_0p35 36.0 2.0 \
+        w 0.35 l 18.42 nx 6 snake 1] bx0 by0 bx1 by1
+    set x [expr {$bx0 + 1.005}]
+    core_contact mcon [expr {$x - 0.085}] [expr {$by0 + 1.0}] [expr {$x + 0.085}] [expr {$by0 + 1.3}]
+    rect metal1 [expr {$x - 0.175}] [expr {$vg1 - 0.2}] [expr {$x + 0.175}] [expr {$by0 + 1.3}]
+    core_via1 $x $vg1
+    set x [expr {$bx1 - 1.005}]
+    rect locali [expr {$x - 0.175}] [expr {$by0 + 0.18}] [expr {$x + 0.175}] [expr {$by0 + 1.3}]
+    core_contact mcon [expr {$x - 0.085}] [expr {$by0 + 1.0}] [expr {$x + 0.085}] [expr {$by0 + 1.3}]
+    rect metal1 [expr {$x - 0.175}] 2.35 [expr {$x + 0.175}] [expr {$by0 + 1.3}]
+    core_via1 $x 2.5
+    core_via2 $x 2.5
+    rect metal3 [expr {$x - 0.3}] 2.3 [expr {$x + 0.3}] 3.0
+
+    # Release shunt, gate bars joined on metal2 down to REL
+    set shunt [core_mos XNS nfet_01v8 44.0 2.0 10 0.15 4]
+    set sx0 [dict get $shunt x0]
+    set sx1 [dict get $shunt x1]
+    lassign [core_gate $shunt low] gx
+    lassign [core_gate $shunt high] gx gy
+    rect metal2 [expr {$gx - 0.16}] [expr {$rel - 0.2}] [expr {$gx + 0.16}] $gy
+    set source [expr {$sx1 + 0.3}]
+    set drain [expr {$sx1 + 1.0}]
+    core_strap $shunt {0 2 4} 1.5 $source
+    core_strap $shunt {1 3} 10.5 $drain
+    core_tie $shunt 2.0 2.3
+    rect metal2 [expr {$source - 0.2}] 2.5 [expr {$source + 0.2}] 3.5
+    core_via2 $source 2.5
+    rect metal3 [expr {$source - 0.3}] 2.3 [expr {$source + 0.3}] 3.0
+    rect metal2 [expr {$drain - 0.2}] $vg1 [expr {$drain + 0.2}] 12.5
+
+    # Latch diode, gate and drain on VG1, source out as TRIGL
+    set diode [core_mos XND nfet_01v8 49.5 2.0 2 0.15 1]
+    lassign [core_gate $diode low] dx
+    set y [core_strap $diode 1 1.5 $dx]
+    rect metal2 [expr {$dx - 0.16}] $vg1 [expr {$dx + 0.16}] $y
+    set y [core_strap $diode 0 2.6]
+    set x [lindex [dict get $diode stripes] 0]
+    pin TRIGL metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+
+    # REL through metal3 and metal4 to both top plates
+    rect metal3 30.0 0.8 34.1 1.6
+    core_via2 31.0 $rel
+    core_contact via3 32.84 1.04 33.16 1.36
+    rect metal4 30.0 0.8 34.1 1.6
+    rect metal4 30.0 0.8 30.7 3.8
+    rect metal4 33.4 0.8 34.1 3.8
+
+    # VG1 and REL bars with their ports, VSS on the bottom plate
+    pin VG1 metal2 [expr {$rx0 + 0.8}] [expr {$vg1 - 0.2}] [expr {$dx + 0.2}] [expr {$vg1 + 0.2}]
+    pin REL metal2 [expr {$rx1 - 1.2}] [expr {$rel - 0.2}] [expr {$gx + 0.2}] [expr {$rel + 0.2}]
+    pin VSS metal3 [expr {$source - 0.3}] 2.3 [expr {$source + 0.3}] 3.0
+}
