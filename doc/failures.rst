@@ -2,7 +2,7 @@ Design failures
 ===============
 
 Each note gives what failed, its cause and the fix. Runs were made with
-``signoff sim`` on the schematic netlists.
+``signoff sim`` on the schematic netlists unless a note names the layout.
 
 Kit junction diodes gave a false operating point
 ------------------------------------------------
@@ -57,3 +57,22 @@ rail current never settled. The clamp current had crossed 0.5 A again for
 start of the second pulse, so the settling window closed before the clamp
 had released. The second pulse is now the first crossing at least half a
 period after the first, and the synthetic case ``release_blip`` covers it.
+
+Extracted clamp too slow to simulate
+------------------------------------
+Magic extracts every 5 um finger of the clamp as its own device, so the
+extracted clamp had 960 transistors. One ``signoff sim`` of the esd bench at
+tt took 101 s on it against 2 s on the schematic, which put the whole sign-off
+run far past its time budget. All fingers of each device share their four
+nets and their sizes, so ``make layout`` now writes the clamp's netlist with
+Magic's merge of parallel devices (two devices of M=480) and the same
+capacitors, and both configurations simulate that netlist. The esd bench at
+tt gave 2.676 V on both netlists, and took 10 s on the merged one.
+
+Upper clamp body floating in a hierarchical extraction
+------------------------------------------------------
+The first merged extraction read the clamp as drawn, with each finger row a
+generator cell of its own. The isolated p-well of the upper device then came
+out as four floating nets, one per row, in place of X. The cell is now
+flattened before it is extracted, as it is for sign-off, and the port list is
+checked against the schematic's.

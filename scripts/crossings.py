@@ -134,6 +134,14 @@ def simulate(config, name, benches, corner, at=None, samples=None, cores=2):
     return done.returncode, figures, rows, " ".join(command)
 
 
+# Views as the values file names them
+VIEWS = {
+    "configured": "the leaves as the configuration gives them, each extracted from its layout",
+    "extracted": "the leaves extracted from their layouts",
+    "schematic": "the schematics",
+}
+
+
 def netlists(name):
     """Which views a run simulated, from its values file."""
     values = BUILD / name / "spec" / "values.csv"
@@ -141,7 +149,7 @@ def netlists(name):
         return "unknown"
     with values.open() as handle:
         kinds = sorted({row["netlist"] for row in csv.DictReader(handle)})
-    return ", ".join(kinds) or "unknown"
+    return ", ".join(VIEWS.get(kind, kind) for kind in kinds) or "unknown"
 
 
 def table(header, rows):

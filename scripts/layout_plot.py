@@ -26,8 +26,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Draw the assembly's layout as a small PNG.")
     parser.add_argument("--gds", default=str(ROOT / "build" / "layout" / "digrail.gds"))
     parser.add_argument("--out", default=str(ROOT / "doc" / "digrail_layout.png"))
-    parser.add_argument("--width", type=int, default=900)
-    parser.add_argument("--height", type=int, default=700)
+    parser.add_argument("--width", type=int, default=900, help="image width in pixels, the height follows the layout")
     args = parser.parse_args(argv)
 
     gds = Path(args.gds)
@@ -45,7 +44,9 @@ def main(argv=None):
     view.zoom_fit()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
-    view.save_image(args.out, args.width, args.height)
+    box = view.active_cellview().cell.dbbox()
+    height = round(args.width * box.height() / box.width() * 1.05)
+    view.save_image(args.out, args.width, height)
 
     add_text(Path(args.out), "Comment", NOTE)
     print(f"layout_plot: wrote {args.out}", flush=True)
