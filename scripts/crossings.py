@@ -156,8 +156,8 @@ def table(header, rows):
     lines = [".. list-table::", "   :header-rows: 1", ""]
     for index, row in enumerate([header, *rows]):
         for column, cell in enumerate(row):
-            lead = "   * - " if column == 0 else "     - "
-            lines.append(lead + (cell or " "))
+            prefix = "   * - " if column == 0 else "     - "
+            lines.append(prefix + (cell or " "))
     return lines + [""]
 
 
