@@ -38,6 +38,50 @@ proc pin {name layer x0 y0 x1 y1} {
     port make
 }
 
+# Metals below and above each contact type
+set contact_layers {
+    mcon {locali metal1}
+    via1 {metal1 metal2}
+    via2 {metal2 metal3}
+    via3 {metal3 metal4}
+}
+
+# Paint one contact with its two metals around it
+proc paint_contact {type x0 y0 x1 y1} {
+    global contact_layers
+    set margin 0.1
+    foreach layer [dict get $contact_layers $type] {
+        rect $layer [expr {$x0 - $margin}] [expr {$y0 - $margin}] \
+            [expr {$x1 + $margin}] [expr {$y1 + $margin}]
+    }
+    rect $type $x0 $y0 $x1 $y1
+}
+
+# Stack contacts from one metal up to another
+proc via_stack {from to x0 y0 x1 y1} {
+    set order {mcon via1 via2 via3}
+    set levels {locali metal1 metal2 metal3 metal4}
+    set first [lsearch $levels $from]
+    set last [lsearch $levels $to]
+    for {set level $first} {$level < $last} {incr level} {
+        paint_contact [lindex $order $level] $x0 $y0 $x1 $y1
+    }
+}
+
+# Minimum via1 centred on a point, metal1 taller than the cut
+proc via1_at {x y} {
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+# Minimum via2 centred on a point
+proc via2_at {x y} {
+    rect metal2 [expr {$x - 0.185}] [expr {$y - 0.185}] [expr {$x + 0.185}] [expr {$y + 0.185}]
+    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
 # Write the cell as GDS into the build folder
 proc finish {name folder} {
     select clear

@@ -1,49 +1,5 @@
 # Detector, predriver and feedback layouts
 
-# Metals below and above each contact type
-set core_contact_layers {
-    mcon {locali metal1}
-    via1 {metal1 metal2}
-    via2 {metal2 metal3}
-    via3 {metal3 metal4}
-}
-
-# Paint one contact with its two metals around it
-proc core_contact {type x0 y0 x1 y1} {
-    global core_contact_layers
-    set margin 0.1
-    foreach layer [dict get $core_contact_layers $type] {
-        rect $layer [expr {$x0 - $margin}] [expr {$y0 - $margin}] \
-            [expr {$x1 + $margin}] [expr {$y1 + $margin}]
-    }
-    rect $type $x0 $y0 $x1 $y1
-}
-
-# Stack contacts from one metal up to another
-proc core_stack {from to x0 y0 x1 y1} {
-    set order {mcon via1 via2 via3}
-    set levels {locali metal1 metal2 metal3 metal4}
-    set first [lsearch $levels $from]
-    set last [lsearch $levels $to]
-    for {set level $first} {$level < $last} {incr level} {
-        core_contact [lindex $order $level] $x0 $y0 $x1 $y1
-    }
-}
-
-# Minimum via1 centred on a point, metal1 taller than the cut
-proc core_via1 {x y} {
-    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-# Minimum via2 centred on a point
-proc core_via2 {x y} {
-    rect metal2 [expr {$x - 0.185}] [expr {$y - 0.185}] [expr {$x + 0.185}] [expr {$y + 0.185}]
-    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-
 # Vertical metal3 riser between two heights
 proc core_riser {x ya yb} {
     set low [expr {min($ya, $yb) - 0.2}]
@@ -106,7 +62,7 @@ proc core_gate {mos side} {
     set y [dict get $mos $side]
     set pads [dict get $mos [expr {$side eq "low" ? "lower" : "upper"}]]
     rect metal1 [expr {$x0 + 0.05}] [expr {$y - 0.115}] [lindex $pads end] [expr {$y + 0.115}]
-    core_via1 [expr {$x0 + 0.18}] $y
+    via1_at [expr {$x0 + 0.18}] $y
 
     # A single finger's unused pad is below the metal1 area minimum, so lengthen it too
     if {[dict get $mos nf] == 1} {
@@ -130,7 +86,7 @@ proc core_strap {mos indices y {reach {}}} {
     set xs {}
     foreach k $indices {
         set x [lindex $stripes $k]
-        core_via1 $x $y
+        via1_at $x $y
         lappend xs $x
     }
     foreach x $reach {
@@ -156,7 +112,7 @@ proc draw_digrail_detector {} {
     set ax0 [expr {$rx0 + 0.83}]
     set ax1 [expr {$rx0 + 1.52}]
     rect metal3 [expr {$ax0 - 0.4}] 0.4 [expr {$ax1 + 0.4}] $cy0
-    core_stack locali metal3 $ax0 0.95 $ax1 1.55
+    via_stack locali metal3 $ax0 0.95 $ax1 1.55
 
     # Resistor end to the guard ring
     set bx0 [expr {$rx1 - 1.52}]
@@ -164,7 +120,7 @@ proc draw_digrail_detector {} {
     rect locali $bx0 [expr {$ry0 + 0.18}] $bx1 [expr {$ry0 + 2.99}]
 
     # Ports
-    core_stack locali metal1 [expr {$bx1 + 0.6}] [expr {$ry0 + 0.18}] \
+    via_stack locali metal1 [expr {$bx1 + 0.6}] [expr {$ry0 + 0.18}] \
         [expr {$bx1 + 1.6}] [expr {$ry0 + 0.35}]
     pin VSS metal1 [expr {$bx1 + 0.5}] [expr {$ry0 + 0.08}] \
         [expr {$bx1 + 1.7}] [expr {$ry0 + 0.45}]
@@ -332,8 +288,8 @@ proc draw_digrail_predriver {} {
         } else {
             set target $vssrail
         }
-        core_via2 $x $y
-        core_via2 $x $target
+        via2_at $x $y
+        via2_at $x $target
         core_riser $x $y $target
         dict lappend spans $net $x
     }
@@ -376,24 +332,24 @@ proc draw_digrail_feedback {} {
     lassign [place XRR sky130_fd_pr__res_high_po_0p35 1.5 2.0 \
         w 0.35 l 25 nx 32 snake 1] rx0 ry0 rx1 ry1
     foreach {x net} [list [expr {$rx0 + 1.005}] $vg1 [expr {$rx1 - 1.005}] $rel] {
-        core_contact mcon [expr {$x - 0.085}] [expr {$ry0 + 1.0}] [expr {$x + 0.085}] [expr {$ry0 + 1.3}]
+        paint_contact mcon [expr {$x - 0.085}] [expr {$ry0 + 1.0}] [expr {$x + 0.085}] [expr {$ry0 + 1.3}]
         rect metal1 [expr {$x - 0.175}] [expr {$net - 0.2}] [expr {$x + 0.175}] [expr {$ry0 + 1.3}]
-        core_via1 $x $net
+        via1_at $x $net
     }
 
     # Hold resistor in six legs, VSS end tied to its guard ring
     lassign [place XRB sky130_fd_pr__res_high_po_0p35 36.0 2.0 \
         w 0.35 l 18.42 nx 6 snake 1] bx0 by0 bx1 by1
     set x [expr {$bx0 + 1.005}]
-    core_contact mcon [expr {$x - 0.085}] [expr {$by0 + 1.0}] [expr {$x + 0.085}] [expr {$by0 + 1.3}]
+    paint_contact mcon [expr {$x - 0.085}] [expr {$by0 + 1.0}] [expr {$x + 0.085}] [expr {$by0 + 1.3}]
     rect metal1 [expr {$x - 0.175}] [expr {$vg1 - 0.2}] [expr {$x + 0.175}] [expr {$by0 + 1.3}]
-    core_via1 $x $vg1
+    via1_at $x $vg1
     set x [expr {$bx1 - 1.005}]
     rect locali [expr {$x - 0.175}] [expr {$by0 + 0.18}] [expr {$x + 0.175}] [expr {$by0 + 1.3}]
-    core_contact mcon [expr {$x - 0.085}] [expr {$by0 + 1.0}] [expr {$x + 0.085}] [expr {$by0 + 1.3}]
+    paint_contact mcon [expr {$x - 0.085}] [expr {$by0 + 1.0}] [expr {$x + 0.085}] [expr {$by0 + 1.3}]
     rect metal1 [expr {$x - 0.175}] 2.35 [expr {$x + 0.175}] [expr {$by0 + 1.3}]
-    core_via1 $x 2.5
-    core_via2 $x 2.5
+    via1_at $x 2.5
+    via2_at $x 2.5
     rect metal3 [expr {$x - 0.3}] 2.3 [expr {$x + 0.3}] 3.0
 
     # Release shunt, gate bars joined on metal2 down to REL
@@ -409,7 +365,7 @@ proc draw_digrail_feedback {} {
     core_strap $shunt {1 3} 10.5 $drain
     core_tie $shunt 2.0 2.3
     rect metal2 [expr {$source - 0.2}] 2.5 [expr {$source + 0.2}] 3.5
-    core_via2 $source 2.5
+    via2_at $source 2.5
     rect metal3 [expr {$source - 0.3}] 2.3 [expr {$source + 0.3}] 3.0
     rect metal2 [expr {$drain - 0.2}] $vg1 [expr {$drain + 0.2}] 12.5
 
@@ -424,8 +380,8 @@ proc draw_digrail_feedback {} {
 
     # REL through metal3 and metal4 to both top plates
     rect metal3 30.0 0.8 34.1 1.6
-    core_via2 31.0 $rel
-    core_contact via3 32.84 1.04 33.16 1.36
+    via2_at 31.0 $rel
+    paint_contact via3 32.84 1.04 33.16 1.36
     rect metal4 30.0 0.8 34.1 1.6
     rect metal4 30.0 0.8 30.7 3.8
     rect metal4 33.4 0.8 34.1 3.8
