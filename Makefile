@@ -3,7 +3,8 @@
 PYTHON ?= python3
 VENV := build/venv
 CONFIG := signoff/digrail.toml
-CONFIGS := signoff/digrail.toml signoff/digrail_layout.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+WITH_VENV := PATH="$(CURDIR)/$(VENV)/bin:$$PATH"
 BENCH ?= esd
 CORNER ?= tt
 
@@ -21,21 +22,22 @@ $(VENV)/bin/python: requirements.txt
 
 # Unit tests of the figure extraction
 test: setup
-	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(VENV)/bin/python -m pytest -v tests
+	$(WITH_VENV) $(VENV)/bin/python -m pytest -v tests
 
 # Every bench at every corner, judged against the specification
 signoff: setup layout
 	status=0; for config in $(CONFIGS); do \
-	    PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run $$config || status=$$?; \
+	    echo "signoff: run $$config"; \
+	    $(WITH_VENV) signoff run $$config || status=$$?; \
 	done; exit $$status
 
 # One bench at one corner while designing
 sim: setup
-	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --out build/sim/$(BENCH)-$(CORNER)
+	$(WITH_VENV) signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --out build/sim/$(BENCH)-$(CORNER)
 
 # Block benches at the corner crossings, outside CI
 crossings: setup
-	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(VENV)/bin/python scripts/crossings.py
+	$(WITH_VENV) $(VENV)/bin/python scripts/crossings.py
 
 # Leaf layouts from the kit's device generators
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

@@ -96,6 +96,12 @@ proc core_strap {mos indices y {reach {}}} {
     return $y
 }
 
+# Strap one terminal's stripes and reach it at an offset from the device's left edge
+proc core_terminal {mos offset net stripes y} {
+    set x [expr {[dict get $mos x0] + $offset}]
+    return [list $net $x [core_strap $mos $stripes $y $x]]
+}
+
 # RC detector
 proc draw_digrail_detector {} {
 
@@ -206,16 +212,13 @@ proc draw_digrail_predriver {} {
 
     # XN1C, stage 1 cascode in its AL pocket
     lappend access MID {*}[core_gate $n1c low]
-    set x [expr {[dict get $n1c x0] + 0.93}]
-    lappend access AL $x [core_strap $n1c 0 2.55 $x]
-    set x [expr {[dict get $n1c x0] + 1.68}]
-    lappend access A $x [core_strap $n1c 1 1.6 $x]
+    lappend access {*}[core_terminal $n1c 0.93 AL 0 2.55]
+    lappend access {*}[core_terminal $n1c 1.68 A 1 1.6]
     core_tie $n1c 3.0 3.3
 
     # XNBH, BH tie in its MID pocket
     lappend access A {*}[core_gate $nbh low]
-    set x [expr {[dict get $nbh x0] + 0.93}]
-    lappend access MID $x [core_strap $nbh 0 1.26 $x]
+    lappend access {*}[core_terminal $nbh 0.93 MID 0 1.26]
     set x [lindex [dict get $nbh stripes] 1]
     lappend access BH $x [core_strap $nbh 1 1.26]
     core_tie $nbh 1.1 1.42
@@ -223,34 +226,27 @@ proc draw_digrail_predriver {} {
     # XN2C, stage 2 cascode in its BL pocket
     lappend access MID {*}[core_gate $n2c high]
     lappend access MID {*}[core_gate $n2c low]
-    set x [expr {[dict get $n2c x0] + 0.93}]
-    lappend access BL $x [core_strap $n2c {0 2} 2.2 $x]
-    set x [expr {[dict get $n2c x0] + 1.68}]
-    lappend access VG1 $x [core_strap $n2c 1 1.5 $x]
+    lappend access {*}[core_terminal $n2c 0.93 BL {0 2} 2.2]
+    lappend access {*}[core_terminal $n2c 1.68 VG1 1 1.5]
     core_tie $n2c 3.0 3.3
 
     # XP2C, stage 2 cascode in its BH well
     lappend access MID {*}[core_gate $p2c low]
     lappend access MID {*}[core_gate $p2c high]
-    set x [expr {[dict get $p2c x0] + 0.93}]
-    lappend access BH $x [core_strap $p2c {0 2 4 6} 9.8 $x]
-    set x [expr {[dict get $p2c x0] + 1.68}]
-    lappend access VG1 $x [core_strap $p2c {1 3 5} 10.6 $x]
+    lappend access {*}[core_terminal $p2c 0.93 BH {0 2 4 6} 9.8]
+    lappend access {*}[core_terminal $p2c 1.68 VG1 {1 3 5} 10.6]
     core_tie $p2c 1.2 1.5
 
     # XPS, VG2 switch in its VG2 well
     lappend access VG1 {*}[core_gate $ps high]
-    set x [expr {[dict get $ps x0] + 0.93}]
-    lappend access VG2 $x [core_strap $ps 0 4.5 $x]
-    set x [expr {[dict get $ps x0] + 1.68}]
-    lappend access MID $x [core_strap $ps 1 3.8 $x]
+    lappend access {*}[core_terminal $ps 0.93 VG2 0 4.5]
+    lappend access {*}[core_terminal $ps 1.68 MID 1 3.8]
     core_tie $ps 1.2 1.5
 
     # XPAL and XPX, idle ties in the MID well
     foreach mos [list $pal $px] {
         lappend access VG1 {*}[core_gate $mos high]
-        set x [expr {[dict get $mos x0] + 0.93}]
-        lappend access MID $x [core_strap $mos 0 1.305 $x]
+        lappend access {*}[core_terminal $mos 0.93 MID 0 1.305]
         core_tie $mos 1.15 1.46
     }
     set x [lindex [dict get $pal stripes] 1]
@@ -262,19 +258,15 @@ proc draw_digrail_predriver {} {
     # XN1, trigger input on the substrate
     lassign [core_gate $n1 high] x y
     pin TRIGL metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    set x [expr {[dict get $n1 x0] + 0.93}]
-    lappend access VSS $x [core_strap $n1 0 1.5 $x]
-    set x [expr {[dict get $n1 x0] + 1.68}]
-    lappend access AL $x [core_strap $n1 1 3.5 $x]
+    lappend access {*}[core_terminal $n1 0.93 VSS 0 1.5]
+    lappend access {*}[core_terminal $n1 1.68 AL 1 3.5]
     core_tie $n1 1.1 1.35
 
     # XN2, pull-down of stage 2 on the substrate
     lappend access AL {*}[core_gate $n2 low]
     lappend access AL {*}[core_gate $n2 high]
-    set x [expr {[dict get $n2 x0] + 0.93}]
-    lappend access VSS $x [core_strap $n2 {0 2} 1.6 $x]
-    set x [expr {[dict get $n2 x0] + 1.68}]
-    lappend access BL $x [core_strap $n2 1 5.5 $x]
+    lappend access {*}[core_terminal $n2 0.93 VSS {0 2} 1.6]
+    lappend access {*}[core_terminal $n2 1.68 BL 1 5.5]
     core_tie $n2 2.0 2.3
 
     # Risers to the tracks and rails
