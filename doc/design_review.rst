@@ -104,9 +104,10 @@ in ``signoff run signoff/digrail.toml``.
        is still set just after the pulse.
      - release bench, release_latched row
    * - C1
-     - The release bench's 50 ohm pulse source rested at 0 V, so it loaded
-       the powered pad with 65 mA between pulses and the rail idled at
-       3.235 V instead of the 3.3 V that the release row names.
+     - On the schematic, the release bench's 50 ohm pulse source rested
+       at 0 V, so it loaded the powered pad with 65 mA between pulses
+       and the rail idled at 3.235 V instead of the 3.3 V that the
+       release row names.
      - misses a row (wrong condition)
      - The generator rests at 3.3 V and pulses to 75 V, so it draws no
        current from the pad between pulses. The bench still fails when
@@ -115,10 +116,11 @@ in ``signoff run signoff/digrail.toml``.
        ``signoff run signoff/digrail.toml`` (release_settle,
        release_ringing, release_latched, release_idle)
    * - C2
-     - On the 100 ps edge of the unpowered 1 A pulse at tt the pad
-       overshoots to 9.8 V, stays above 8 V for 0.13 ns and above 4.5 V
-       for about 1 ns, while VG1 takes about 1.5 ns to reach the rail. A
-       stacked 1.8 V circuit on the same rail sees this.
+     - On the schematic, on the 100 ps edge of the unpowered 1 A pulse
+       at tt the pad overshoots to 9.8 V, stays above 8 V for 0.13 ns
+       and above 4.5 V for about 1 ns, while VG1 takes about 1.5 ns to
+       reach the rail. A stacked 1.8 V circuit on the same rail sees
+       this.
      - margin risk
      - No limit applies, and ngspice has no breakdown, so the source and
        the rail capacitance set the first nanosecond. The peak (vpeak_v)

@@ -78,11 +78,12 @@ against 68 to 70 uA on the schematic at ss_hot and sf_hot
 follows half of the 400 mV step within 1 ns, so that capacitor alone carries
 about 120 uA, which the meter at VSSC reads as clamp current.
 
-After a release on a powered rail, MID is left about 110 mV above VDD/2 at tt
-(release bench, `idle_mid_offset_mv`) and returns with the divider's time
-constant of about 13 us. During the unpowered HBM-shaped discharge MID moves
-by 80 to 98 mV within its first 400 ns (hbm bench, `mid_drift_mv`), which is
-more than the 50 mV that the plan budgeted. No row limits either offset.
+In the same run on the extracted layout, MID is left about 110 mV above VDD/2
+at tt after a release on a powered rail (release bench, `idle_mid_offset_mv`),
+and returns with the divider's time constant of about 13 us. During the
+unpowered HBM-shaped discharge MID moves by 80 to 98 mV within its first 400
+ns (hbm bench, `mid_drift_mv`), which is more than the 50 mV that the plan
+budgeted. No row limits either offset.
 
 ## Layout
 
