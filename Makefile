@@ -8,7 +8,7 @@ WITH_VENV := PATH="$(CURDIR)/$(VENV)/bin:$$PATH"
 BENCH ?= esd
 CORNER ?= tt
 
-.PHONY: all setup test signoff sim layout layout-plot crossings ci clean
+.PHONY: all setup test model signoff sim layout layout-plot crossings ci clean
 
 all: signoff
 
@@ -24,15 +24,22 @@ $(VENV)/bin/python: requirements.txt
 test: setup
 	$(WITH_VENV) $(VENV)/bin/python -m pytest -v tests
 
+# Behavioural model, compiled for ngspice
+model: build/model/digrail.osdi
+
+build/model/digrail.osdi: model/digrail.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
 # Every bench at every corner, judged against the specification
-signoff: setup layout
+signoff: setup layout model
 	status=0; for config in $(CONFIGS); do \
 	    echo "signoff: run $$config"; \
 	    $(WITH_VENV) signoff run $$config || status=$$?; \
 	done; exit $$status
 
 # One bench at one corner while designing
-sim: setup
+sim: setup model
 	$(WITH_VENV) signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --out build/sim/$(BENCH)-$(CORNER)
 
 # Block benches at the corner crossings, outside CI

@@ -1,0 +1,88 @@
+// Digrail behavioural model
+
+`include "disciplines.vams"
+`include "constants.vams"
+
+module digrail(VDD, VSS, VSSC);
+    inout VDD, VSS, VSSC;
+    electrical VDD, VSS, VSSC;
+    electrical trigger, gate, timing;
+
+    // Fitted at each corner by the model bench
+    parameter real v_on = 1.5 from (0:inf);            // clamp on-voltage, V
+    parameter real r_on = 1.0 from (0:inf);            // clamp on-resistance, ohm
+    parameter real tau_detector = 29e-9 from (0:inf);  // detector time constant, s
+    parameter real v_trip = 0.8 from (0:inf);          // stage 1 trip point on the trigger node, V
+    parameter real w_trip = 0.05 from (0:inf);         // stage 1 transition width, V
+    parameter real tau_release = 3e-6 from (0:inf);    // release timer time constant, s
+    parameter real i_standby = 1e-6 from [0:inf);      // standby current at v_standby, A
+    parameter real v_standby = 3.3 from (0:inf);       // rail voltage of that current, V
+    parameter real c_rail = 10e-12 from [0:inf);       // rail capacitance, F
+
+    // Set from the schematic, not fitted
+    parameter real c_detector = 1e-12 from (0:inf);    // detector capacitor, F
+    parameter real v_hold = 1.0 from (0:inf);          // latch diode drop from the gate to the trigger node, V
+    parameter real r_hold = 2e3 from (0:inf);          // latch diode slope resistance, ohm
+    parameter real tau_gate = 3e-9 from (0:inf);       // stage 2 charging time of the clamp gates, s
+    parameter real c_gate = 7e-12 from (0:inf);        // clamp gate capacitance, F
+    parameter real v_release = 1.0 from (0:inf);       // shunt threshold on the timer node, V
+    parameter real w_release = 0.1 from (0:inf);       // shunt transition width, V
+    parameter real r_shunt = 50 from (0:inf);          // shunt resistance against stage 2, ohm
+    parameter real c_timer = 4e-12 from (0:inf);       // release timer capacitor, F
+    parameter real v_smooth = 0.05 from (0:inf);       // clamp knee width, V
+    parameter real v_saturation = 0.1 from (0:inf);    // drain voltage below which the clamp current falls, V
+
+    real drive, shunt, v_gate, current;
+
+    // Smooth ramp max(x, 0) with a knee of width w
+    analog function real softplus;
+        input x, w;
+        real x, w;
+        begin
+            if (x > 0)
+                softplus = x + w * ln(1 + exp(-x / w));
+            else
+                softplus = w * ln(1 + exp(x / w));
+        end
+    endfunction
+
+    // Smooth minimum of a and b with a knee of width w
+    analog function real softmin;
+        input a, b, w;
+        real a, b, w;
+        begin
+            softmin = 0.5 * (a + b - sqrt((a - b) * (a - b) + w * w));
+        end
+    endfunction
+
+    analog begin
+        // Detector, an RC on the rail
+        I(VDD, trigger) <+ c_detector * ddt(V(VDD, trigger));
+        I(trigger, VSS) <+ V(trigger, VSS) * c_detector / tau_detector;
+
+        // Latch diode holds the trigger node below the gate
+        I(gate, trigger) <+ softplus(V(gate, VSS) - v_hold - V(trigger, VSS), v_smooth) / r_hold;
+
+        // Stage 1 trip and release shunt
+        drive = 0.5 * (1 + tanh((V(trigger, VSS) - v_trip) / w_trip));
+        shunt = 0.5 * (1 + tanh((V(timing, VSS) - v_release) / w_release));
+
+        // Stage 2 drives the gate towards the rail, the shunt pulls it back
+        I(gate, VSS) <+ c_gate * ddt(V(gate, VSS));
+        I(gate, VSS) <+ (V(gate, VSS) - drive * V(VDD, VSS)) * c_gate / tau_gate;
+        I(gate, VSS) <+ V(gate, VSS) * shunt / r_shunt;
+
+        // Release timer charges from the gate
+        I(gate, timing) <+ V(gate, timing) * c_timer / tau_release;
+        I(timing, VSS) <+ c_timer * ddt(V(timing, VSS));
+
+        // Clamp stack, driven by the gate but never above the rail
+        v_gate = softmin(V(gate, VSSC), V(VDD, VSSC), v_smooth);
+        current = softplus(v_gate - v_on, v_smooth) / r_on * tanh(V(VDD, VSSC) / v_saturation);
+        I(VDD, VSSC) <+ current;
+
+        // Standby current and rail capacitance
+        I(VDD, VSS) <+ V(VDD, VSS) * i_standby / v_standby;
+        I(VDD, VSS) <+ c_rail * ddt(V(VDD, VSS));
+    end
+endmodule
