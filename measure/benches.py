@@ -77,8 +77,8 @@ def _stress(folder, record):
     return worst_stress(folder / "run.sp", record)
 
 
-def _discharge(record, start_fraction, end_fraction):
-    """Start, end and clamp-window figures of a pulse on the source."""
+def pulse_window(record, start_fraction, end_fraction):
+    """Start and end of a pulse on the source, and a reader of a column from 25 ns after its start."""
     time = record.time
     source = record["v(source)"]
     peak = source.max()
@@ -91,6 +91,19 @@ def _discharge(record, start_fraction, end_fraction):
 
     def late(column, stop=end):
         return window(time, record[column], start + CLAMP_DELAY, stop, f"{record.name} clamp window")[1]
+
+    return start, end, late
+
+
+def esd_clamp_voltage(record):
+    """Highest pad voltage from 25 ns after the start of the esd pulse to its end."""
+    _, _, late = pulse_window(record, 0.5, 0.99)
+    return float(late("v(pad)").max())
+
+
+def _discharge(record, start_fraction, end_fraction):
+    """Start, end and clamp-window figures of a pulse on the source."""
+    start, end, late = pulse_window(record, start_fraction, end_fraction)
 
     # MID drift is budgeted over the first 400 ns of a latched pulse
     drift_end = min(end, start + DRIFT_SPAN)

@@ -89,22 +89,18 @@ def _skip_comments(lines):
     return number
 
 
-def read_table(path):
-    """Read a wrdata file written with wr_singlescale and wr_vecnames."""
-    path = Path(path)
-    lines = _open(path)
-
-    number = _skip_comments(lines)
-    if number == len(lines) or not lines[number].strip():
+def _parse_table(path, lines, number, end, scale):
+    """Columns of lines[number:end], a header line and its rows."""
+    if number == end or not lines[number].strip():
         raise MeasureError(f"{path.name}: no header line")
 
     names = lines[number].lower().split()
-    if names[0] != "time":
-        raise MeasureError(f"{path.name}: header does not start with time: {lines[number].strip()[:60]!r}")
+    if names[0] != scale:
+        raise MeasureError(f"{path.name}: header does not start with {scale}: {lines[number].strip()[:60]!r}")
     if len(set(names)) != len(names):
         raise MeasureError(f"{path.name}: repeated column names in the header")
 
-    last = len(lines)
+    last = end
     while last > number + 1 and not lines[last - 1].strip():
         last -= 1
 
@@ -123,6 +119,26 @@ def read_table(path):
     _check_finite(path, columns)
     _check_time(path, columns, 2)
     return Record(path, columns)
+
+
+def read_table(path, scale="time"):
+    """Read a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    lines = _open(path)
+    return _parse_table(path, lines, _skip_comments(lines), len(lines), scale)
+
+
+def read_tables(path, scale="time"):
+    """Read the runs that wrdata appended to one file, each under its own header."""
+    path = Path(path)
+    lines = _open(path)
+    starts = [number for number, line in enumerate(lines) if line.split()[:1] == [scale]]
+    if not starts:
+        raise MeasureError(f"{path.name}: no header line starting with {scale}")
+    if any(line.strip() for line in lines[_skip_comments(lines) : starts[0]]):
+        raise MeasureError(f"{path.name}: text before the first header line")
+    ends = starts[1:] + [len(lines)]
+    return [_parse_table(path, lines, start, end, scale) for start, end in zip(starts, ends)]
 
 
 def read_raw(path):

@@ -96,11 +96,15 @@ class Writer:
         self.text(case, "run.sp", RUN_SP)
         self.text(case, "cells.spice", CELLS_SPICE)
 
-    def table(self, case, name, time, columns):
-        names = ["time"] + list(columns)
+    @staticmethod
+    def table_lines(time, columns, scale="time"):
+        names = [scale] + list(columns)
         data = np.column_stack([time] + list(columns.values()))
-        lines = [STAMP, " " + "".join(f"{name:<18}" for name in names)]
-        lines += [" " + " ".join(f"{value: .10e}" for value in row) for row in data]
+        lines = [" " + "".join(f"{name:<18}" for name in names)]
+        return lines + [" " + " ".join(f"{value: .10e}" for value in row) for row in data]
+
+    def table(self, case, name, time, columns, scale="time"):
+        lines = [STAMP] + self.table_lines(time, columns, scale)
         self.text(case, name, "\n".join(lines) + "\n")
 
     def raw(self, case, name, columns, plot="Transient Analysis"):
@@ -416,6 +420,72 @@ def standby_case(writer, case, a=3.29, transient_op=False):
     writer.log(case, 1, transient_op)
 
 
+MODEL_V_ON = 1.2
+MODEL_R_ON = 1.25
+MODEL_TAU_DETECTOR = 30 * NS
+MODEL_TRIP = 0.78
+MODEL_TRIP_WIDTH = 0.02
+MODEL_TAU_RELEASE = 3 * US
+MODEL_STANDBY = 0.9 * UA
+MODEL_RAIL_CAP = 7e-12
+
+
+def model_case(writer, case, scale=1.0, sign=1.0, runs=8, missing=None, garble=None):
+    """Block records of the model bench with known answers, times and resistances scaled by scale."""
+    writer.folder(case)
+    records = {}
+
+    # Clamp pulses of 0.25 A to 2 A, sampled 25 ns after a start at 10.05 ns
+    lines = []
+    for current in np.linspace(0.25, 2.0, 8)[:runs]:
+        time = grid(0.5, 40, NS)
+        on = time > 10.05 * NS
+        lines += Writer.table_lines(time, {
+            "v(vdd)": np.where(on, MODEL_V_ON + scale * MODEL_R_ON * current, 0.0),
+            "i(vmeter)": np.where(on, sign * current, 0.0),
+            "v(source)": pwl([(0, 0), (10, 0), (10.1, 50.0 * current + 2.5), (40, 50.0 * current + 2.5)], time, NS),
+        })
+    records["clamp_iv.txt"] = lines
+
+    # Detector decay after a rail step at 100 ns
+    time = grid(1, 300, NS)
+    after = np.maximum(time - 101 * NS, 0)
+    trigger = np.where(time > 101 * NS, 0.2 * np.exp(-after / (scale * MODEL_TAU_DETECTOR)), 0.2 * (time > 100 * NS))
+    records["detector.txt"] = Writer.table_lines(time, {
+        "v(vdd)": np.full_like(time, 3.3), "v(xdut.trigl)": sign * trigger, "i(vmeter)": np.zeros_like(time)})
+
+    # Stage 1 output against the trigger node
+    sweep = scale * np.arange(0, 1.5 + 1e-9, 0.002)
+    output = 1.65 * (1 - np.tanh((sweep - scale * MODEL_TRIP) / (scale * MODEL_TRIP_WIDTH)))
+    records["trip.txt"] = Writer.table_lines(sweep, {
+        "v(trigl)": sweep, "v(a)": output, "v(vg1)": 3.3 - output}, scale="v-sweep")
+
+    # Release timer after a gate step at 101 ns
+    time = grid(0.05, 8, US)
+    gate = pwl([(0, 0), (0.1, 0), (0.101, 3.3), (8, 3.3)], time, US)
+    charge = np.maximum(time - 101 * NS, 0)
+    records["release.txt"] = Writer.table_lines(time, {
+        "v(vg1)": gate, "v(rel)": gate - sign * 3.3 * np.exp(-charge / (scale * MODEL_TAU_RELEASE))})
+
+    # Standby point, then 100 mV over 100 ns from 200 ns
+    time = grid(4, 400, NS)
+    supply = pwl([(0, 3.3), (200, 3.3), (300, 3.4), (400, 3.4)], time, NS)
+    slope = np.where((time > 200 * NS) & (time < 300 * NS), 0.1 / (100 * NS), 0.0)
+    records["standby.txt"] = Writer.table_lines(time, {
+        "v(vdd)": supply, "i(vrail)": sign * (MODEL_STANDBY + MODEL_RAIL_CAP / scale * slope),
+        "i(vmeter)": np.full_like(time, 4e-9)})
+
+    for name, lines in records.items():
+        if name == missing:
+            continue
+        if name == garble:
+            lines = list(lines)
+            lines[3] = lines[3].replace("e", "x", 1)
+        writer.text(case, name, "\n".join([STAMP] + lines) + "\n")
+    writer.raw(case, "standby_point.raw", operating_point(3.3, sign * MODEL_STANDBY), "Operating Point")
+    writer.text(case, "standby.log", f"{STAMP}\nDoing analysis at TEMP = 27.000000 and TNOM = 27.000000\n")
+
+
 def netlist_case(writer):
     writer.folder("netlist")
     writer.netlist("netlist")
@@ -466,6 +536,13 @@ def main():
     standby_case(writer, "standby_not_idle", a=2.0)
     standby_case(writer, "standby_transient_op", transient_op=True)
     netlist_case(writer)
+
+    model_case(writer, "model")
+    model_case(writer, "model_doubled", scale=2.0)
+    model_case(writer, "model_swapped", sign=-1.0)
+    model_case(writer, "model_short", runs=7)
+    model_case(writer, "model_missing", missing="release.txt")
+    model_case(writer, "model_garbled", garble="trip.txt")
 
     # Text-level damage on a good raw file
     good = (writer.root / "oxide_first" / "oxide.raw").read_text().splitlines()

@@ -1,0 +1,248 @@
+"""Digrail model bench."""
+
+import json
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import fit
+from .benches import CLAMP_DELAY, esd_clamp_voltage
+from .waveform import (
+    MeasureError,
+    check_operating_point,
+    first_above,
+    mean_over,
+    read_raw,
+    read_table,
+    read_tables,
+    value_at,
+)
+
+ROOT = Path(__file__).resolve().parents[1]
+DECKS = ROOT / "benches" / "model"
+OSDI = ROOT / "build" / "model" / "digrail.osdi"
+CLAMP_POINTS = 8
+CLAMP_RANGE_A = (0.2, 1.95)
+DETECTOR_STEP = 100e-9
+RELEASE_STEP = 101e-9
+RAIL_RAMP = (220e-9, 280e-9)
+ERROR = re.compile(r"^\s*(error|fatal)\b|\berror:", re.IGNORECASE)
+
+
+class BenchError(Exception):
+    pass
+
+
+@dataclass
+class Parameters:
+    v_on: float
+    r_on: float
+    tau_detector: float
+    v_trip: float
+    w_trip: float
+    tau_release: float
+    i_standby: float
+    v_standby: float
+    c_rail: float
+
+    def card(self, corner):
+        values = " ".join(f"{name}={value:.6g}" for name, value in vars(self).items())
+        return (
+            f"* Digrail model card, fitted at corner {corner} by the model bench\n"
+            f".model digrail_model digrail ({values})\n"
+        )
+
+
+def progress(message):
+    print(f"model: {message}", file=sys.stderr, flush=True)
+
+
+def _environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"${name} is not set, run this bench through signoff")
+    return value
+
+
+# Simulation
+
+def _absolute_includes(text):
+    """Point the deck's project includes at the project root, since runs happen in the run folder."""
+    return re.sub(r"^(\.include\s+)(cells|benches)/", rf"\g<1>{ROOT}/\g<2>/", text, flags=re.MULTILINE)
+
+
+def transistor_deck(deck, header, netlist):
+    """A project deck with the corner's models and the extracted cells included under its title."""
+    lines = _absolute_includes(Path(deck).read_text()).splitlines()
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}", *lines[1:]]) + "\n"
+
+
+def simulate(folder, name, text):
+    """Run one deck in ngspice in the run folder, and fail on any error that it reports."""
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(text)
+    progress(f"simulating {deck.name}")
+    completed = subprocess.run(["ngspice", "-b", deck.name, "-o", log.name], cwd=folder)
+    if completed.returncode != 0:
+        raise BenchError(f"ngspice exited with {completed.returncode} on {deck.name}, see {log.name}")
+    if not log.is_file():
+        raise BenchError(f"ngspice wrote no log for {deck.name}")
+    errors = [line.strip() for line in log.read_text(errors="replace").splitlines() if ERROR.search(line)]
+    if errors:
+        raise BenchError(f"{deck.name}: {errors[0]}")
+
+
+# Block figures
+
+def clamp_iv(folder):
+    """Clamp voltage and current 25 ns into each pulse."""
+    runs = read_tables(folder / "clamp_iv.txt")
+    if len(runs) != CLAMP_POINTS:
+        raise MeasureError(f"clamp_iv.txt holds {len(runs)} runs, expected {CLAMP_POINTS}")
+    points = []
+    for record in runs:
+        source = record["v(source)"]
+        start = first_above(record.time, source, 0.5 * source.max())
+        moment = start + CLAMP_DELAY
+        current = value_at(record.time, record["i(vmeter)"], moment, "clamp I-V sample")
+        voltage = value_at(record.time, record["v(vdd)"], moment, "clamp I-V sample")
+        points.append((current, voltage))
+    current, voltage = np.array(points).T
+    if current.min() > CLAMP_RANGE_A[0] + 0.1 or current.max() < CLAMP_RANGE_A[1]:
+        raise MeasureError(
+            f"clamp I-V spans {current.min():.3g} A to {current.max():.3g} A, short of 0.25 A to 2 A"
+        )
+    return current, voltage
+
+
+def detector(folder):
+    """Time constant of the trigger node after a small rail step."""
+    record = read_table(folder / "detector.txt")
+    time, trigger = record.time, record["v(xdut.trigl)"]
+    baseline = value_at(time, trigger, DETECTOR_STEP, "detector baseline")
+    peak = int(np.argmax(np.where(time > DETECTOR_STEP, trigger, -np.inf)))
+    return fit.time_constant(time[peak:], trigger[peak:] - baseline, what="detector decay")
+
+
+def trip(folder):
+    """Trip point and width of stage 1 against the trigger node."""
+    record = read_table(folder / "trip.txt", scale="v-sweep")
+    return fit.step(record["v(trigl)"], record["v(a)"], "stage 1 output")
+
+
+def release(folder):
+    """Time constant of the release timer charging from the gate."""
+    record = read_table(folder / "release.txt")
+    time = record.time
+    after = time >= RELEASE_STEP
+    gap = record["v(vg1)"][after] - record["v(rel)"][after]
+    return fit.time_constant(time[after], gap, what="release timer")
+
+
+def standby(folder):
+    """Standby current and rail capacitance."""
+    check_operating_point(folder / "standby.log")
+    point = read_raw(folder / "standby_point.raw")
+    current = point.point("i(vrail)")
+    record = read_table(folder / "standby.txt")
+    time, rail, supply = record.time, record["i(vrail)"], record["v(vdd)"]
+    start, end = RAIL_RAMP
+    slope = (value_at(time, supply, end) - value_at(time, supply, start)) / (end - start)
+    if not slope > 0:
+        raise MeasureError("standby.txt: v(vdd) does not rise over the ramp")
+    capacitance = (mean_over(time, rail, start, end) - current) / slope
+    if not (current > 0 and capacitance > 0):
+        raise MeasureError(f"standby current {current:.4g} A or rail capacitance {capacitance:.4g} F is not positive")
+    return current, capacitance
+
+
+# Bench
+
+def fit_parameters(folder, header, netlist, vdd):
+    for name in ("clamp_iv", "detector", "trip", "release", "standby"):
+        simulate(folder, name, transistor_deck(DECKS / f"{name}.sp", header, netlist))
+
+    progress("fitting the block records")
+    current, voltage = clamp_iv(folder)
+    v_on, r_on = fit.clamp_line(current, voltage)
+    np.savetxt(folder / "clamp_iv.csv", np.column_stack([current, voltage]), fmt="%.6g", delimiter=",",
+               header="current_a,vdd_v", comments="")
+    v_trip, w_trip = trip(folder)
+    i_standby, c_rail = standby(folder)
+    return Parameters(
+        v_on=v_on,
+        r_on=r_on,
+        tau_detector=detector(folder),
+        v_trip=v_trip,
+        w_trip=w_trip,
+        tau_release=release(folder),
+        i_standby=i_standby,
+        v_standby=vdd,
+        c_rail=c_rail,
+    )
+
+
+def compare(folder, parameters, corner, header, netlist):
+    """Clamp voltage at 1 A from 25 ns on, model against extracted circuit."""
+    if not OSDI.is_file():
+        raise BenchError(f"missing compiled model {OSDI}, run make model")
+    (folder / "digrail_model.inc").write_text(parameters.card(corner))
+    simulate(folder, "esd_model", (DECKS / "esd.sp").read_text())
+    simulate(folder, "esd_circuit", transistor_deck(ROOT / "benches" / "esd.sp", header, netlist))
+    model = esd_clamp_voltage(read_table(folder / "esd_model.txt"))
+    circuit = esd_clamp_voltage(read_table(folder / "esd.txt"))
+    return model, circuit
+
+
+def run():
+    folder = Path(_environment("SIGNOFF_DIR"))
+    header = _environment("SIGNOFF_HEADER")
+    netlist = _environment("SIGNOFF_NETLIST")
+    corner = _environment("SIGNOFF_CORNER")
+    vdd = float(_environment("SIGNOFF_VDD"))
+
+    # One thread a run, and the compiled model loaded before each deck is read
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {OSDI}\n")
+
+    parameters = fit_parameters(folder, header, netlist, vdd)
+    (folder / "parameters.json").write_text(json.dumps({"corner": corner, **vars(parameters)}, indent=2) + "\n")
+    model, circuit = compare(folder, parameters, corner, header, netlist)
+
+    figures = {
+        "vclamp_error_pct": abs(model - circuit) / circuit * 100,
+        "vclamp_model_v": model,
+        "vclamp_extracted_v": circuit,
+        "v_on_v": parameters.v_on,
+        "r_on_ohm": parameters.r_on,
+        "tau_detector_ns": parameters.tau_detector * 1e9,
+        "v_trip_v": parameters.v_trip,
+        "w_trip_mv": parameters.w_trip * 1e3,
+        "tau_release_us": parameters.tau_release * 1e6,
+        "i_standby_ua": parameters.i_standby * 1e6,
+        "c_rail_pf": parameters.c_rail * 1e12,
+    }
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            raise MeasureError(f"figure {name} is not a number")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    print(f"model: parameters fitted at corner {corner}")
+
+
+def main():
+    try:
+        run()
+    except (BenchError, MeasureError, fit.FitError, OSError) as error:
+        print(f"model: failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
