@@ -8,7 +8,7 @@ WITH_VENV := PATH="$(CURDIR)/$(VENV)/bin:$$PATH"
 BENCH ?= esd
 CORNER ?= tt
 
-.PHONY: all setup test model signoff sim layout layout-plot crossings ci clean
+.PHONY: all setup test model signoff sim layout layout-plot crossings temperature datasheet ci clean
 
 all: signoff
 
@@ -45,6 +45,14 @@ sim: setup model
 # Block benches at the corner crossings, outside CI
 crossings: setup
 	$(WITH_VENV) $(VENV)/bin/python scripts/crossings.py
+
+# Clamp voltage across temperature at each corner, outside CI
+temperature: setup layout
+	$(WITH_VENV) $(VENV)/bin/python scripts/temperature.py
+
+# Datasheet plots from the committed records
+datasheet: setup
+	$(WITH_VENV) $(VENV)/bin/python scripts/datasheet_plots.py
 
 # Leaf layouts from the kit's device generators
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
