@@ -8,7 +8,7 @@ WITH_VENV := PATH="$(CURDIR)/$(VENV)/bin:$$PATH"
 BENCH ?= esd
 CORNER ?= tt
 
-.PHONY: all setup test model signoff sim layout layout-plot crossings temperature datasheet ci clean
+.PHONY: all setup test model signoff sim layout layout-plot crossings temperature characterise datasheet ci clean
 
 all: signoff
 
@@ -49,6 +49,10 @@ crossings: setup
 # Clamp voltage across temperature at each corner, outside CI
 temperature: setup layout
 	$(WITH_VENV) $(VENV)/bin/python scripts/temperature.py
+
+# Model figures at each corner and a release waveform, outside CI
+characterise: setup layout model
+	$(WITH_VENV) $(VENV)/bin/python scripts/characterise.py
 
 # Datasheet plots from the committed records
 datasheet: setup

@@ -230,6 +230,7 @@ def run():
     for name, value in figures.items():
         if not np.isfinite(value):
             raise MeasureError(f"figure {name} is not a number")
+    (folder / "figures.json").write_text(json.dumps(figures, indent=2) + "\n")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     print(f"model: parameters fitted at corner {corner}")

@@ -86,9 +86,58 @@ def vclamp_temperature():
     return figure, record
 
 
+# Clamp I-V with the model's fitted line
+def clamp_iv():
+    record = RECORDS / "clamp_iv.csv"
+    rows = read_record(record, {"corner": str, "current_a": float, "vdd_v": float})
+    fits = {row["corner"]: row for row in read_record(RECORDS / "model.csv",
+                                                      {"corner": str, "v_on_v": float, "r_on_ohm": float})}
+
+    figure, axes = plt.subplots(figsize=SIZE, dpi=DPI)
+    for corner in dict.fromkeys(row["corner"] for row in rows):
+        if corner not in fits:
+            raise RecordError(f"{RECORDS / 'model.csv'}: no fit for corner {corner}")
+        points = sorted((row["current_a"], row["vdd_v"]) for row in rows if row["corner"] == corner)
+        line, = axes.plot([v for _, v in points], [i for i, _ in points], marker="o", linestyle="none",
+                          label=f"{corner} extracted")
+        volts = [fits[corner]["v_on_v"] + fits[corner]["r_on_ohm"] * current for current in (0.25, 2.0)]
+        axes.plot(volts, [0.25, 2.0], color=line.get_color(), linewidth=1)
+    axes.set_xlabel("Rail voltage at the clamp (V)")
+    axes.set_ylabel("Clamp current (A)")
+    axes.set_title("Clamp I-V 25 ns into each pulse, points extracted, lines fitted")
+    axes.grid(True, alpha=0.4)
+    axes.legend(fontsize="small")
+    figure.tight_layout()
+    return figure, record
+
+
+# Release on a powered rail
+def release():
+    record = RECORDS / "release.csv"
+    rows = read_record(record, {"time_us": float, "clamp_current_ma": float, "vg1_v": float, "rel_v": float})
+    time = [row["time_us"] for row in rows]
+
+    figure, (current, gates) = plt.subplots(2, 1, sharex=True, figsize=SIZE, dpi=DPI)
+    current.plot(time, [abs(row["clamp_current_ma"]) + 1e-6 for row in rows])
+    current.set_yscale("log")
+    current.set_ylabel("Clamp current (mA)")
+    current.set_title("Release after a 1 A pulse on a 3.3 V rail, tt, extracted")
+    current.grid(True, alpha=0.4)
+    gates.plot(time, [row["vg1_v"] for row in rows], label="VG1")
+    gates.plot(time, [row["rel_v"] for row in rows], label="REL")
+    gates.set_xlabel("Time (us)")
+    gates.set_ylabel("Voltage (V)")
+    gates.grid(True, alpha=0.4)
+    gates.legend(fontsize="small")
+    figure.tight_layout()
+    return figure, record
+
+
 # Image name and the function that draws it
 PLOTS = [
     ("datasheet_vclamp_temperature.png", vclamp_temperature),
+    ("datasheet_clamp_iv.png", clamp_iv),
+    ("datasheet_release.png", release),
 ]
 
 
