@@ -92,3 +92,17 @@ def step(x, y, what="step"):
     if not width > 0:
         raise FitError(f"{what}: the step has no width")
     return centre, width
+
+
+def hold_diode(gate, trigger, resistance, what="latch diode"):
+    """Offset and slope resistance of a diode from the gate into a resistor on the trigger node.
+
+    The trigger node follows slope * (gate - offset), and slope = resistance / (resistance + r_hold).
+    """
+    intercept, slope = line(gate, trigger, what)
+    if not 0 < slope < 1:
+        raise FitError(f"{what}: the trigger node follows the gate with slope {slope:.4g}, outside 0 to 1")
+    offset = -intercept / slope
+    if not offset > 0:
+        raise FitError(f"{what}: the offset {offset:.4g} V is not positive")
+    return offset, resistance * (1 / slope - 1)

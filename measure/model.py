@@ -26,8 +26,11 @@ from .waveform import (
 ROOT = Path(__file__).resolve().parents[1]
 DECKS = ROOT / "benches" / "model"
 OSDI = ROOT / "build" / "model" / "digrail.osdi"
+C_DETECTOR = 1e-12
 CLAMP_POINTS = 8
 CLAMP_RANGE_A = (0.2, 1.95)
+TRIP_RAILS = 3
+HOLD_RANGE_V = (1.2, 3.0)
 DETECTOR_STEP = 100e-9
 RELEASE_STEP = 101e-9
 RAIL_RAMP = (220e-9, 280e-9)
@@ -44,11 +47,15 @@ class Parameters:
     r_on: float
     tau_detector: float
     v_trip: float
+    k_trip: float
     w_trip: float
+    v_hold: float
+    r_hold: float
     tau_release: float
     i_standby: float
     v_standby: float
     c_rail: float
+    c_detector: float = C_DETECTOR
 
     def card(self, corner):
         values = " ".join(f"{name}={value:.6g}" for name, value in vars(self).items())
@@ -130,10 +137,29 @@ def detector(folder):
     return fit.time_constant(time[peak:], trigger[peak:] - baseline, what="detector decay")
 
 
-def trip(folder):
-    """Trip point and width of stage 1 against the trigger node."""
-    record = read_table(folder / "trip.txt", scale="v-sweep")
-    return fit.step(record["v(trigl)"], record["v(a)"], "stage 1 output")
+def trip(folder, vdd):
+    """Trip point of stage 1 at the corner's rail, its change per volt of rail, and its width there."""
+    runs = read_tables(folder / "trip.txt", scale="v-sweep")
+    if len(runs) != TRIP_RAILS:
+        raise MeasureError(f"trip.txt holds {len(runs)} runs, expected {TRIP_RAILS}")
+    rails, points, widths = [], [], []
+    for record in runs:
+        rail = float(record["v(vdd)"][0])
+        centre, width = fit.step(record["v(trigl)"], record["v(a)"], f"stage 1 output at {rail:.3g} V")
+        rails.append(rail)
+        points.append(centre)
+        widths.append(width)
+    intercept, slope = fit.line(rails, points, "trip point against rail")
+    nearest = int(np.argmin(np.abs(np.array(rails) - vdd)))
+    return intercept + slope * vdd, slope, widths[nearest]
+
+
+def hold(folder, resistance):
+    """Offset and slope resistance of the latch diode."""
+    record = read_table(folder / "hold.txt", scale="v-sweep")
+    gate, trigger = record["v(vg1)"], record["v(trigl)"]
+    inside = (gate >= HOLD_RANGE_V[0]) & (gate <= HOLD_RANGE_V[1])
+    return fit.hold_diode(gate[inside], trigger[inside], resistance)
 
 
 def release(folder):
@@ -165,7 +191,7 @@ def standby(folder):
 # Bench
 
 def fit_parameters(folder, header, netlist, vdd):
-    for name in ("clamp_iv", "detector", "trip", "release", "standby"):
+    for name in ("clamp_iv", "detector", "trip", "hold", "release", "standby"):
         simulate(folder, name, transistor_deck(DECKS / f"{name}.sp", header, netlist))
 
     progress("fitting the block records")
@@ -173,14 +199,19 @@ def fit_parameters(folder, header, netlist, vdd):
     v_on, r_on = fit.clamp_line(current, voltage)
     np.savetxt(folder / "clamp_iv.csv", np.column_stack([current, voltage]), fmt="%.6g", delimiter=",",
                header="current_a,vdd_v", comments="")
-    v_trip, w_trip = trip(folder)
+    v_trip, k_trip, w_trip = trip(folder, vdd)
+    tau_detector = detector(folder)
+    v_hold, r_hold = hold(folder, tau_detector / C_DETECTOR)
     i_standby, c_rail = standby(folder)
     return Parameters(
         v_on=v_on,
         r_on=r_on,
-        tau_detector=detector(folder),
+        tau_detector=tau_detector,
         v_trip=v_trip,
+        k_trip=k_trip,
         w_trip=w_trip,
+        v_hold=v_hold,
+        r_hold=r_hold,
         tau_release=release(folder),
         i_standby=i_standby,
         v_standby=vdd,
@@ -222,7 +253,10 @@ def run():
         "r_on_ohm": parameters.r_on,
         "tau_detector_ns": parameters.tau_detector * 1e9,
         "v_trip_v": parameters.v_trip,
+        "k_trip": parameters.k_trip,
         "w_trip_mv": parameters.w_trip * 1e3,
+        "v_hold_v": parameters.v_hold,
+        "r_hold_kohm": parameters.r_hold * 1e-3,
         "tau_release_us": parameters.tau_release * 1e6,
         "i_standby_ua": parameters.i_standby * 1e6,
         "c_rail_pf": parameters.c_rail * 1e12,

@@ -12,8 +12,11 @@ module digrail(VDD, VSS, VSSC);
     parameter real v_on = 1.5 from (0:inf);            // clamp on-voltage, V
     parameter real r_on = 1.0 from (0:inf);            // clamp on-resistance, ohm
     parameter real tau_detector = 29e-9 from (0:inf);  // detector time constant, s
-    parameter real v_trip = 0.8 from (0:inf);          // stage 1 trip point on the trigger node, V
+    parameter real v_trip = 0.8 from (0:inf);          // stage 1 trip point on the trigger node at v_standby, V
+    parameter real k_trip = 0.2 from [0:inf);          // trip point change per volt of rail
     parameter real w_trip = 0.05 from (0:inf);         // stage 1 transition width, V
+    parameter real v_hold = 0.7 from (0:inf);          // latch diode offset from the gate to the trigger node, V
+    parameter real r_hold = 5e3 from (0:inf);          // latch diode slope resistance, ohm
     parameter real tau_release = 3e-6 from (0:inf);    // release timer time constant, s
     parameter real i_standby = 1e-6 from [0:inf);      // standby current at v_standby, A
     parameter real v_standby = 3.3 from (0:inf);       // rail voltage of that current, V
@@ -21,8 +24,6 @@ module digrail(VDD, VSS, VSSC);
 
     // Set from the schematic, not fitted
     parameter real c_detector = 1e-12 from (0:inf);    // detector capacitor, F
-    parameter real v_hold = 1.0 from (0:inf);          // latch diode drop from the gate to the trigger node, V
-    parameter real r_hold = 2e3 from (0:inf);          // latch diode slope resistance, ohm
     parameter real tau_gate = 3e-9 from (0:inf);       // stage 2 charging time of the clamp gates, s
     parameter real c_gate = 7e-12 from (0:inf);        // clamp gate capacitance, F
     parameter real v_release = 1.0 from (0:inf);       // shunt threshold on the timer node, V
@@ -32,7 +33,7 @@ module digrail(VDD, VSS, VSSC);
     parameter real v_smooth = 0.05 from (0:inf);       // clamp knee width, V
     parameter real v_saturation = 0.1 from (0:inf);    // drain voltage below which the clamp current falls, V
 
-    real drive, shunt, v_gate, current;
+    real trip, drive, shunt, v_gate, current;
 
     // Smooth ramp max(x, 0) with a knee of width w
     analog function real softplus;
@@ -63,8 +64,9 @@ module digrail(VDD, VSS, VSSC);
         // Latch diode holds the trigger node below the gate
         I(gate, trigger) <+ softplus(V(gate, VSS) - v_hold - V(trigger, VSS), v_smooth) / r_hold;
 
-        // Stage 1 trip and release shunt
-        drive = 0.5 * (1 + tanh((V(trigger, VSS) - v_trip) / w_trip));
+        // Stage 1 trip, lower on a lower rail, and release shunt
+        trip = softplus(v_trip + k_trip * (V(VDD, VSS) - v_standby), v_smooth);
+        drive = 0.5 * (1 + tanh((V(trigger, VSS) - trip) / w_trip));
         shunt = 0.5 * (1 + tanh((V(timing, VSS) - v_release) / w_release));
 
         // Stage 2 drives the gate towards the rail, the shunt pulls it back

@@ -62,3 +62,16 @@ def test_crossing_interpolates():
     assert fit.crossing([0, 1, 2], [0, 2, 4], 3) == pytest.approx(1.5)
     with pytest.raises(fit.FitError, match="never passes"):
         fit.crossing([0, 1, 2], [0, 2, 4], 5)
+
+
+def test_hold_diode_recovers_offset_and_resistance():
+    gate = np.linspace(1.2, 3.0, 10)
+    slope = 30e3 / (30e3 + 4.5e3)
+    assert fit.hold_diode(gate, slope * (gate - 0.75), 30e3) == pytest.approx((0.75, 4.5e3))
+    assert fit.hold_diode(gate, slope * (gate - 0.75), 60e3) == pytest.approx((0.75, 9e3))
+
+
+def test_hold_diode_refuses_a_swapped_sign():
+    gate = np.linspace(1.2, 3.0, 10)
+    with pytest.raises(fit.FitError, match="slope"):
+        fit.hold_diode(gate, -0.8 * (gate - 0.75), 30e3)

@@ -10,6 +10,9 @@ R_ON = 1.25
 TAU_DETECTOR = 30e-9
 TRIP = 0.78
 TRIP_WIDTH = 0.02
+TRIP_SLOPE = 0.2
+HOLD = 0.75
+HOLD_RESISTANCE = 4.5e3
 TAU_RELEASE = 3e-6
 STANDBY = 0.9e-6
 RAIL_CAP = 7e-12
@@ -17,10 +20,12 @@ RAIL_CAP = 7e-12
 
 def fitted(folder):
     current, voltage = model.clamp_iv(folder)
+    detector = model.detector(folder)
     return {
         "clamp": fit.clamp_line(current, voltage),
-        "detector": model.detector(folder),
-        "trip": model.trip(folder),
+        "detector": detector,
+        "trip": model.trip(folder, 3.3),
+        "hold": model.hold(folder, detector / model.C_DETECTOR),
         "release": model.release(folder),
         "standby": model.standby(folder),
     }
@@ -30,7 +35,8 @@ def test_known_answers(cases):
     figures = fitted(cases / "model")
     assert figures["clamp"] == pytest.approx((V_ON, R_ON), rel=1e-6)
     assert figures["detector"] == pytest.approx(TAU_DETECTOR, rel=1e-3)
-    assert figures["trip"] == pytest.approx((TRIP, TRIP_WIDTH), rel=5e-3)
+    assert figures["trip"] == pytest.approx((TRIP, TRIP_SLOPE, TRIP_WIDTH), rel=5e-3)
+    assert figures["hold"] == pytest.approx((HOLD, HOLD_RESISTANCE), rel=1e-3)
     assert figures["release"] == pytest.approx(TAU_RELEASE, rel=1e-3)
     assert figures["standby"] == pytest.approx((STANDBY, RAIL_CAP), rel=1e-3)
 
@@ -39,7 +45,8 @@ def test_factor_of_two(cases):
     figures = fitted(cases / "model_doubled")
     assert figures["clamp"] == pytest.approx((V_ON, 2 * R_ON), rel=1e-6)
     assert figures["detector"] == pytest.approx(2 * TAU_DETECTOR, rel=1e-3)
-    assert figures["trip"] == pytest.approx((2 * TRIP, 2 * TRIP_WIDTH), rel=5e-3)
+    assert figures["trip"] == pytest.approx((2 * TRIP, 2 * TRIP_SLOPE, 2 * TRIP_WIDTH), rel=5e-3)
+    assert figures["hold"] == pytest.approx((HOLD, HOLD_RESISTANCE), rel=1e-3)
     assert figures["release"] == pytest.approx(2 * TAU_RELEASE, rel=1e-3)
     assert figures["standby"] == pytest.approx((STANDBY, RAIL_CAP / 2), rel=1e-3)
 
@@ -52,6 +59,8 @@ def test_swapped_sign_is_refused(cases):
         model.detector(folder)
     with pytest.raises(fit.FitError):
         model.release(folder)
+    with pytest.raises(fit.FitError, match="slope"):
+        model.hold(folder, 30e3)
     with pytest.raises(MeasureError, match="not positive"):
         model.standby(folder)
 
@@ -68,7 +77,7 @@ def test_missing_record_is_refused(cases):
 
 def test_garbled_record_is_refused(cases):
     with pytest.raises(MeasureError, match="not a number"):
-        model.trip(cases / "model_garbled")
+        model.trip(cases / "model_garbled", 3.3)
 
 
 def test_transistor_deck_includes_corner_and_cells(tmp_path):
@@ -86,7 +95,8 @@ def test_bench_outside_signoff_fails(monkeypatch, capsys):
 
 
 def test_card_names_every_parameter():
-    parameters = model.Parameters(V_ON, R_ON, TAU_DETECTOR, TRIP, TRIP_WIDTH, TAU_RELEASE, STANDBY, 3.3, RAIL_CAP)
+    parameters = model.Parameters(V_ON, R_ON, TAU_DETECTOR, TRIP, TRIP_SLOPE, TRIP_WIDTH, HOLD, HOLD_RESISTANCE,
+                                  TAU_RELEASE, STANDBY, 3.3, RAIL_CAP)
     card = parameters.card("tt")
     assert card.splitlines()[0] == "* Digrail model card, fitted at corner tt by the model bench"
     for name in vars(parameters):

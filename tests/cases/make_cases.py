@@ -425,6 +425,10 @@ MODEL_R_ON = 1.25
 MODEL_TAU_DETECTOR = 30 * NS
 MODEL_TRIP = 0.78
 MODEL_TRIP_WIDTH = 0.02
+MODEL_TRIP_SLOPE = 0.2
+MODEL_HOLD = 0.75
+MODEL_HOLD_RESISTANCE = 4.5e3
+MODEL_DETECTOR_RESISTANCE = 30e3
 MODEL_TAU_RELEASE = 3 * US
 MODEL_STANDBY = 0.9 * UA
 MODEL_RAIL_CAP = 7e-12
@@ -454,11 +458,21 @@ def model_case(writer, case, scale=1.0, sign=1.0, runs=8, missing=None, garble=N
     records["detector.txt"] = Writer.table_lines(time, {
         "v(vdd)": np.full_like(time, 3.3), "v(xdut.trigl)": sign * trigger, "i(vmeter)": np.zeros_like(time)})
 
-    # Stage 1 output against the trigger node
+    # Stage 1 output against the trigger node at three rails
+    lines = []
     sweep = scale * np.arange(0, 1.5 + 1e-9, 0.002)
-    output = 1.65 * (1 - np.tanh((sweep - scale * MODEL_TRIP) / (scale * MODEL_TRIP_WIDTH)))
-    records["trip.txt"] = Writer.table_lines(sweep, {
-        "v(trigl)": sweep, "v(a)": output, "v(vg1)": 3.3 - output}, scale="v-sweep")
+    for rail in (1.5, 2.4, 3.3):
+        centre = scale * (MODEL_TRIP + MODEL_TRIP_SLOPE * (rail - 3.3))
+        output = rail / 2 * (1 - np.tanh((sweep - centre) / (scale * MODEL_TRIP_WIDTH)))
+        lines += Writer.table_lines(sweep, {
+            "v(trigl)": sweep, "v(a)": output, "v(vdd)": np.full_like(sweep, rail)}, scale="v-sweep")
+    records["trip.txt"] = lines
+
+    # Latch diode, trigger node against the gate
+    gate = np.arange(0, 3.3 + 1e-9, 0.05)
+    slope = 1 / (1 + MODEL_HOLD_RESISTANCE / (scale * MODEL_DETECTOR_RESISTANCE))
+    records["hold.txt"] = Writer.table_lines(gate, {
+        "v(vg1)": gate, "v(trigl)": sign * slope * np.maximum(gate - MODEL_HOLD, 0)}, scale="v-sweep")
 
     # Release timer after a gate step at 101 ns
     time = grid(0.05, 8, US)
