@@ -76,3 +76,16 @@ generator cell of its own. The isolated p-well of the upper device then came
 out as four floating nets, one per row, in place of X. The cell is now
 flattened before it is extracted, as it is for sign-off, and the port list is
 checked against the schematic's.
+
+Model let go in the tail of a discharge
+---------------------------------------
+The first model held its trigger node a fixed 1.0 V below the gate and
+tripped stage 1 at one point fitted at the corner's supply. On the
+HBM-shaped discharge at tt, run on the model with the tt parameters, the rail
+fell below 1.8 V after 200 ns, the trigger node fell under the trip point, and
+the model turned the clamp off. The pad then rose to 4.3 V at 400 ns. The
+extracted circuit held the clamp on to 600 ns, because the trip point of
+stage 1 falls with the rail and the latch diode's drop shrinks as the gate
+falls. The model bench now fits the trip point at three rails and the latch
+diode from a sweep of the gate, and the same run holds the clamp to 450 ns
+with the pad at 2.66 V from 25 ns on.
