@@ -87,5 +87,5 @@ the model turned the clamp off. The pad then rose to 4.3 V at 400 ns. The
 extracted circuit held the clamp on to 600 ns, because the trip point of
 stage 1 falls with the rail and the latch diode's drop shrinks as the gate
 falls. The model bench now fits the trip point at three rails and the latch
-diode from a sweep of the gate, and the same run holds the clamp to 450 ns
+diode from a sweep of the gate. The same discharge on the refitted model holds the clamp to 450 ns
 with the pad at 2.66 V from 25 ns on.
