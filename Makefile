@@ -8,7 +8,7 @@ WITH_VENV := PATH="$(CURDIR)/$(VENV)/bin:$$PATH"
 BENCH ?= esd
 CORNER ?= tt
 
-.PHONY: all setup test model signoff sim layout layout-plot crossings temperature datasheet ci clean
+.PHONY: all setup test model signoff sim layout layout-plot crossings temperature datasheet ramps bounce-sweep hbm ci clean
 
 all: signoff
 
@@ -53,6 +53,11 @@ temperature: setup layout
 # Datasheet plots from the committed records
 datasheet: setup
 	$(WITH_VENV) $(VENV)/bin/python scripts/datasheet_plots.py
+
+# Model and transistor records under doc/records, outside CI
+RECORDS_OPTIONS ?=
+ramps bounce-sweep hbm: setup layout model
+	$(WITH_VENV) $(VENV)/bin/python scripts/records.py $@ $(RECORDS_OPTIONS)
 
 # Leaf layouts from the kit's device generators
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

@@ -25,6 +25,7 @@ CLAMP_DELAY = 25e-9
 DRIFT_SPAN = 400e-9
 ESD_SETTLED_V = 4.5
 ESD_HIGH_V = 8.0
+HBM_EDGE = 0.01
 RAMP_TOLERANCE_V = 1e-3
 SETTLE_DELAY = 2e-6
 RELEASE_PULSE = 100e-9
@@ -143,9 +144,15 @@ def esd(folder):
     return result
 
 
+def hbm_pad(record):
+    """Pad voltage of an HBM-shaped discharge from 25 ns after its start, and its peak."""
+    _, _, late = pulse_window(record, HBM_EDGE, HBM_EDGE)
+    return {"vclamp_max_v": float(late("v(pad)").max()), "vpeak_v": float(record["v(pad)"].max())}
+
+
 def hbm(folder):
     record = _table(folder, "hbm.txt")
-    start, end, shared, _ = _discharge(record, 0.01, 0.01)
+    start, end, shared, _ = _discharge(record, HBM_EDGE, HBM_EDGE)
 
     result = Result()
     result.figures.update(shared)

@@ -148,6 +148,19 @@ block's shortest bench at the corner crossings, outside CI, and writes the
 record `doc/crossings.rst`. `make layout-plot` redraws the layout picture.
 `bash .ci/run` runs everything that CI runs.
 
+Three targets run longer sweeps outside CI on the Verilog-A model at every
+corner, with the extracted transistors at one or two corners beside it as a
+check. Each first fits the model at every corner with the model bench, then
+writes a CSV record and a plot under `doc/records/`. A run or a figure that
+fails is kept in the record as a failed row with its reason, and the target
+then exits non-zero.
+
+| Target | Sweep | Transistor corners | Record |
+|---|---|---|---|
+| `make ramps` | Power-up ramp time, peak clamp and rail current | tt, sf_hot | `doc/records/ramps.csv` |
+| `make bounce-sweep` | Bounce step height, peak clamp current | tt, sf_hot | `doc/records/bounce_sweep.csv` |
+| `make hbm` | HBM-shaped discharge, pad voltage | tt | `doc/records/hbm.csv` |
+
 ## Sign-off
 
 Only the last line `SIGNOFF PASS` of `signoff run` on each configuration is a
@@ -165,7 +178,7 @@ reason.
 | `layout/` | The Magic layout script, with one part per block |
 | `benches/` | One ngspice testbench per figure group |
 | `measure/` | Figure extraction, run after each bench |
-| `scripts/` | Crossing runs and the layout plot |
+| `scripts/` | Crossing runs, record sweeps and plots |
 | `tests/` | Tests of the figure extraction, and the planted faults |
 | `signoff/` | Sign-off configurations, the locked limits and the pending list |
 | `doc/` | Design review, design failures, crossing record and layout plot |
