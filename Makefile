@@ -59,9 +59,8 @@ datasheet: setup
 	$(WITH_VENV) $(VENV)/bin/python scripts/datasheet_plots.py
 
 # Model and transistor records under doc/records, outside CI
-RECORDS_OPTIONS ?=
 ramps bounce-sweep hbm: setup layout model
-	$(WITH_VENV) $(VENV)/bin/python scripts/records.py $@ $(RECORDS_OPTIONS)
+	$(WITH_VENV) $(VENV)/bin/python scripts/records.py $@
 
 # Leaf layouts from the kit's device generators
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
