@@ -3,8 +3,6 @@
 import csv
 import datetime
 import json
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -14,41 +12,22 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from measure.waveform import MeasureError, read_table  # noqa: E402
-from temperature import limits  # noqa: E402
+from signoff_runs import EXTRACTED, RunError, corners, simulate  # noqa: E402
 
-CONFIG = "signoff/digrail.toml"
 BUILD = ROOT / "build" / "characterise"
 RECORDS = ROOT / "doc" / "records"
 RELEASE_CORNER = "tt"
 RELEASE_WINDOW = (0.9e-6, 4.0e-6)
 RELEASE_POINTS = 400
-EXTRACTED = (
-    "# Extracted: every leaf cell is simulated as extracted from its layout with capacitance,\n"
-    "# the clamp through the netlist with merged fingers that make layout writes.\n"
-)
-
-
-class RunError(Exception):
-    """A run that failed or left a record out."""
 
 
 def progress(message):
     print(f"characterise: {message}", flush=True)
 
 
-def simulate(bench, corners):
-    """One bench at the given corners through signoff sim, and the folder of its runs."""
-    out = BUILD / bench
-    shutil.rmtree(out, ignore_errors=True)
-    command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(corners),
-               "--out", str(out.relative_to(ROOT)), "-j", "2"]
-    progress(" ".join(command))
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    log = BUILD / f"{bench}.log"
-    log.write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise RunError(f"{bench}: signoff sim exited {done.returncode}, see {log.relative_to(ROOT)}")
-    return out / "spec" / bench
+def run(bench, corner_names):
+    """Folder of one bench's runs at the given corners."""
+    return simulate(bench, corner_names, BUILD / bench, BUILD / f"{bench}.log", progress) / bench
 
 
 def _json(path):
@@ -57,11 +36,11 @@ def _json(path):
     return json.loads(path.read_text())
 
 
-def model_records(corners, stamp):
+def model_records(corner_names, stamp):
     """Fitted parameters, model agreement and the clamp I-V points at each corner."""
-    runs = simulate("model", corners)
+    runs = run("model", corner_names)
     rows, points = [], []
-    for corner in corners:
+    for corner in corner_names:
         figures = _json(runs / corner / "figures.json")
         rows.append({"corner": corner, **figures})
         table = runs / corner / "clamp_iv.csv"
@@ -88,7 +67,7 @@ def model_records(corners, stamp):
 
 def release_record(stamp):
     """Rail and gate waveforms of a release on a powered rail."""
-    runs = simulate("release", [RELEASE_CORNER])
+    runs = run("release", [RELEASE_CORNER])
     try:
         record = read_table(runs / RELEASE_CORNER / "release.txt")
     except MeasureError as error:
@@ -129,8 +108,7 @@ def main():
     BUILD.mkdir(parents=True, exist_ok=True)
     stamp = datetime.date.today().isoformat()
     try:
-        corners, _ = limits()
-        model_records(corners, stamp)
+        model_records(corners(), stamp)
         release_record(stamp)
     except (RunError, OSError, ValueError) as error:
         print(f"characterise: failed: {error}", file=sys.stderr)
