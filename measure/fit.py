@@ -77,6 +77,19 @@ def crossing(x, y, level, what="crossing"):
     return float(x[i] + (level - y[i]) * (x[i + 1] - x[i]) / (y[i + 1] - y[i]))
 
 
+def rise_time_constant(time, values, what="rise"):
+    """Time constant of a first-order rise from values[0] to values[-1], from its 10% and 90% points."""
+    time, values = _arrays(time, values, what, minimum=3)
+    start, end = values[0], values[-1]
+    if not end > start:
+        raise FitError(f"{what}: the record does not rise")
+
+    def at(share):
+        return crossing(time, values, start + share * (end - start), what)
+
+    return (at(0.9) - at(0.1)) / math.log(9)
+
+
 def step(x, y, what="step"):
     """Centre and tanh width of a step from y[0] to y[-1] along x."""
     x, y = _arrays(x, y, what, minimum=3)
@@ -106,3 +119,20 @@ def hold_diode(gate, trigger, resistance, what="latch diode"):
     if not offset > 0:
         raise FitError(f"{what}: the offset {offset:.4g} V is not positive")
     return offset, resistance * (1 / slope - 1)
+
+
+def drive_threshold(rail_low, tau_low, rail_high, tau_high, what="stage drive"):
+    """Threshold of a stage whose drive goes as (rail / 2 - threshold) squared, from its time constants at two rails."""
+    if not (tau_low > 0 and tau_high > 0 and rail_low < rail_high):
+        raise FitError(f"{what}: needs positive time constants at a low and a high rail")
+    ratio = math.sqrt(tau_high / tau_low)
+    if not ratio < 1:
+        raise FitError(f"{what}: the stage is no slower at {rail_low:.3g} V than at {rail_high:.3g} V")
+    return (rail_low / 2 - ratio * rail_high / 2) / (1 - ratio)
+
+
+def time_constant_at(rail, rail_high, tau_high, threshold, what="stage drive"):
+    """Time constant at another rail of a stage whose drive goes as (rail / 2 - threshold) squared."""
+    if not rail / 2 > threshold:
+        raise FitError(f"{what}: half of {rail:.3g} V is below the threshold {threshold:.3g} V")
+    return tau_high * ((rail_high / 2 - threshold) / (rail / 2 - threshold)) ** 2

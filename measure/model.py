@@ -30,8 +30,11 @@ C_DETECTOR = 1e-12
 CLAMP_POINTS = 8
 CLAMP_RANGE_A = (0.2, 1.95)
 TRIP_RAILS = 3
-HOLD_RANGE_V = (1.2, 3.0)
+HOLD_RANGE_V = (0.9, 2.5)
 DETECTOR_STEP = 100e-9
+GATE_RAILS = (1.8, 2.4, 3.3)
+GATE_FALL_RAILS = (2.4, 3.3)
+GATE_PULSE = (5e-9, 405e-9)
 RELEASE_STEP = 101e-9
 RAIL_RAMP = (220e-9, 280e-9)
 ERROR = re.compile(r"^\s*(error|fatal)\b|\berror:", re.IGNORECASE)
@@ -49,6 +52,10 @@ class Parameters:
     v_trip: float
     k_trip: float
     w_trip: float
+    tau_rise: float
+    v_rise: float
+    tau_fall: float
+    v_fall: float
     v_hold: float
     r_hold: float
     tau_release: float
@@ -154,6 +161,33 @@ def trip(folder, vdd):
     return intercept + slope * vdd, slope, widths[nearest]
 
 
+def gate(folder, vdd):
+    """Rise and fall time constants of the clamp gates at the corner's rail, and the thresholds of each."""
+    runs = read_tables(folder / "gate.txt")
+    if len(runs) != len(GATE_RAILS):
+        raise MeasureError(f"gate.txt holds {len(runs)} runs, expected {len(GATE_RAILS)}")
+    rises, falls = {}, {}
+    for rail, record in zip(GATE_RAILS, runs):
+        time, gate_voltage = record.time, record["v(vg1)"]
+        if abs(record["v(vdd)"][0] - rail) > 1e-3:
+            raise MeasureError(f"gate.txt: a run at {record['v(vdd)'][0]:.4g} V, expected {rail} V")
+        on = (time >= GATE_PULSE[0]) & (time <= GATE_PULSE[1])
+        rises[rail] = fit.rise_time_constant(time[on], gate_voltage[on], f"clamp gate rise at {rail} V")
+        if rail in GATE_FALL_RAILS:
+            off = time >= GATE_PULSE[1]
+            falls[rail] = fit.time_constant(time[off], gate_voltage[off], high=0.9, low=0.1,
+                                            what=f"clamp gate fall at {rail} V")
+
+    def at_corner(taus, low, what):
+        high = GATE_RAILS[-1]
+        threshold = fit.drive_threshold(low, taus[low], high, taus[high], what)
+        return fit.time_constant_at(vdd, high, taus[high], threshold, what), threshold
+
+    tau_rise, v_rise = at_corner(rises, GATE_RAILS[0], "clamp gate rise")
+    tau_fall, v_fall = at_corner(falls, GATE_FALL_RAILS[0], "clamp gate fall")
+    return tau_rise, v_rise, tau_fall, v_fall
+
+
 def hold(folder, resistance):
     """Offset and slope resistance of the latch diode."""
     record = read_table(folder / "hold.txt", scale="v-sweep")
@@ -191,7 +225,7 @@ def standby(folder):
 # Bench
 
 def fit_parameters(folder, header, netlist, vdd):
-    for name in ("clamp_iv", "detector", "trip", "hold", "release", "standby"):
+    for name in ("clamp_iv", "detector", "trip", "gate", "hold", "release", "standby"):
         simulate(folder, name, transistor_deck(DECKS / f"{name}.sp", header, netlist))
 
     progress("fitting the block records")
@@ -201,6 +235,7 @@ def fit_parameters(folder, header, netlist, vdd):
                header="current_a,vdd_v", comments="")
     v_trip, k_trip, w_trip = trip(folder, vdd)
     tau_detector = detector(folder)
+    tau_rise, v_rise, tau_fall, v_fall = gate(folder, vdd)
     v_hold, r_hold = hold(folder, tau_detector / C_DETECTOR)
     i_standby, c_rail = standby(folder)
     return Parameters(
@@ -210,6 +245,10 @@ def fit_parameters(folder, header, netlist, vdd):
         v_trip=v_trip,
         k_trip=k_trip,
         w_trip=w_trip,
+        tau_rise=tau_rise,
+        v_rise=v_rise,
+        tau_fall=tau_fall,
+        v_fall=v_fall,
         v_hold=v_hold,
         r_hold=r_hold,
         tau_release=release(folder),
@@ -255,6 +294,10 @@ def run():
         "v_trip_v": parameters.v_trip,
         "k_trip": parameters.k_trip,
         "w_trip_mv": parameters.w_trip * 1e3,
+        "tau_rise_ns": parameters.tau_rise * 1e9,
+        "v_rise_v": parameters.v_rise,
+        "tau_fall_ns": parameters.tau_fall * 1e9,
+        "v_fall_v": parameters.v_fall,
         "v_hold_v": parameters.v_hold,
         "r_hold_kohm": parameters.r_hold * 1e-3,
         "tau_release_us": parameters.tau_release * 1e6,

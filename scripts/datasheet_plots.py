@@ -25,6 +25,11 @@ def progress(message):
     print(f"datasheet: {message}", flush=True)
 
 
+def optional(text):
+    """A number, or None for an empty field."""
+    return float(text) if text else None
+
+
 def read_record(path, columns):
     """Rows of a CSV record as dicts, each column converted by its type in columns.
 
@@ -56,7 +61,7 @@ def read_record(path, columns):
                 value = kind(text)
             except ValueError:
                 raise RecordError(f"{path}: line {number}: {name} {text!r} is not a {kind.__name__}") from None
-            if kind is float and not math.isfinite(value):
+            if kind in (float, optional) and value is not None and not math.isfinite(value):
                 raise RecordError(f"{path}: line {number}: {name} is {text}")
             if kind is str and not value:
                 raise RecordError(f"{path}: line {number}: {name} is empty")
@@ -133,10 +138,40 @@ def release():
     return figure, record
 
 
+# Power-up peak clamp current against ramp time
+def ramps():
+    record = RECORDS / "ramps.csv"
+    rows = read_record(record, {"row": str, "view": str, "corner": str, "ramp_ns": float,
+                                "iclamp_peak_ua": optional, "status": str})
+    runs = [row for row in rows if row["row"] == "run" and row["status"] != "failed"]
+    if not runs:
+        raise RecordError(f"{record}: no measured run")
+
+    figure, axes = plt.subplots(figsize=SIZE, dpi=DPI)
+    for view, style in (("model", "-o"), ("extracted", "--s")):
+        for index, corner in enumerate(dict.fromkeys(row["corner"] for row in rows)):
+            points = sorted((row["ramp_ns"], row["iclamp_peak_ua"]) for row in runs
+                            if row["view"] == view and row["corner"] == corner)
+            if points:
+                axes.plot([x for x, _ in points], [y * 1e-3 for _, y in points], style, color=f"C{index}",
+                          markersize=3, label=f"{view} {corner}")
+    axes.axhline(1.0, color="grey", linestyle=":", label="1 mA")
+    axes.set_xscale("log")
+    axes.set_yscale("log")
+    axes.set_xlabel("Ramp time from 0 to 3.47 V (ns)")
+    axes.set_ylabel("Peak clamp current (mA)")
+    axes.set_title("Power-up peak against ramp time")
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    return figure, record
+
+
 # Image name and the function that draws it
 PLOTS = [
     ("datasheet_vclamp_temperature.png", vclamp_temperature),
     ("datasheet_clamp_iv.png", clamp_iv),
+    ("datasheet_ramps.png", ramps),
     ("datasheet_release.png", release),
 ]
 

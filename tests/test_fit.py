@@ -75,3 +75,27 @@ def test_hold_diode_refuses_a_swapped_sign():
     gate = np.linspace(1.2, 3.0, 10)
     with pytest.raises(fit.FitError, match="slope"):
         fit.hold_diode(gate, -0.8 * (gate - 0.75), 30e3)
+
+
+def test_rise_time_constant_recovers_known_answer():
+    time = np.linspace(0, 20e-9, 2001)
+    assert fit.rise_time_constant(time, 3.3 * (1 - np.exp(-time / 1.3e-9))) == pytest.approx(1.3e-9, rel=1e-3)
+    with pytest.raises(fit.FitError, match="does not rise"):
+        fit.rise_time_constant(time, -3.3 * (1 - np.exp(-time / 1.3e-9)))
+
+
+def test_drive_threshold_and_time_constant_at_another_rail():
+    def tau(rail):
+        return 1.3e-9 * ((1.65 - 0.45) / (rail / 2 - 0.45)) ** 2
+
+    threshold = fit.drive_threshold(1.8, tau(1.8), 3.3, tau(3.3))
+    assert threshold == pytest.approx(0.45)
+    assert fit.time_constant_at(3.13, 3.3, tau(3.3), threshold) == pytest.approx(tau(3.13))
+    assert fit.drive_threshold(1.8, 2 * tau(1.8), 3.3, 2 * tau(3.3)) == pytest.approx(0.45)
+
+
+def test_drive_threshold_refuses_a_faster_low_rail():
+    with pytest.raises(fit.FitError, match="no slower"):
+        fit.drive_threshold(1.8, 1e-9, 3.3, 2e-9)
+    with pytest.raises(fit.FitError, match="below the threshold"):
+        fit.time_constant_at(1.6, 3.3, 1e-9, 0.9)

@@ -13,6 +13,7 @@ TRIP_WIDTH = 0.02
 TRIP_SLOPE = 0.2
 HOLD = 0.75
 HOLD_RESISTANCE = 4.5e3
+GATE = (1.3e-9, 0.45, 4e-9, 0.9)
 TAU_RELEASE = 3e-6
 STANDBY = 0.9e-6
 RAIL_CAP = 7e-12
@@ -26,6 +27,7 @@ def fitted(folder):
         "detector": detector,
         "trip": model.trip(folder, 3.3),
         "hold": model.hold(folder, detector / model.C_DETECTOR),
+        "gate": model.gate(folder, 3.3),
         "release": model.release(folder),
         "standby": model.standby(folder),
     }
@@ -37,6 +39,7 @@ def test_known_answers(cases):
     assert figures["detector"] == pytest.approx(TAU_DETECTOR, rel=1e-3)
     assert figures["trip"] == pytest.approx((TRIP, TRIP_SLOPE, TRIP_WIDTH), rel=5e-3)
     assert figures["hold"] == pytest.approx((HOLD, HOLD_RESISTANCE), rel=1e-3)
+    assert figures["gate"] == pytest.approx(GATE, rel=1e-2)
     assert figures["release"] == pytest.approx(TAU_RELEASE, rel=1e-3)
     assert figures["standby"] == pytest.approx((STANDBY, RAIL_CAP), rel=1e-3)
 
@@ -47,6 +50,7 @@ def test_factor_of_two(cases):
     assert figures["detector"] == pytest.approx(2 * TAU_DETECTOR, rel=1e-3)
     assert figures["trip"] == pytest.approx((2 * TRIP, 2 * TRIP_SLOPE, 2 * TRIP_WIDTH), rel=5e-3)
     assert figures["hold"] == pytest.approx((HOLD, HOLD_RESISTANCE), rel=1e-3)
+    assert figures["gate"] == pytest.approx((2 * GATE[0], GATE[1], 2 * GATE[2], GATE[3]), rel=1e-2)
     assert figures["release"] == pytest.approx(2 * TAU_RELEASE, rel=1e-3)
     assert figures["standby"] == pytest.approx((STANDBY, RAIL_CAP / 2), rel=1e-3)
 
@@ -61,6 +65,8 @@ def test_swapped_sign_is_refused(cases):
         model.release(folder)
     with pytest.raises(fit.FitError, match="slope"):
         model.hold(folder, 30e3)
+    with pytest.raises(fit.FitError, match="does not rise"):
+        model.gate(folder, 3.3)
     with pytest.raises(MeasureError, match="not positive"):
         model.standby(folder)
 
@@ -95,8 +101,8 @@ def test_bench_outside_signoff_fails(monkeypatch, capsys):
 
 
 def test_card_names_every_parameter():
-    parameters = model.Parameters(V_ON, R_ON, TAU_DETECTOR, TRIP, TRIP_SLOPE, TRIP_WIDTH, HOLD, HOLD_RESISTANCE,
-                                  TAU_RELEASE, STANDBY, 3.3, RAIL_CAP)
+    parameters = model.Parameters(V_ON, R_ON, TAU_DETECTOR, TRIP, TRIP_SLOPE, TRIP_WIDTH, *GATE, HOLD,
+                                  HOLD_RESISTANCE, TAU_RELEASE, STANDBY, 3.3, RAIL_CAP)
     card = parameters.card("tt")
     assert card.splitlines()[0] == "* Digrail model card, fitted at corner tt by the model bench"
     for name in vars(parameters):

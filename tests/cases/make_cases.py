@@ -427,6 +427,10 @@ MODEL_TRIP = 0.78
 MODEL_TRIP_WIDTH = 0.02
 MODEL_TRIP_SLOPE = 0.2
 MODEL_HOLD = 0.75
+MODEL_TAU_RISE = 1.3 * NS
+MODEL_RISE_THRESHOLD = 0.45
+MODEL_TAU_FALL = 4 * NS
+MODEL_FALL_THRESHOLD = 0.9
 MODEL_HOLD_RESISTANCE = 4.5e3
 MODEL_DETECTOR_RESISTANCE = 30e3
 MODEL_TAU_RELEASE = 3 * US
@@ -434,7 +438,7 @@ MODEL_STANDBY = 0.9 * UA
 MODEL_RAIL_CAP = 7e-12
 
 
-def model_case(writer, case, scale=1.0, sign=1.0, runs=8, missing=None, garble=None):
+def model_case(writer, case, scale=1.0, sign=1.0, runs=8, missing=None, garble=None, with_gate=True):
     """Block records of the model bench with known answers, times and resistances scaled by scale."""
     writer.folder(case)
     records = {}
@@ -468,6 +472,22 @@ def model_case(writer, case, scale=1.0, sign=1.0, runs=8, missing=None, garble=N
             "v(trigl)": sweep, "v(a)": output, "v(vdd)": np.full_like(sweep, rail)}, scale="v-sweep")
     records["trip.txt"] = lines
 
+    # Clamp gate driven by a trigger pulse from 5 ns to 405 ns at three rails
+    lines = []
+    time = np.unique(np.round(np.concatenate(
+        [np.arange(0, 1200.01, 20), np.arange(5, 65, 0.2), np.arange(405, 465, 0.5)]), 3))
+    for rail in (1.8, 2.4, 3.3):
+        rise = scale * MODEL_TAU_RISE * ((1.65 - MODEL_RISE_THRESHOLD) / (rail / 2 - MODEL_RISE_THRESHOLD)) ** 2
+        drop = rail / 2 - MODEL_FALL_THRESHOLD
+        fall = scale * MODEL_TAU_FALL * ((1.65 - MODEL_FALL_THRESHOLD) / drop) ** 2 if drop > 0 else 1.0
+        top = rail * (1 - np.exp(-400 * NS / rise))
+        gate = np.where(time < 5, 0.0, rail * (1 - np.exp(-(time - 5) * NS / rise)))
+        gate = np.where(time > 405, top * np.exp(-(time - 405) * NS / fall), gate)
+        lines += Writer.table_lines(time * NS, {
+            "v(trigl)": np.where((time >= 5) & (time <= 405), 1.5, 0.0), "v(vg1)": sign * gate,
+            "v(vdd)": np.full_like(time, rail)})
+    records["gate.txt"] = lines
+
     # Latch diode, trigger node against the gate
     gate = np.arange(0, 3.3 + 1e-9, 0.05)
     slope = 1 / (1 + MODEL_HOLD_RESISTANCE / (scale * MODEL_DETECTOR_RESISTANCE))
@@ -490,7 +510,7 @@ def model_case(writer, case, scale=1.0, sign=1.0, runs=8, missing=None, garble=N
         "i(vmeter)": np.full_like(time, 4e-9)})
 
     for name, lines in records.items():
-        if name == missing:
+        if name == missing or (name == "gate.txt" and not with_gate):
             continue
         if name == garble:
             lines = list(lines)
@@ -554,9 +574,9 @@ def main():
     model_case(writer, "model")
     model_case(writer, "model_doubled", scale=2.0)
     model_case(writer, "model_swapped", sign=-1.0)
-    model_case(writer, "model_short", runs=7)
-    model_case(writer, "model_missing", missing="release.txt")
-    model_case(writer, "model_garbled", garble="trip.txt")
+    model_case(writer, "model_short", runs=7, with_gate=False)
+    model_case(writer, "model_missing", missing="release.txt", with_gate=False)
+    model_case(writer, "model_garbled", garble="trip.txt", with_gate=False)
 
     # Text-level damage on a good raw file
     good = (writer.root / "oxide_first" / "oxide.raw").read_text().splitlines()

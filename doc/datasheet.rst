@@ -1,0 +1,493 @@
+Digrail datasheet
+=================
+
+Digrail is an active ESD power clamp for a 3.3 V I/O rail in SKY130. It is
+built from 1.8 V devices stacked two high, so that no device sees more than
+1.98 V while the rail is powered. An RC detector sees the fast edge of a
+discharge, a stacked predriver drives both clamp gates towards the rail, and a
+latch holds them there for the whole pulse. A timer then lets the latch go, so
+a pulse on a powered rail cannot hold the rail down.
+
+This guide gives you the ports and operating conditions, then every figure of
+the specification and of the recorded sweeps. Each figure names its view
+(extracted, schematic or model) and the run that made it.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Description
+   * - VDD
+     - Protected rail
+   * - VSS
+     - Ground of the trigger circuit and the substrate taps
+   * - VSSC
+     - Source of the lower clamp device, which carries the discharge current.
+       Join it to VSS on the ESD ground bus
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - Rail in operation
+     - 3.13 to 3.47 V
+   * - Temperature
+     - -40 to 125 C
+   * - Discharge current checked
+     - up to 2 A, 25 ns into a pulse on an unpowered rail
+
+The clamp bus between the pad and VDD is taken as 0.2 ohm in every run, since
+extraction gives capacitance only. ngspice has no junction breakdown, so no
+figure here relies on snapback.
+
+Runs
+----
+
+Every figure below comes from one of these runs. A run on the extracted view
+simulates the five leaf cells as extracted from their drawn layouts with
+capacitance, and the top cell that joins them adds the deep n-well junctions
+of the clamp.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Command
+     - View
+     - Made
+   * - S
+     - ``bash .ci/run`` on a clean clone, which runs ``make signoff``
+     - extracted
+     - commit 02c43c3
+   * - C
+     - ``make characterise``
+     - extracted and model
+     - 2026-12-23, records ``model.csv``, ``clamp_iv.csv`` and ``release.csv``
+   * - T
+     - ``make temperature``
+     - extracted
+     - 2026-12-23, record ``vclamp_temperature.csv``
+   * - R
+     - ``make ramps``
+     - model, and extracted at tt and sf_hot
+     - RAMPS_DATE, record ``ramps.csv``
+   * - B
+     - ``make bounce-sweep``
+     - model, and extracted at tt and sf_hot
+     - BOUNCE_DATE, record ``bounce_sweep.csv``
+   * - H
+     - ``make hbm``
+     - model, and extracted at tt
+     - HBM_DATE, record ``hbm.csv``
+
+Records live in ``doc/records/`` and say in their first lines how they were
+made. The corners are those of the sign-off: tt at 3.3 V and 27 C, ss_hot at
+3.13 V and 125 C, ff_hot at 3.47 V and 125 C, fs_cold at 3.13 V and -40 C,
+and sf_hot at 3.47 V and 125 C. Benches whose supply the specification fixes
+use that supply at every corner.
+
+Electrical characteristics
+--------------------------
+
+Run S judged every row at all five corners, and every row was met.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Condition
+     - Limit
+     - tt
+     - Worst corner
+   * - Clamp voltage
+     - Unpowered 1 A, 100 ns pulse, pad voltage from 25 ns
+     - 4.5 V max
+     - 2.68 V
+     - 2.85 V at ss_hot
+   * - Clamp voltage, HBM-shaped
+     - Unpowered, 1 A peak, 10 ns rise, 150 ns decay, pad voltage after 25 ns
+     - 4.5 V max
+     - 2.49 V
+     - 2.59 V at ss_hot
+   * - Power-up peak
+     - 1 us ramp to 3.47 V, peak rail current
+     - 1000 uA max
+     - 25.8 uA
+     - 29.4 uA at ff_hot
+   * - Power-up settling
+     - Rail current 2 us after the ramp, less standby
+     - 10 uA max
+     - 0.0007 uA
+     - 0.050 uA at ff_hot
+   * - Bounce
+     - 400 mV step with 1 ns edges on 3.3 V, peak clamp current
+     - 1000 uA max
+     - 201 uA
+     - 211 uA at ff_hot
+   * - Static trigger
+     - 3.47 to 4.0 V at 1 V/ms, peak rail current
+     - 1000 uA max
+     - 1.14 uA
+     - 14.0 uA at ff_hot
+   * - Release time
+     - After a 1 A pulse on 3.3 V, settling to 10 uA of standby
+     - 5 us max
+     - 1.87 us
+     - 2.68 us at sf_hot
+   * - Release ringing
+     - Rebounds out of the 10 uA band
+     - 0 max
+     - 0
+     - 0
+   * - Oxide stress
+     - 3.47 V DC, largest voltage on a 1.8 V device
+     - 1.98 V max
+     - 1.735 V
+     - 1.749 V at ff_hot
+   * - Oxide stress with mismatch
+     - The same over 20 mismatch samples
+     - 1.98 V max
+     - 1.738 V
+     - tt only
+   * - Standby current
+     - 3.3 V, 27 C
+     - 3 uA max
+     - 0.93 uA
+     - tt only
+   * - Standby current, fast and hot (stretch)
+     - ff, 3.47 V, 125 C
+     - 20 uA max
+     - not run
+     - 8.52 uA at ff_hot
+   * - Power-up peak, 500 ns (stretch)
+     - 500 ns ramp to 3.47 V, peak rail current
+     - 1000 uA max
+     - 52.5 uA
+     - 55.9 uA at ss_hot
+   * - Model agreement
+     - Model against extracted clamp voltage at 1 A, from run C
+     - 8 % max
+     - 2.04 %
+     - 4.15 % at ff_hot
+
+Normal operation
+----------------
+
+On a powered rail the clamp idles with both gates low and draws the standby
+current of the mid-rail divider. A power-up ramp is too slow to trip the
+detector, and the table of run R below gives the fastest ramp that keeps the
+clamp current under 1 mA at each corner. A step on the rail couples into the
+clamp's gate and bus capacitance without tripping it. About 120 uA of the
+bounce current on the extracted layout flows through the 0.59 pF between the
+middle node of the stack and the VSSC bus, which the meter at VSSC reads as
+clamp current.
+
+RAMPS_SECTION
+
+BOUNCE_SECTION
+
+Discharge
+---------
+
+A discharge on an unpowered rail lifts the detector node past the trip point
+of stage 1 within the first nanosecond. The predriver lifts the lower clamp
+gate to the rail and the upper gate to one threshold below it, and the latch
+holds both until the pulse ends.
+
+.. image:: datasheet_clamp_iv.png
+   :alt: Clamp current against rail voltage at each corner
+
+The points are the rail voltage at the clamp 25 ns into pulses of 0.25 to 2 A
+(run C, extracted), and the lines are the model's fitted on-voltage and
+on-resistance. Pulses stop at 2 A, because a pulse above 2 A once stalled
+ngspice at its falling edge and the cause was not found.
+
+The clamp voltage at 1 A from 25 ns on, across temperature, comes from run T
+on the extracted view. Each process corner keeps its own R and C, and only
+the temperature changes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process corner
+     - -40 C
+     - 27 C
+     - 125 C
+   * - tt
+     - 2.653 V
+     - 2.676 V
+     - 2.690 V
+   * - ss
+     - 2.858 V
+     - 2.844 V
+     - 2.852 V
+   * - ff
+     - 2.403 V
+     - 2.460 V
+     - 2.668 V
+   * - fs
+     - 2.652 V
+     - 2.682 V
+     - 2.704 V
+   * - sf
+     - 2.657 V
+     - 2.673 V
+     - 2.679 V
+
+.. image:: datasheet_vclamp_temperature.png
+   :alt: Clamp voltage at 1 A against temperature at each process corner
+
+The first nanosecond of the pulse has no limit, because the source and the
+rail capacitance set it. Run S prints it from the esd bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Peak pad voltage
+     - Time above 8 V
+     - Time to 4.5 V
+   * - tt
+     - 9.06 V
+     - 0.11 ns
+     - 0.98 ns
+   * - ss_hot
+     - 9.55 V
+     - 0.17 ns
+     - 1.17 ns
+   * - ff_hot
+     - 8.64 V
+     - 0.09 ns
+     - 0.92 ns
+   * - fs_cold
+     - 8.77 V
+     - 0.08 ns
+     - 0.87 ns
+   * - sf_hot
+     - 9.38 V
+     - 0.15 ns
+     - 1.10 ns
+
+HBM_SECTION
+
+Release on a powered rail
+-------------------------
+
+A discharge on a powered rail sets the latch as it does on an unpowered one,
+and the rail then holds the clamp on. The release timer charges REL from the
+lower clamp gate VG1 with a time constant of about 3 us, and once REL reaches
+the shunt's threshold the shunt pulls VG1 down and the clamp lets go.
+
+.. image:: datasheet_release.png
+   :alt: Clamp current, VG1 and REL after a 1 A pulse on a 3.3 V rail
+
+The waveform is the release bench at tt on the extracted view (run C). The
+pulse starts at 1 us. After it, the clamp draws about 1.1 A from the rail
+through the supply's 1 ohm, which holds the pad near 2.2 V, until REL reaches
+about 0.84 V. The clamp lets go about 1.8 us after the pulse ends.
+
+Behavioural model
+-----------------
+
+``model/digrail.va`` models the clamp from its three ports, and ``make model``
+compiles it with OpenVAF into ``build/model/digrail.osdi``. It is continuous
+in time and has no events.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Equation
+   * - Detector
+     - a capacitor ``c_detector`` from VDD to the trigger node, and a resistor
+       ``tau_detector / c_detector`` from it to VSS
+   * - Latch diode
+     - a current ``softplus(V(gate) - v_hold - V(trigger)) / r_hold`` from
+       the gate into the trigger node
+   * - Stage 1
+     - ``drive = (1 + tanh((V(trigger) - trip) / w_trip)) / 2``, with
+       ``trip = v_trip + k_trip (V(VDD) - v_standby)``
+   * - Stage 2
+     - the gate node relaxes towards ``drive * V(VDD)`` with ``tau_gate``
+   * - Release
+     - the timer node charges from the gate with ``tau_release``, and
+       ``shunt = (1 + tanh((V(timer) - v_release) / w_release)) / 2`` pulls
+       the gate down through ``r_shunt``
+   * - Clamp
+     - ``softplus(min(V(gate), V(VDD)) - v_on) / r_on``, fading to zero below
+       0.1 V across the clamp
+   * - Rail
+     - the standby current ``i_standby`` at ``v_standby``, as a conductance,
+       and the rail capacitance ``c_rail``
+
+The model bench (``model`` in the sign-off configuration) fits the parameters
+at each corner from runs of the extracted blocks. It then simulates the model
+and the extracted circuit on the same 1 A pulse and compares their clamp
+voltages from 25 ns on.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Fitted from
+   * - ``v_on``, ``r_on``
+     - a straight line through the clamp I-V from 0.25 to 2 A
+   * - ``tau_detector``
+     - the decay of the trigger node after a 300 mV step on an idle rail
+   * - ``v_trip``, ``k_trip``, ``w_trip``
+     - sweeps of the trigger node into the loaded predriver at rails of 1.5,
+       2.4 and 3.3 V
+   * - ``v_hold``, ``r_hold``
+     - a sweep of the gate into the feedback network and the detector
+   * - ``tau_release``
+     - the release timer charging after a step on the gate
+   * - ``i_standby``, ``c_rail``
+     - the operating point at the corner's supply and a 100 mV ramp from it
+
+The others (``c_detector``, ``tau_gate``, ``c_gate``, ``v_release``,
+``w_release``, ``r_shunt``, ``c_timer``, ``v_smooth`` and ``v_saturation``)
+are set in the model from the schematic and are not fitted. Run C gave these
+fits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - v_on
+     - r_on
+     - tau_detector
+     - v_trip
+     - k_trip
+     - v_hold
+     - r_hold
+     - tau_release
+     - i_standby
+     - c_rail
+     - Model clamp voltage
+     - Extracted clamp voltage
+     - Error
+   * - tt
+     - 1.208 V
+     - 1.233 ohm
+     - 30.1 ns
+     - 0.803 V
+     - 0.192
+     - 0.771 V
+     - 4.25 kohm
+     - 3.23 us
+     - 0.93 uA
+     - 6.48 pF
+     - 2.730 V
+     - 2.676 V
+     - 2.04 %
+   * - ss_hot
+     - 1.107 V
+     - 1.480 ohm
+     - 40.0 ns
+     - 0.762 V
+     - 0.161
+     - 0.745 V
+     - 6.71 kohm
+     - 4.22 us
+     - 0.96 uA
+     - 6.99 pF
+     - 2.877 V
+     - 2.852 V
+     - 0.88 %
+   * - ff_hot
+     - 0.896 V
+     - 1.598 ohm
+     - 24.6 ns
+     - 0.764 V
+     - 0.155
+     - 0.706 V
+     - 3.35 kohm
+     - 2.70 us
+     - 8.61 uA
+     - 6.33 pF
+     - 2.800 V
+     - 2.689 V
+     - 4.15 %
+   * - fs_cold
+     - 1.309 V
+     - 1.118 ohm
+     - 22.2 ns
+     - 0.857 V
+     - 0.197
+     - 0.856 V
+     - 3.12 kohm
+     - 2.38 us
+     - 1.06 uA
+     - 6.07 pF
+     - 2.718 V
+     - 2.652 V
+     - 2.48 %
+   * - sf_hot
+     - 1.037 V
+     - 1.400 ohm
+     - 40.6 ns
+     - 0.741 V
+     - 0.179
+     - 0.676 V
+     - 5.84 kohm
+     - 4.36 us
+     - 1.78 uA
+     - 6.90 pF
+     - 2.729 V
+     - 2.679 V
+     - 1.86 %
+
+The clamp I-V bends upwards, most at ff_hot, so the straight line lies above
+it near 1 A and the model's clamp voltage is high by a few percent. The model
+holds its gate at the rail while the latch is set, which is what the circuit
+does on an unpowered rail. The release threshold ``v_release`` is set, not
+fitted, and no run compares the model's release with the circuit's.
+
+To use the model in ngspice, load the compiled file before the circuit is
+read, with ``osdi build/model/digrail.osdi`` in a ``.spiceinit`` or
+``pre_osdi`` in a control block. Take the corner's card
+``digrail_model.inc`` from the model bench's run folder, include it, and
+place the clamp as ``Nclamp VDD VSS VSSC digrail_model``.
+
+Area and layout
+---------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Area
+   * - digrail_clamp
+     - 3,870 um2
+   * - digrail_bias
+     - 9,054 um2
+   * - digrail_detector
+     - 581 um2
+   * - digrail_predriver
+     - 842 um2
+   * - digrail_feedback
+     - 2,248 um2
+   * - digrail, the assembly, 208.9 by 106.6 um
+     - 22,271 um2
+
+Leaf areas are the ``CELL.area_um2`` figures of run S, and ``make layout``
+prints the assembly's size.
+
+.. image:: digrail_layout.png
+   :alt: Layout of the assembly
+
+What these figures leave out
+----------------------------
+
+No run covers snapback, junction breakdown, self-heating or pulses above 2 A.
+Extraction gives capacitance only, so the clamp bus and the metal of the
+cells add no resistance beyond the 0.2 ohm in every bench. The model is
+fitted on an unpowered rail and at the corner's supply, and was compared with
+the circuit on the 1 A pulse and on the sweeps of runs R, B and H alone.
