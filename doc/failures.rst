@@ -83,9 +83,16 @@ The first model held its trigger node a fixed 1.0 V below the gate and
 tripped stage 1 at one point fitted at the corner's supply. On the
 HBM-shaped discharge at tt, run on the model with the tt parameters, the rail
 fell below 1.8 V after 200 ns, the trigger node fell under the trip point, and
-the model turned the clamp off. The pad then rose to 4.3 V at 400 ns. The
-extracted circuit held the clamp on to 600 ns, because the trip point of
-stage 1 falls with the rail and the latch diode's drop shrinks as the gate
-falls. The model bench now fits the trip point at three rails and the latch
-diode from a sweep of the gate. The same discharge on the refitted model holds the clamp to 450 ns
-with the pad at 2.66 V from 25 ns on.
+the model turned the clamp off. The pad then rose to 4.3 V at 400 ns, while
+the extracted circuit held the clamp on to 600 ns.
+
+Fitting the trip point at three rails and the latch diode from a sweep of the
+gate fixed tt, but the model still let go at ff_hot and fs_cold, where the
+pad reached 3.6 and 3.4 V from 25 ns on against 2.45 and 2.49 V extracted.
+In the circuit, the stage 2 cascodes have their gates at MID, so on a rail
+near 1.6 V stage 2 can no longer pull VG1 down. VG1 then decays through the
+100 kohm hold resistor over about a microsecond, and the clamp keeps
+conducting. The model bench now fits the rise and fall times of the clamp
+gate at three rails, the model weakens stage 2 as the rail falls and leaves
+the gate to the hold resistor, and the clamp follows its I-V while its gate
+is above turn-on. The records of ``make hbm`` give the result.

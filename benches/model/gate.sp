@@ -16,7 +16,7 @@ Rtrigger source trigl 50
 set wr_singlescale
 set wr_vecnames
 set appendwrite
-foreach value 1.8 2.4 3.3
+foreach value 1.4 2.4 3.3
   alterparam rail = $value
   reset
   tran 50p 1.2u

@@ -13,7 +13,7 @@ Vtrigger trigl 0 0
 set wr_singlescale
 set wr_vecnames
 set appendwrite
-foreach value 1.2 1.8 3.3
+foreach value 1.5 2.4 3.3
   alterparam rail = $value
   reset
   dc vtrigger 0 1.5 2m

@@ -475,8 +475,8 @@ def model_case(writer, case, scale=1.0, sign=1.0, runs=8, missing=None, garble=N
     # Clamp gate driven by a trigger pulse from 5 ns to 405 ns at three rails
     lines = []
     time = np.unique(np.round(np.concatenate(
-        [np.arange(0, 1200.01, 20), np.arange(5, 65, 0.2), np.arange(405, 465, 0.5)]), 3))
-    for rail in (1.8, 2.4, 3.3):
+        [np.arange(0, 1200.01, 20), np.arange(5, 25, 0.1), np.arange(25, 185, 0.5), np.arange(405, 465, 0.5)]), 3))
+    for rail in (1.4, 2.4, 3.3):
         rise = scale * MODEL_TAU_RISE * ((1.65 - MODEL_RISE_THRESHOLD) / (rail / 2 - MODEL_RISE_THRESHOLD)) ** 2
         drop = rail / 2 - MODEL_FALL_THRESHOLD
         fall = scale * MODEL_TAU_FALL * ((1.65 - MODEL_FALL_THRESHOLD) / drop) ** 2 if drop > 0 else 1.0
