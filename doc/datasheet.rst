@@ -77,15 +77,15 @@ of the clamp.
    * - R
      - ``make ramps``
      - model, and extracted at tt and sf_hot
-     - RAMPS_DATE, record ``ramps.csv``
+     - 2026-12-23, record ``ramps.csv``
    * - B
      - ``make bounce-sweep``
      - model, and extracted at tt and sf_hot
-     - BOUNCE_DATE, record ``bounce_sweep.csv``
+     - 2026-12-23, record ``bounce_sweep.csv``
    * - H
      - ``make hbm``
      - model, and extracted at tt
-     - HBM_DATE, record ``hbm.csv``
+     - 2026-12-23, record ``hbm.csv``
 
 Records live in ``doc/records/`` and say in their first lines how they were
 made. The corners are those of the sign-off: tt at 3.3 V and 27 C, ss_hot at
@@ -174,8 +174,8 @@ Run S judged every row at all five corners, and every row was met.
    * - Model agreement
      - Model against extracted clamp voltage at 1 A, from run C
      - 8 % max
-     - 2.04 %
-     - 4.15 % at ff_hot
+     - 0.63 %
+     - 2.56 % at ff_hot
 
 Normal operation
 ----------------
@@ -189,9 +189,76 @@ bounce current on the extracted layout flows through the 0.59 pF between the
 middle node of the stack and the VSSC bus, which the meter at VSSC reads as
 clamp current.
 
-RAMPS_SECTION
+Power-up ramps
+~~~~~~~~~~~~~~
 
-BOUNCE_SECTION
+Run R ramps the rail from 0 to 3.47 V through 1 ohm in 10 us down to 10 ns.
+The clamp current is the current at VSSC, since the rail current also
+charges the rail capacitance. The table gives the fastest ramp of the sweep
+for which it and every slower ramp keep the clamp current at 1 mA or less.
+
+.. list-table::
+   :header-rows: 1
+
+   * - View
+     - tt
+     - ss_hot
+     - ff_hot
+     - fs_cold
+     - sf_hot
+   * - Model
+     - 500 ns
+     - 500 ns
+     - 500 ns
+     - 200 ns
+     - 500 ns
+   * - Extracted
+     - 200 ns
+     - not run
+     - not run
+     - not run
+     - 500 ns
+
+.. image:: datasheet_ramps.png
+   :alt: Peak clamp current against ramp time at each corner
+
+The model is pessimistic at tt, where it fires on the 200 ns ramp and the
+extracted circuit does not. Below a rail of 1.4 V its trip point and its
+stage 2 are extrapolated from the fits, and there the circuit's stage 2
+barely lifts the gate.
+
+Supply bounce
+~~~~~~~~~~~~~
+
+Run B steps a 3.3 V rail up and back by 0.4 to 1.5 V with 1 ns edges through
+1 ohm. The table gives the largest step of the sweep for which it and every
+smaller step keep the clamp current at 1 mA or less.
+
+.. list-table::
+   :header-rows: 1
+
+   * - View
+     - tt
+     - ss_hot
+     - ff_hot
+     - fs_cold
+     - sf_hot
+   * - Model
+     - 0.9 V
+     - 0.9 V
+     - 0.8 V
+     - 1.1 V
+     - 0.8 V
+   * - Extracted
+     - 0.9 V
+     - not run
+     - not run
+     - not run
+     - 0.8 V
+
+Below the largest step the model's clamp current is a few microamperes,
+1.7 uA at tt on the 400 mV step against 201 uA extracted, largely because
+the model has no capacitance from the middle of the stack to VSSC.
 
 Discharge
 ---------
@@ -206,8 +273,9 @@ holds both until the pulse ends.
 
 The points are the rail voltage at the clamp 25 ns into pulses of 0.25 to 2 A
 (run C, extracted), and the lines are the model's fitted on-voltage and
-on-resistance. Pulses stop at 2 A, because a pulse above 2 A once stalled
-ngspice at its falling edge and the cause was not found.
+on-resistance. Each run ends before its pulse falls, and the sweep stops at
+2 A, since a pulse above 2 A on this clamp has been seen to stall ngspice at
+its falling edge and that stall is not explained.
 
 The clamp voltage at 1 A from 25 ns on, across temperature, comes from run T
 on the extracted view. Each process corner keeps its own R and C, and only
@@ -275,7 +343,41 @@ rail capacitance set it. Run S prints it from the esd bench.
      - 0.15 ns
      - 1.10 ns
 
-HBM_SECTION
+HBM-shaped discharge
+~~~~~~~~~~~~~~~~~~~~
+
+Run H discharges 1 A peak into the unpowered rail with a 10 ns rise and a
+150 ns decay. The pad voltage after 25 ns is the figure of the function rows,
+which run S met at every corner on the extracted view.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Pad voltage after 25 ns
+     - Peak pad voltage
+   * - Extracted, tt
+     - 2.49 V
+     - 3.48 V
+   * - Model, tt
+     - 2.55 V
+     - 3.51 V
+   * - Model, ss_hot
+     - 2.67 V
+     - 3.45 V
+   * - Model, ff_hot
+     - 2.58 V
+     - 3.19 V
+   * - Model, fs_cold
+     - 2.54 V
+     - 3.49 V
+   * - Model, sf_hot
+     - 2.53 V
+     - 3.45 V
+
+In the tail of the discharge the rail falls to about 1.5 V. The stage 2
+cascodes then cannot pull the gate down, and the gate decays through the
+100 kohm hold resistor, so the clamp stays on until the discharge has ended.
 
 Release on a powered rail
 -------------------------
@@ -298,7 +400,8 @@ Behavioural model
 
 ``model/digrail.va`` models the clamp from its three ports, and ``make model``
 compiles it with OpenVAF into ``build/model/digrail.osdi``. It is continuous
-in time and has no events.
+in time and has no events. Its internal nodes are the trigger node, the clamp
+gate and the release timer.
 
 .. list-table::
    :header-rows: 1
@@ -315,14 +418,20 @@ in time and has no events.
      - ``drive = (1 + tanh((V(trigger) - trip) / w_trip)) / 2``, with
        ``trip = v_trip + k_trip (V(VDD) - v_standby)``
    * - Stage 2
-     - the gate node relaxes towards ``drive * V(VDD)`` with ``tau_gate``
+     - the gate relaxes towards ``drive * V(VDD)`` with ``tau_rise`` as it
+       rises and ``tau_fall`` as it falls. Each is scaled by
+       ``((V(VDD) / 2 - threshold) / (v_standby / 2 - threshold))`` squared,
+       with ``v_rise`` or ``v_fall`` as the threshold, since the cascodes of
+       stage 2 have their gates at MID. A resistor ``r_bleed`` discharges the
+       gate when stage 2 cannot
    * - Release
      - the timer node charges from the gate with ``tau_release``, and
        ``shunt = (1 + tanh((V(timer) - v_release) / w_release)) / 2`` pulls
        the gate down through ``r_shunt``
    * - Clamp
-     - ``softplus(min(V(gate), V(VDD)) - v_on) / r_on``, fading to zero below
-       0.1 V across the clamp
+     - ``softplus(V(VDD) - v_on) / r_on``, turned on by
+       ``(1 + tanh((V(gate) - v_gate_on) / w_gate_on)) / 2`` and fading to
+       zero below 0.1 V across the clamp
    * - Rail
      - the standby current ``i_standby`` at ``v_standby``, as a conductance,
        and the rail capacitance ``c_rail``
@@ -342,8 +451,11 @@ voltages from 25 ns on.
    * - ``tau_detector``
      - the decay of the trigger node after a 300 mV step on an idle rail
    * - ``v_trip``, ``k_trip``, ``w_trip``
-     - sweeps of the trigger node into the loaded predriver at rails of 1.5,
+     - sweeps of the trigger node into the loaded predriver on rails of 1.5,
        2.4 and 3.3 V
+   * - ``tau_rise``, ``v_rise``, ``tau_fall``, ``v_fall``
+     - the rise of the clamp gate after a trigger pulse on rails of 1.4 and
+       3.3 V, and its fall on rails of 2.4 and 3.3 V
    * - ``v_hold``, ``r_hold``
      - a sweep of the gate into the feedback network and the detector
    * - ``tau_release``
@@ -351,104 +463,134 @@ voltages from 25 ns on.
    * - ``i_standby``, ``c_rail``
      - the operating point at the corner's supply and a 100 mV ramp from it
 
-The others (``c_detector``, ``tau_gate``, ``c_gate``, ``v_release``,
-``w_release``, ``r_shunt``, ``c_timer``, ``v_smooth`` and ``v_saturation``)
-are set in the model from the schematic and are not fitted. Run C gave these
-fits.
+The thresholds ``v_rise`` and ``v_fall`` are the fit's figures, not device
+thresholds, and ``v_rise`` comes out below zero at ff_hot, where the pull-up
+hardly weakens on a low rail. The other parameters are set in the model and
+are not fitted. ``c_detector``, ``c_gate``, ``r_bleed``, ``r_shunt`` and
+``c_timer`` come from the schematic, and ``v_release`` is the level of REL at
+which the clamp let go in run C at tt. Run C gave these fits.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - v_on
-     - r_on
-     - tau_detector
-     - v_trip
-     - k_trip
-     - v_hold
-     - r_hold
-     - tau_release
-     - i_standby
-     - c_rail
-     - Model clamp voltage
-     - Extracted clamp voltage
-     - Error
-   * - tt
-     - 1.208 V
-     - 1.233 ohm
-     - 30.1 ns
-     - 0.803 V
+   * - Parameter
+     - tt
+     - ss_hot
+     - ff_hot
+     - fs_cold
+     - sf_hot
+   * - v_on (V)
+     - 1.208
+     - 1.107
+     - 0.896
+     - 1.309
+     - 1.037
+   * - r_on (ohm)
+     - 1.233
+     - 1.480
+     - 1.598
+     - 1.118
+     - 1.400
+   * - tau_detector (ns)
+     - 30.1
+     - 40.0
+     - 24.6
+     - 22.2
+     - 40.6
+   * - v_trip (V)
+     - 0.803
+     - 0.762
+     - 0.764
+     - 0.857
+     - 0.741
+   * - k_trip
      - 0.192
-     - 0.771 V
-     - 4.25 kohm
-     - 3.23 us
-     - 0.93 uA
-     - 6.48 pF
-     - 2.730 V
-     - 2.676 V
-     - 2.04 %
-   * - ss_hot
-     - 1.107 V
-     - 1.480 ohm
-     - 40.0 ns
-     - 0.762 V
      - 0.161
-     - 0.745 V
-     - 6.71 kohm
-     - 4.22 us
-     - 0.96 uA
-     - 6.99 pF
-     - 2.877 V
-     - 2.852 V
-     - 0.88 %
-   * - ff_hot
-     - 0.896 V
-     - 1.598 ohm
-     - 24.6 ns
-     - 0.764 V
      - 0.155
-     - 0.706 V
-     - 3.35 kohm
-     - 2.70 us
-     - 8.61 uA
-     - 6.33 pF
-     - 2.800 V
-     - 2.689 V
-     - 4.15 %
-   * - fs_cold
-     - 1.309 V
-     - 1.118 ohm
-     - 22.2 ns
-     - 0.857 V
      - 0.197
-     - 0.856 V
-     - 3.12 kohm
-     - 2.38 us
-     - 1.06 uA
-     - 6.07 pF
-     - 2.718 V
-     - 2.652 V
-     - 2.48 %
-   * - sf_hot
-     - 1.037 V
-     - 1.400 ohm
-     - 40.6 ns
-     - 0.741 V
      - 0.179
-     - 0.676 V
-     - 5.84 kohm
-     - 4.36 us
-     - 1.78 uA
-     - 6.90 pF
-     - 2.729 V
-     - 2.679 V
-     - 1.86 %
+   * - w_trip (mV)
+     - 21.4
+     - 27.5
+     - 33.2
+     - 17.7
+     - 28.5
+   * - tau_rise (ns)
+     - 1.27
+     - 1.47
+     - 0.96
+     - 1.43
+     - 1.13
+   * - v_rise (V)
+     - 0.572
+     - 0.310
+     - -0.056
+     - 0.595
+     - 0.309
+   * - tau_fall (ns)
+     - 4.02
+     - 4.99
+     - 2.95
+     - 8.20
+     - 2.93
+   * - v_fall (V)
+     - 0.941
+     - 0.764
+     - 0.530
+     - 1.138
+     - 0.405
+   * - v_hold (V)
+     - 0.727
+     - 0.698
+     - 0.662
+     - 0.811
+     - 0.632
+   * - r_hold (kohm)
+     - 5.62
+     - 8.66
+     - 4.40
+     - 4.26
+     - 7.55
+   * - tau_release (us)
+     - 3.23
+     - 4.22
+     - 2.70
+     - 2.38
+     - 4.36
+   * - i_standby (uA)
+     - 0.93
+     - 0.96
+     - 8.61
+     - 1.06
+     - 1.78
+   * - c_rail (pF)
+     - 6.48
+     - 6.99
+     - 6.33
+     - 6.07
+     - 6.90
+   * - Model clamp voltage (V)
+     - 2.693
+     - 2.842
+     - 2.757
+     - 2.675
+     - 2.695
+   * - Extracted clamp voltage (V)
+     - 2.676
+     - 2.852
+     - 2.689
+     - 2.652
+     - 2.679
+   * - Error
+     - 0.63 %
+     - 0.34 %
+     - 2.56 %
+     - 0.88 %
+     - 0.58 %
 
 The clamp I-V bends upwards, most at ff_hot, so the straight line lies above
-it near 1 A and the model's clamp voltage is high by a few percent. The model
-holds its gate at the rail while the latch is set, which is what the circuit
-does on an unpowered rail. The release threshold ``v_release`` is set, not
-fitted, and no run compares the model's release with the circuit's.
+it near 1 A and the model's clamp voltage is high there. No run compares the
+model's release on a powered rail with the circuit's.
 
 To use the model in ngspice, load the compiled file before the circuit is
 read, with ``osdi build/model/digrail.osdi`` in a ``.spiceinit`` or
