@@ -72,6 +72,16 @@ def read_record(path, columns):
     return rows
 
 
+def finish(figure, axes, xlabel, ylabel, title, **legend):
+    """Axis labels, title, grid and legend of a plot."""
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.set_title(title)
+    axes.grid(True, which="both", alpha=0.4)
+    axes.legend(**legend)
+    figure.tight_layout()
+
+
 # Clamp voltage against temperature
 def vclamp_temperature():
     record = RECORDS / "vclamp_temperature.csv"
@@ -82,12 +92,8 @@ def vclamp_temperature():
         points = sorted((row["temp_c"], row["vclamp_max_v"]) for row in rows if row["corner"] == corner)
         axes.plot([t for t, _ in points], [v for _, v in points], marker="o", label=corner)
     axes.set_xticks(sorted({row["temp_c"] for row in rows}))
-    axes.set_xlabel("Temperature (C)")
-    axes.set_ylabel("Clamp voltage at 1 A (V)")
-    axes.set_title("Clamp voltage from 25 ns, unpowered rail, extracted")
-    axes.grid(True, alpha=0.4)
-    axes.legend(title="Corner")
-    figure.tight_layout()
+    finish(figure, axes, "Temperature (C)", "Clamp voltage at 1 A (V)",
+           "Clamp voltage from 25 ns, unpowered rail, extracted", title="Corner")
     return figure, record
 
 
@@ -107,12 +113,8 @@ def clamp_iv():
                           label=f"{corner} extracted")
         volts = [fits[corner]["v_on_v"] + fits[corner]["r_on_ohm"] * current for current in (0.25, 2.0)]
         axes.plot(volts, [0.25, 2.0], color=line.get_color(), linewidth=1)
-    axes.set_xlabel("Rail voltage at the clamp (V)")
-    axes.set_ylabel("Clamp current (A)")
-    axes.set_title("Clamp I-V 25 ns into each pulse, points extracted, lines fitted")
-    axes.grid(True, alpha=0.4)
-    axes.legend(fontsize="small")
-    figure.tight_layout()
+    finish(figure, axes, "Rail voltage at the clamp (V)", "Clamp current (A)",
+           "Clamp I-V 25 ns into each pulse, points extracted, lines fitted", fontsize="small")
     return figure, record
 
 
@@ -158,12 +160,8 @@ def ramps():
     axes.axhline(1.0, color="grey", linestyle=":", label="1 mA")
     axes.set_xscale("log")
     axes.set_yscale("log")
-    axes.set_xlabel("Ramp time from 0 to 3.47 V (ns)")
-    axes.set_ylabel("Peak clamp current (mA)")
-    axes.set_title("Power-up peak against ramp time")
-    axes.grid(True, which="both", alpha=0.3)
-    axes.legend(fontsize=7)
-    figure.tight_layout()
+    finish(figure, axes, "Ramp time from 0 to 3.47 V (ns)", "Peak clamp current (mA)",
+           "Power-up peak against ramp time", fontsize=7)
     return figure, record
 
 
