@@ -72,11 +72,11 @@ def read_record(path, columns):
     return rows
 
 
-def finish(figure, axes, xlabel, ylabel, title, **legend):
+def finish(figure, axes, xlabel, ylabel, heading, **legend):
     """Axis labels, title, grid and legend of a plot."""
     axes.set_xlabel(xlabel)
     axes.set_ylabel(ylabel)
-    axes.set_title(title)
+    axes.set_title(heading)
     axes.grid(True, which="both", alpha=0.4)
     axes.legend(**legend)
     figure.tight_layout()
