@@ -59,3 +59,10 @@ def test_main_fails_on_missing_record(tmp_path, monkeypatch, capsys):
     assert datasheet_plots.main() == 1
     assert "record is missing" in capsys.readouterr().err
     assert not list(tmp_path.iterdir())
+
+
+@pytest.mark.parametrize("name, plot", datasheet_plots.PLOTS)
+def test_draws_each_plot_from_the_committed_records(name, plot):
+    figure, record = plot()
+    assert record.is_file(), name
+    datasheet_plots.plt.close(figure)
