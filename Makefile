@@ -54,8 +54,8 @@ temperature: setup layout
 characterise: setup layout model
 	$(WITH_VENV) $(VENV)/bin/python scripts/characterise.py
 
-# Datasheet plots from the committed records
-datasheet: setup
+# Datasheet plots from the committed records, and the layout picture
+datasheet: setup layout-plot
 	$(WITH_VENV) $(VENV)/bin/python scripts/datasheet_plots.py
 
 # Model and transistor records under doc/records, outside CI

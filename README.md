@@ -151,7 +151,7 @@ Two more targets record figures for the datasheet on the extracted view.
 `make characterise` runs the model bench at every corner and the release
 bench at tt, and `make temperature` runs the esd bench at -40, 27 and 125 C
 at every corner. `make datasheet` draws the datasheet's plots from the
-records.
+records, and the layout picture.
 
 ## Sign-off
 
