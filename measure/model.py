@@ -37,7 +37,7 @@ GATE_FALL_RAILS = (2.4, 3.3)
 GATE_PULSE = (5e-9, 405e-9)
 RELEASE_STEP = 101e-9
 RAIL_RAMP = (220e-9, 280e-9)
-ERROR = re.compile(r"^\s*(error|fatal)\b|\berror:", re.IGNORECASE)
+ERROR = re.compile(r"^\s*(error|fatal)\b|\berror:|aborted|timestep too small", re.IGNORECASE | re.MULTILINE)
 
 
 class BenchError(Exception):
@@ -94,6 +94,11 @@ def transistor_deck(deck, header, netlist):
     """A project deck with the corner's models and the extracted cells included under its title."""
     lines = _absolute_includes(Path(deck).read_text()).splitlines()
     return "\n".join([lines[0], f".include {header}", f".include {netlist}", *lines[1:]]) + "\n"
+
+
+def write_spiceinit(folder):
+    """One thread a run, and the compiled model loaded before each deck is read."""
+    (Path(folder) / ".spiceinit").write_text(f"set num_threads=1\nosdi {OSDI}\n")
 
 
 def simulate(folder, name, text):
@@ -277,8 +282,7 @@ def run():
     corner = _environment("SIGNOFF_CORNER")
     vdd = float(_environment("SIGNOFF_VDD"))
 
-    # One thread a run, and the compiled model loaded before each deck is read
-    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {OSDI}\n")
+    write_spiceinit(folder)
 
     parameters = fit_parameters(folder, header, netlist, vdd)
     (folder / "parameters.json").write_text(json.dumps({"corner": corner, **vars(parameters)}, indent=2) + "\n")

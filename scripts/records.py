@@ -20,16 +20,17 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from measure.benches import hbm_pad  # noqa: E402
+from measure.model import ERROR, OSDI, write_spiceinit  # noqa: E402
 from measure.waveform import MeasureError, read_table  # noqa: E402
 from png_text import add_text  # noqa: E402
+import signoff_runs  # noqa: E402
 
 BUILD = ROOT / "build" / "records"
 RECORDS = ROOT / "doc" / "records"
-OSDI = ROOT / "build" / "model" / "digrail.osdi"
 CONFIG = "signoff/digrail.toml"
 RECORDS_CONFIG = BUILD / "digrail_records.toml"
 
-CORNERS = ["tt", "ss_hot", "ff_hot", "fs_cold", "sf_hot"]
+CORNERS = signoff_runs.corners()
 LIMIT_UA = 1000.0
 CARD_LINE = re.compile(r"^\s*\.model\s+digrail_model\s+digrail\b", re.IGNORECASE | re.MULTILINE)
 
@@ -40,7 +41,6 @@ MODEL_TIMEOUT_S = 600
 SIGNOFF_TIMEOUT_S = 4 * 3600
 
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|\berror:|aborted|timestep too small", re.IGNORECASE | re.MULTILINE)
 RUN_LINE = re.compile(r"^(\w+) (\S+)(?: (\w+)=(\S+))?: (.*)$")
 FIGURES = re.compile(r"^\w+=")
 
@@ -349,11 +349,11 @@ def run_model(sweep, corner, value, card):
         text = set_parameter(text, sweep.parameter, value)
     (folder / deck.name).write_text(text)
     (folder / "digrail_model.inc").write_text(card.text)
-    (folder / ".spiceinit").write_text(f"osdi {OSDI}\nset num_threads=1\n")
+    write_spiceinit(folder)
 
     code, output = call(["ngspice", "-b", deck.name], MODEL_TIMEOUT_S, cwd=folder)
     (folder / "run.log").write_text(output)
-    error = ERROR_LINE.search(output)
+    error = ERROR.search(output)
     if code != 0:
         row.status, row.reason = "failed", f"ngspice exited {code}, see {rel(folder)}/run.log"
     elif error:

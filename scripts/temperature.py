@@ -6,7 +6,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from signoff_runs import EXTRACTED, LIMITS, RunError, simulate
+from signoff_runs import EXTRACTED, LIMITS, RunError, corners, simulate
 
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build" / "temperature"
@@ -24,11 +24,10 @@ def limits():
     """Corner names and the row that judges the figure, from the limits file."""
     with LIMITS.open("rb") as handle:
         table = tomllib.load(handle)
-    corners = [corner["name"] for corner in table["corner"]]
     rows = [row["name"] for row in table["spec"] if row["figure"] == FIGURE and "corners" not in row]
     if not rows:
         raise RunError(f"no row of {LIMITS.relative_to(ROOT)} judges {FIGURE}")
-    return corners, rows[0]
+    return corners(), rows[0]
 
 
 def run_corner(corner, row):
@@ -65,9 +64,9 @@ def main():
     BUILD.mkdir(parents=True, exist_ok=True)
     date = datetime.date.today().isoformat()
     try:
-        corners, row = limits()
+        corner_names, row = limits()
         results = {}
-        for corner in corners:
+        for corner in corner_names:
             progress(f"corner {corner}")
             results[corner] = run_corner(corner, row)
             progress(f"{corner}: " + ", ".join(f"{value:.4g} V at {temp} C" for temp, value in results[corner].items()))
