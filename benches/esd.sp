@@ -3,6 +3,7 @@ Digrail unpowered 1 A pulse
 
 * Device under test on the clamp bus
 Xdut vdd 0 vssc digrail
+.include benches/junctions.inc
 Vrail pad rail 0
 Rbus rail vdd 0.2
 Vmeter vssc 0 0
