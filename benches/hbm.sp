@@ -16,6 +16,6 @@ Rsource source pad 50
 set wr_singlescale
 set wr_vecnames
 tran 50p 1u
-wrdata hbm.txt v(pad) v(vdd) v(source) i(vmeter) v(xdut.mid) v(xdut.vg1) v(xdut.vg2) v(xdut.trigl) v(xdut.rel)
+wrdata hbm.txt v(pad) v(vdd) v(source) i(vmeter) v(xdut.mid) v(xdut.vg1) v(xdut.vg2) v(xdut.trigl) v(xdut.x) v(xdut.rel)
 .endc
 .end

@@ -25,6 +25,7 @@ CLAMP_DELAY = 25e-9
 DRIFT_SPAN = 400e-9
 ESD_SETTLED_V = 4.5
 ESD_HIGH_V = 8.0
+VDS_HIGH_V = 4.0
 HBM_EDGE = 0.01
 RAMP_TOLERANCE_V = 1e-3
 SETTLE_DELAY = 2e-6
@@ -117,6 +118,32 @@ def _discharge(record, start_fraction, end_fraction):
     return start, end, figures, late
 
 
+def _stack(record, late):
+    """Drain-source voltages of the upper and lower clamp devices."""
+    time = record.time
+    vdd = record["v(vdd)"]
+    lower = record["v(xdut.x)"]
+    upper = vdd - lower
+
+    # Upper share over the clamp window
+    window_time = late("time")
+    window_vdd = late("v(vdd)")
+    if not np.all(window_vdd > 0):
+        raise MeasureError(f"{record.name}: v(vdd) is not above 0 V throughout the clamp window")
+    window_share = (window_vdd - late("v(xdut.x)")) / window_vdd
+    share = mean_over(window_time, window_share, window_time[0], window_time[-1], f"{record.name} clamp window")
+
+    # Either device above 4 V, counted once
+    high = time_above(time, np.maximum(upper, lower), VDS_HIGH_V)
+
+    return {
+        "vds_upper_max_v": float(upper.max()),
+        "vds_lower_max_v": float(lower.max()),
+        "t_vds4_ns": high * 1e9,
+        "upper_share": share,
+    }
+
+
 def esd(folder):
     record = _table(folder, "esd.txt")
     # The window ends where the source leaves its flat top
@@ -140,6 +167,7 @@ def esd(folder):
     result.figures["t8_ns"] = time_above(time, pad, ESD_HIGH_V) * 1e9
     result.figures["mid_drift_mv"] = shared["mid_drift_mv"]
     result.figures["iclamp_min_a"] = float(late("i(vmeter)").min())
+    result.figures.update(_stack(record, late))
     result.info.append(f"esd: pulse from {start * 1e9:.3f} ns to {end * 1e9:.3f} ns")
     return result
 
@@ -152,11 +180,12 @@ def hbm_pad(record):
 
 def hbm(folder):
     record = _table(folder, "hbm.txt")
-    start, end, shared, _ = _discharge(record, HBM_EDGE, HBM_EDGE)
+    start, end, shared, late = _discharge(record, HBM_EDGE, HBM_EDGE)
 
     result = Result()
     result.figures.update(shared)
     result.figures["iclamp_peak_a"] = float(record["i(vmeter)"].max())
+    result.figures.update(_stack(record, late))
     result.info.append(f"hbm: discharge from {start * 1e9:.3f} ns to {end * 1e9:.3f} ns")
     return result
 

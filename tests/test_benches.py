@@ -2,6 +2,8 @@
 
 import pytest
 
+# Over the clamp window the stack holds 3 V, and the lower device 0.6 V with 0.6 V more for an
+# equivalent 50 ns of the window from 35.5 ns to 111.01 ns
 ESD = {
     "vclamp_max_v": 3.4,
     "vpeak_v": 9.0,
@@ -9,8 +11,24 @@ ESD = {
     "t8_ns": 0.5 / 9 + 0.4,
     "mid_drift_mv": 50.0,
     "iclamp_min_a": 0.8,
+    "vds_upper_max_v": 5.4,
+    "vds_lower_max_v": 5.6,
+    "t_vds4_ns": 12.75 - 10.4,
+    "upper_share": 1 - (0.6 + 0.6 * 50 / (111.01 - 35.5)) / 3,
 }
-HBM = {"vclamp_max_v": 3.5, "vpeak_v": 6.0, "mid_drift_mv": 70.0, "iclamp_peak_a": 1.02}
+
+# Over the clamp window the stack holds 3 V, and the lower device 0.5 V with 0.6 V more for an
+# equivalent 150 ns of the window from 35.1 ns to 450 ns
+HBM = {
+    "vclamp_max_v": 3.5,
+    "vpeak_v": 6.0,
+    "mid_drift_mv": 70.0,
+    "iclamp_peak_a": 1.02,
+    "vds_upper_max_v": 5.5,
+    "vds_lower_max_v": 5.7,
+    "t_vds4_ns": 15.25 - 10.8,
+    "upper_share": 1 - (0.5 + 0.6 * 150 / (450 - 35.1)) / 3,
+}
 BOUNCE = {"iclamp_peak_ua": 500.0, "ipin_peak_ua": 2500.0, "trigl_peak_v": 0.4}
 STATIC = {"ipeak_ua": 5.0, "vpad_max_v": 4.2}
 

@@ -18,6 +18,7 @@ UNMEASURABLE = [
     ("powerup", "powerup_transient_op", "istandby_ua", "transient"),
     ("powerup", "powerup_short", "isettle_dev_ua", "before the ramp end plus 2 us"),
     ("esd", "esd_no_settle", "t45_ns", "still above 4.5 V"),
+    ("hbm", "hbm_missing_column", "vds_upper_max_v", "no column v(xdut.x)"),
     ("release", "release_never_settles", "settle_us", "never stays within 10 uA"),
 ]
 

@@ -137,18 +137,26 @@ def esd_case(writer, case, worst_first=True, settles=True):
     high, low = (3.4, 3.3) if worst_first else (3.3, 3.4)
     drift_early, drift_late = (-0.05, 0.03) if worst_first else (0.03, -0.05)
     clamp_early, clamp_late = (0.8, 0.85) if worst_first else (0.85, 0.8)
+    upper_early, upper_late = (5.4, 5.2) if worst_first else (5.2, 5.4)
+    lower_early, lower_late = (5.6, 5.3) if worst_first else (5.3, 5.6)
     tail = 3.1 if settles else 4.8
     source = [(0, 0), (10, 0), (11, 50), (111, 50), (112, 0), (150, 0)]
     pad = [(0, 0), (10, 0), (10.5, 9.0), (12.5, 4.0), (20, 5.0), (22, 4.0), (34, 3.0), (35, 3.9), (35.4, 3.0),
            (35.8, high), (36.5, 3.1), (100, low), (111.5, tail), (113, 3.6), (114, 0), (150, 0)]
-    vdd = [(0, 0), (10, 0), (10.5, 3.0), (150, 3.0)]
     drift = [(0, 0), (20, 0.2), (30, 0), (35.5, 0), (50, drift_early), (65, 0), (80, drift_late), (95, 0),
              (111.5, 0), (112.5, 0.1), (115, 0), (150, 0)]
+
+    # Upper device above 4 V from 10.4 ns to 12 ns, lower device from 11.4 ns to 12.75 ns
+    upper = [(0, 0), (10, 0), (10.5, 5.0), (10.75, upper_early), (11, 5.0), (11.25, upper_late), (11.5, 5.0),
+             (12.5, 3.0), (14, 2.4), (40, 2.4), (50, 1.8), (90, 1.8), (100, 2.4), (150, 2.4)]
+    lower = [(0, 0), (11, 0), (11.5, 5.0), (11.75, lower_early), (12, 5.0), (12.25, lower_late), (12.5, 5.0),
+             (13, 3.0), (14, 0.6), (40, 0.6), (50, 1.2), (90, 1.2), (100, 0.6), (150, 0.6)]
     clamp = [(0, 0), (10, 0), (11, 1.0), (35, 0.6), (35.5, 0.9), (50, clamp_early), (65, 0.9), (90, clamp_late),
              (105, 0.9), (111.5, 0.9), (114, 0), (150, 0)]
     gate = [(0, 0), (10, 0), (11, 2.5), (111.5, 2.0), (115, 0), (150, 0)]
-    time = grid(2, 150, NS, source, pad, vdd, drift, clamp, gate)
-    vdd_wave = pwl(vdd, time, NS)
+    time = grid(2, 150, NS, source, pad, upper, lower, drift, clamp, gate)
+    lower_wave = pwl(lower, time, NS)
+    vdd_wave = pwl(upper, time, NS) + lower_wave
     writer.table(case, "esd.txt", time, {
         "v(pad)": pwl(pad, time, NS),
         "v(vdd)": vdd_wave,
@@ -158,30 +166,38 @@ def esd_case(writer, case, worst_first=True, settles=True):
         "v(xdut.vg1)": pwl(gate, time, NS),
         "v(xdut.vg2)": vdd_wave / 2 + pwl(gate, time, NS) / 2,
         "v(xdut.trigl)": pwl(gate, time, NS) / 3,
-        "v(xdut.x)": vdd_wave / 2,
+        "v(xdut.x)": lower_wave,
         "v(xdut.rel)": pwl(gate, time, NS) / 10,
     })
     writer.log(case, len(time))
 
 
-def hbm_case(writer, case, worst_first=True):
+def hbm_case(writer, case, worst_first=True, with_x=True):
     """Discharge above 1% of its peak from 10.1 ns to 450 ns."""
     writer.folder(case)
     pad_early, pad_late = (3.5, 3.1) if worst_first else (3.1, 3.5)
     drift_early, drift_late = (-0.07, 0.02) if worst_first else (0.02, -0.07)
     clamp_early, clamp_late = (1.02, 0.97) if worst_first else (0.97, 1.02)
+    upper_early, upper_late = (5.5, 5.1) if worst_first else (5.1, 5.5)
+    lower_early, lower_late = (5.7, 5.2) if worst_first else (5.2, 5.7)
     source = [(0, 0), (10, 0), (20, 50), (400, 1.0), (500, 0), (800, 0)]
     pad = [(0, 0), (10, 0), (12, 6.0), (20, 3.0), (35, 3.0), (35.05, 4.2), (35.1, 3.0), (100, pad_early),
            (200, 3.0), (300, pad_late), (450, 2.0), (460, 3.9), (470, 0), (800, 0)]
-    vdd = [(0, 0), (10, 0), (12, 3.0), (800, 3.0)]
     drift = [(0, 0), (30, 0.3), (34, 0), (100, drift_early), (200, 0), (300, drift_late), (450, 0), (460, 0.2),
              (470, 0), (800, 0)]
+
+    # Upper device above 4 V from 10.8 ns to 13.5 ns, lower device from 12.4 ns to 15.25 ns
+    upper = [(0, 0), (10, 0), (11, 5.0), (11.5, upper_early), (12, 5.0), (12.5, upper_late), (13, 5.0), (14, 3.0),
+             (16, 2.5), (100, 2.5), (150, 1.9), (250, 1.9), (300, 2.5), (800, 2.5)]
+    lower = [(0, 0), (12, 0), (12.5, 5.0), (13.5, lower_early), (14, 5.0), (14.5, lower_late), (15, 5.0),
+             (15.5, 3.0), (16, 0.5), (100, 0.5), (150, 1.1), (250, 1.1), (300, 0.5), (800, 0.5)]
     clamp = [(0, 0), (10, 0), (20, clamp_early), (25, 0.8), (60, clamp_late), (100, 0.5), (400, 0), (650, 0),
              (700, -1.5), (750, 0), (800, 0)]
-    time = grid(10, 800, NS, source, pad, vdd, drift, clamp)
-    vdd_wave = pwl(vdd, time, NS)
+    time = grid(10, 800, NS, source, pad, upper, lower, drift, clamp)
+    lower_wave = pwl(lower, time, NS)
+    vdd_wave = pwl(upper, time, NS) + lower_wave
     gate = np.clip(pwl(clamp, time, NS), 0, None) * 2
-    writer.table(case, "hbm.txt", time, {
+    columns = {
         "v(pad)": pwl(pad, time, NS),
         "v(vdd)": vdd_wave,
         "v(source)": pwl(source, time, NS),
@@ -190,8 +206,12 @@ def hbm_case(writer, case, worst_first=True):
         "v(xdut.vg1)": gate,
         "v(xdut.vg2)": vdd_wave / 2 + gate / 2,
         "v(xdut.trigl)": gate / 3,
+        "v(xdut.x)": lower_wave,
         "v(xdut.rel)": gate / 10,
-    })
+    }
+    if not with_x:
+        del columns["v(xdut.x)"]
+    writer.table(case, "hbm.txt", time, columns)
     writer.log(case, len(time))
 
 
@@ -536,6 +556,7 @@ def main():
     esd_case(writer, "esd_no_settle", settles=False)
     hbm_case(writer, "hbm_first", worst_first=True)
     hbm_case(writer, "hbm_last", worst_first=False)
+    hbm_case(writer, "hbm_missing_column", with_x=False)
     bounce_case(writer, "bounce_first", worst_first=True)
     bounce_case(writer, "bounce_last", worst_first=False)
     static_case(writer, "static_first", worst_first=True)
