@@ -15,13 +15,16 @@ set clamp_row_pitch 6.09
 set clamp_band 0.53
 
 # Power buses
-# The kit's standard-cell technology LEF (sky130_fd_sc_hd) rates metal3 at
-# 6.8 mA/um of average DC current at a 90 C junction. ESD Design for Analog
-# Circuits (Vashchenko and Shibkov), section 4.2.1.6, takes 40 times the DC
-# rating as the safe density for an ESD pulse of about 100 ns, which gives
+# The kit's standard-cell technology LEF (sky130_fd_sc_hd) rates metal3 and
+# metal4 at 6.8 mA/um of average DC current at a 90 C junction. ESD Design for
+# Analog Circuits (Vashchenko and Shibkov), section 4.2.1.6, takes 40 times the
+# DC rating as the safe density for an ESD pulse of about 100 ns, which gives
 # 272 mA/um. The book calls the factor a rule of thumb to confirm for each
-# process, and this project has not measured it on this kit. A 1 A pulse
-# then needs 3.7 um of metal3, so every bus here is at least 5 um wide.
+# process, and this project has not measured it on this kit. A 2 A pulse then
+# needs 7.4 um of metal across its path. Along a 5 um bus it would reach
+# 400 mA/um, so the VDD and VSSC buses and their comb columns pass it up
+# through via3 to metal4 sheets, 66 um wide, that carry it to the cell's top
+# and bottom edges.
 set clamp_bus_width 5.0
 
 # Straight tap band with contacts and first metal
@@ -111,8 +114,9 @@ proc clamp_device_block {name y width} {
 
 # Comb of metal3 columns between a lower and an upper bus
 # Columns alternate, lower net first. Each column takes via2 to the straps of
-# its own net that it crosses. Straps are given as lists of y0 y1.
-proc clamp_comb {width pairs low_top high_bottom low_straps high_straps} {
+# its own net that it crosses. Straps are given as lists of y0 y1. The columns
+# of the sheet's net, low or high, take via3 to the metal4 sheet.
+proc clamp_comb {width pairs low_top high_bottom low_straps high_straps sheet} {
     set gap 0.4
     set count [expr {2 * $pairs}]
     set column [expr {($width - ($count - 1) * $gap) / $count}]
@@ -120,10 +124,12 @@ proc clamp_comb {width pairs low_top high_bottom low_straps high_straps} {
         set x0 [expr {$index * ($column + $gap)}]
         set x1 [expr {$x0 + $column}]
         if {$index % 2 == 0} {
+            set net low
             set straps $low_straps
             set y0 [expr {$low_top - 0.1}]
             set y1 [lindex $low_straps end end]
         } else {
+            set net high
             set straps $high_straps
             set y0 [lindex $high_straps 0 0]
             set y1 [expr {$high_bottom + 0.1}]
@@ -131,6 +137,14 @@ proc clamp_comb {width pairs low_top high_bottom low_straps high_straps} {
         rect metal3 $x0 $y0 $x1 $y1
         foreach strap $straps {
             rect via2 [expr {$x0 + 0.1}] [expr {[lindex $strap 0] + 0.1}] [expr {$x1 - 0.1}] [expr {[lindex $strap 1] - 0.1}]
+        }
+
+        # Via3 to the sheet
+        # It stops short of the bus's own via3, so each is cut as one rectangle.
+        if {$net eq $sheet} {
+            set y0 [expr {max($y0, $low_top) + 0.1}]
+            set y1 [expr {min($y1, $high_bottom) - 0.1}]
+            rect via3 [expr {$x0 + 0.1}] $y0 [expr {$x1 - 0.1}] $y1
         }
     }
 }
@@ -219,8 +233,27 @@ proc draw_digrail_clamp {} {
     rect via2 0.1 [expr {$vdd_bottom + 0.1}] [expr {$width - 0.1}] [expr {$upper_top + 2.24}]
 
     # Combs over the inner straps
-    clamp_comb $width 10 $vssc_top $x_bottom [lrange $lower_sources 1 end] [lrange $lower_drains 0 end-1]
-    clamp_comb $width 10 $x_top $vdd_bottom [lrange $upper_sources 1 end] [lrange $upper_drains 0 end-1]
+    clamp_comb $width 10 $vssc_top $x_bottom [lrange $lower_sources 1 end] [lrange $lower_drains 0 end-1] low
+    clamp_comb $width 10 $x_top $vdd_bottom [lrange $upper_sources 1 end] [lrange $upper_drains 0 end-1] high
+
+    # VSSC sheet over the lower device
+    # From the source straps to the bottom edge, at the typical values of the
+    # kit's Magic technology file, 1944 via2 cuts of 4.5 ohm in parallel give
+    # 2.3 mohm and 4218 via3 cuts of 3.41 ohm give 0.8 mohm. The sheet is
+    # 65.95 um wide and 26.4 um long, 0.40 squares or 18.8 mohm at 47 mohm per
+    # square, counted over its whole length. That makes 21.9 mohm against
+    # 50 mohm. Its narrowest cross-section is its width, where 2 A gives
+    # 30 mA/um against 272 mA/um.
+    rect metal4 $left $bottom $right $lower_top
+    rect via3 [expr {$left + 0.1}] [expr {$bottom + 0.1}] [expr {$right - 0.1}] [expr {$vssc_top - 0.1}]
+
+    # VDD sheet over the upper device
+    # From the drain straps to the top edge, at the same values, 2808 via2
+    # cuts give 1.6 mohm and 4710 via3 cuts give 0.7 mohm. The sheet is
+    # 65.95 um wide and 27.78 um long, 0.42 squares or 19.8 mohm. That makes
+    # 22.1 mohm against 50 mohm, and 2 A across its width gives 30 mA/um.
+    rect metal4 $left $upper_bottom $right $top
+    rect via3 [expr {$left + 0.1}] [expr {$vdd_bottom + 0.1}] [expr {$right - 0.1}] [expr {$top - 0.1}]
 
     # Gate feeds across the rings
     set middle [expr {$clamp_rows / 2}]
