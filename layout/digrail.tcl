@@ -29,12 +29,4 @@ if {"digrail_clamp" in $cells} {
     extract_merged digrail_clamp $output $root/cells/digrail_clamp.spice
 }
 
-# Assembly of all five leaves
-if {$cells eq $leaves} {
-    puts "layout: placing the assembly digrail"
-    open_cell digrail
-    draw_assembly
-    finish digrail $output
-    report_size digrail
-}
 quit -noprompt
