@@ -159,6 +159,8 @@ proc extract_merged {name folder schematic} {
     if {[lsort [string toupper $drawn]] ne [lsort [string toupper $ports]]} {
         error "extracted ports of $name ($drawn) differ from the schematic's ($ports)"
     }
+    # Name the nets of leaves as the sign-off tool probes them, x1/n as x1_n
+    regsub -all {(\s[A-Za-z]\w*)\.([A-Za-z]\w*)} $netlist {\1_\2} netlist
     set handle [open $folder/$name.spice w]
     puts -nonewline $handle [string map [list $line ".subckt $name [string trim $ports]"] $netlist]
     close $handle

@@ -302,6 +302,9 @@ proc draw_digrail_predriver {} {
             pin $net metal2 $xa [expr {$y - 0.2}] $xb [expr {$y + 0.2}]
         } else {
             rect metal2 $xa [expr {$y - 0.2}] $xb [expr {$y + 0.2}]
+
+            # Name the inner track, so that the macro's netlist keeps it for probes
+            label $net FreeSans 0.3 0 0 0 c metal2
         }
     }
 }

@@ -21,4 +21,7 @@ open_cell digrail
 draw_digrail
 finish digrail $output
 report_size digrail
+
+# Macro netlist with the clamp's fingers merged
+extract_merged digrail $output $root/cells/digrail.spice
 quit -noprompt

@@ -48,7 +48,13 @@ proc stack_at {from to x y {size 0.32}} {
 }
 
 # Label a net on a shape of the top cell, so that probes find it
-proc net_label {name layer x y} {
+# A label over a leaf's wire alone names nothing, so a square of the
+# wire's own width is painted under it in the top cell.
+proc net_label {name layer x y {square 0}} {
+    if {$square > 0} {
+        set half [expr {$square / 2.0}]
+        rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    }
     box values [um $x] [um $y] [um $x] [um $y]
     label $name FreeSans 0.3 0 0 0 c $layer
 }
@@ -209,6 +215,14 @@ proc draw_digrail {} {
     via2_at $bvx $bias_vss_y
     rect metal2 [expr {$bvx - 0.2}] [expr {$bias_vss_y - 0.2}] [expr {$ring_x + 0.2}] [expr {$bias_vss_y + 0.2}]
     via1_at $ring_x $bias_vss_y
+
+    # Names of the leaves' inner nets for probes
+    foreach {net x y} {A 10.0 17.6 AL 15.0 13.6 BL 22.88 14.4} {
+        lassign [at Xpredriver $x $y] lx ly
+        net_label $net metal2 $lx $ly 0.4
+    }
+    lassign [at Xfeedback 40.0 1.2] lx ly
+    net_label REL metal2 $lx $ly 0.4
 
     # Pins
     # VDD runs along the clamp's lower long edge and VSSC along its upper one
