@@ -22,6 +22,10 @@ draw_digrail
 finish digrail $output
 report_size digrail
 
+# Abstract for placement, every used metal hidden under obstructions
+lef write $output/digrail.lef -hide
+puts "layout: wrote $output/digrail.lef"
+
 # Macro netlist with the clamp's fingers merged
 extract_merged digrail $output $root/cells/digrail.spice
 quit -noprompt

@@ -232,4 +232,10 @@ proc draw_digrail {} {
     pin VSSC metal4 $clamp_left [expr {$vssc_sheet_top - 2.0}] $clamp_right $my1
     lassign [at Xclamp 61.655 40.0] vss_x vss_y
     pin VSS metal1 [expr {$vss_x - 0.165}] [expr {$vss_y - 2.0}] [expr {$vss_x + 0.165}] [expr {$vss_y + 2.0}]
+
+    # Pin kinds for the abstract
+    foreach {name use} {VDD power VSSC ground VSS ground} {
+        port $name class inout
+        port $name use $use
+    }
 }
