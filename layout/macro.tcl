@@ -92,7 +92,7 @@ proc draw_digrail {} {
 
     # Channel tracks, left to right
     # The VG1 riser keeps 0.4 um from the feedback's wide capacitor plate.
-    set vg1_track [expr {$core_width + 1.0}]
+    set vg1_track [expr {$core_width + 1.15}]
     set vg2_track [expr {$core_width + 2.8}]
     set trigl_track [expr {$core_width + 2.8}]
 
@@ -104,17 +104,18 @@ proc draw_digrail {} {
     lassign [at Xclamp -3.765 0] ring_x
 
     # VDD strap from the predriver's rail to the clamp's VDD sheet
-    # 2.55 um of metal4 over 24 um between the predriver's risers and the
-    # clamp is 9.4 squares, 0.44 ohm at 47 mohm a square. It carries stage 2's
-    # charge of the clamp gates, tens of mA for a nanosecond, not the pulse.
+    # 2.45 um of metal4 over 24 um between the predriver's risers and the
+    # clamp is 9.8 squares, 0.46 ohm at 47 mohm a square, and twelve via3 cuts
+    # up from the risers add 0.28 ohm. It carries stage 2's charge of the
+    # clamp gates, tens of mA for a nanosecond, not the pulse.
     set strap_bottom [expr {$bias_height + 0.45}]
     set strap_top [expr {$row + 0.4}]
     lassign [at Xpredriver 1.635 32.09] rail_left
     rect metal4 [expr {$rail_left - 0.2}] $strap_bottom $clamp_right $strap_top
     foreach x {1.835 6.96} {
         lassign [at Xpredriver $x 32.09] rx ry
-        rect metal3 [expr {$rx - 0.26}] [expr {$strap_bottom + 0.6}] [expr {$rx + 0.26}] $ry
-        stack_at metal3 metal4 $rx [expr {$strap_bottom + 0.95}]
+        rect metal3 [expr {$rx - 0.2}] [expr {$ry - 0.5}] [expr {$rx + 0.2}] $ry
+        paint_contact via3 [expr {$rx - 0.4}] [expr {$strap_bottom + 0.4}] [expr {$rx + 0.4}] [expr {$ry - 0.5}]
     }
 
     # VDD feed of the bias from its own bus
@@ -140,32 +141,41 @@ proc draw_digrail {} {
     net_label MID metal4 $mid_drop [expr {$mid_y - 5.0}]
 
     # VG1 from the predriver's track to the clamp and the release shunt
-    # 0.4 um of metal2 over 3.8 um and a 1 um metal3 riser over 25 um make
-    # 1.2 and 1.2 ohm, and the clamp feed 0.7 ohm, 3.1 ohm with about 0.1 pF
-    # against a 5 ohm and 0.5 pF budget.
+    # The track's 0.4 um of metal2 over 3.1 um to the riser is 1.0 ohm. The
+    # riser is 1.5 um of metal3 over 25 um, 0.8 ohm, and the feed 1.4 um of
+    # metal2 over 3 um, 0.3 ohm. Six via2 cuts at the riser's foot and nine at
+    # its head add 0.75 and 0.5 ohm, 3.4 ohm in all against the 5 ohm budget,
+    # at the kit's 0.125 and 0.047 ohm a square and 4.5 ohm a via2 cut.
     lassign [at Xpredriver 23.87 12.8] track_end vg1_y
     lassign [at Xclamp -4.03 14.325] - clamp_vg1
     lassign [at Xfeedback 49.88 0.4] bar_end bar_y
-    rect metal2 [expr {$track_end - 0.2}] [expr {$vg1_y - 0.2}] [expr {$vg1_track + 0.3}] [expr {$vg1_y + 0.2}]
-    rect metal2 [expr {$bar_end - 0.2}] [expr {$bar_y - 0.2}] [expr {$vg1_track + 0.3}] [expr {$bar_y + 0.2}]
-    rect metal2 [expr {$vg1_track - 0.3}] [expr {$clamp_vg1 - 0.385}] [expr {$clamp_left + 0.5}] [expr {$clamp_vg1 + 0.385}]
-    rect metal3 [expr {$vg1_track - 0.5}] [expr {$vg1_y - 0.3}] [expr {$vg1_track + 0.5}] [expr {$clamp_vg1 + 0.3}]
-    foreach y [list $vg1_y $bar_y $clamp_vg1] {
-        via2_at $vg1_track $y
+    set riser_left [expr {$vg1_track - 0.75}]
+    set riser_right [expr {$vg1_track + 0.75}]
+    rect metal2 [expr {$track_end - 0.2}] [expr {$vg1_y - 0.2}] $vg1_track [expr {$vg1_y + 0.2}]
+    rect metal2 [expr {$bar_end - 0.2}] [expr {$bar_y - 0.2}] $vg1_track [expr {$bar_y + 0.2}]
+    rect metal2 $riser_left [expr {$clamp_vg1 - 0.7}] $clamp_left [expr {$clamp_vg1 + 0.7}]
+    rect metal2 $clamp_left [expr {$clamp_vg1 - 0.385}] [expr {$clamp_left + 0.5}] [expr {$clamp_vg1 + 0.385}]
+    rect metal3 $riser_left [expr {$vg1_y - 0.6}] $riser_right [expr {$clamp_vg1 + 0.7}]
+    foreach {y half} [list $vg1_y 0.5 $bar_y 0.5 $clamp_vg1 0.6] {
+        paint_contact via2 [expr {$riser_left + 0.1}] [expr {$y - $half}] [expr {$riser_right - 0.1}] [expr {$y + $half}]
     }
     net_label VG1 metal3 $vg1_track [expr {($vg1_y + $clamp_vg1) / 2.0}]
 
     # VG2 from the predriver's riser to the clamp, over the predriver
-    # 1 um of metal4 over 19 um is 0.9 ohm, and the metal3 drop and the
-    # metal2 feed add 0.9 ohm.
-    lassign [at Xpredriver 9.19 20.0] riser_x riser_y
+    # 18 via3 cuts take the riser up to 1 um of metal4 over 20 um, 0.9 ohm.
+    # Eight via3 cuts drop it to 1 um of metal3 over 8 um, 0.4 ohm, and six
+    # via2 cuts to the 1.4 um metal2 feed, 0.2 ohm. The cuts add 1.4 ohm at
+    # 3.4 ohm a via3 cut, 2.9 ohm in all.
+    lassign [at Xpredriver 9.19 24.0] riser_x riser_y
     lassign [at Xclamp -4.03 42.625] - clamp_vg2
-    stack_at metal3 metal4 $riser_x $riser_y
-    rect metal4 [expr {$riser_x - 0.26}] [expr {$riser_y - 0.5}] [expr {$vg2_track + 0.5}] [expr {$riser_y + 0.5}]
-    stack_at metal3 metal4 $vg2_track $riser_y
-    rect metal3 [expr {$vg2_track - 0.5}] [expr {$riser_y - 0.5}] [expr {$vg2_track + 0.5}] [expr {$clamp_vg2 + 0.3}]
-    via2_at $vg2_track $clamp_vg2
-    rect metal2 [expr {$vg2_track - 0.3}] [expr {$clamp_vg2 - 0.385}] [expr {$clamp_left + 0.5}] [expr {$clamp_vg2 + 0.385}]
+    rect metal3 [expr {$riser_x - 0.5}] [expr {$riser_y - 2.0}] [expr {$riser_x + 0.5}] [expr {$riser_y + 2.0}]
+    paint_contact via3 [expr {$riser_x - 0.4}] [expr {$riser_y - 1.8}] [expr {$riser_x + 0.4}] [expr {$riser_y + 1.8}]
+    rect metal4 [expr {$riser_x - 0.5}] [expr {$riser_y - 0.5}] [expr {$vg2_track + 0.5}] [expr {$riser_y + 0.5}]
+    paint_contact via3 [expr {$vg2_track - 0.4}] [expr {$riser_y - 0.4}] [expr {$vg2_track + 0.4}] [expr {$riser_y + 1.4}]
+    rect metal3 [expr {$vg2_track - 0.5}] [expr {$riser_y - 0.5}] [expr {$vg2_track + 0.5}] [expr {$clamp_vg2 + 0.7}]
+    paint_contact via2 [expr {$vg2_track - 0.4}] [expr {$clamp_vg2 - 0.6}] [expr {$vg2_track + 0.4}] [expr {$clamp_vg2 + 0.6}]
+    rect metal2 [expr {$vg2_track - 0.5}] [expr {$clamp_vg2 - 0.7}] $clamp_left [expr {$clamp_vg2 + 0.7}]
+    rect metal2 $clamp_left [expr {$clamp_vg2 - 0.385}] [expr {$clamp_left + 0.5}] [expr {$clamp_vg2 + 0.385}]
     net_label VG2 metal4 [expr {($riser_x + $vg2_track) / 2.0}] $riser_y
 
     # X from the predriver's tie to the clamp's middle bus
@@ -226,8 +236,13 @@ proc draw_digrail {} {
 
     # Pins
     # VDD runs along the clamp's lower long edge and VSSC along its upper one
-    # up to the macro's top edge, both on metal4 over the clamp's sheets. VSS
-    # sits on the clamp's substrate ring at the macro's right edge.
+    # up to the macro's top edge, both on metal4 over the clamp's sheets. The
+    # path from the finger straps to them is then the clamp leaf's own count,
+    # 22.1 mohm on VDD and 21.9 mohm on VSSC against 50 mohm, so the benches
+    # carry only their 0.2 ohm of bus. At 2 A each pin's 66 um edge carries
+    # 30 mA/um, against the 272 mA/um that 40 times the kit's 6.8 mA/um
+    # metal4 rating allows. VSS sits on the clamp's substrate ring at the
+    # macro's right edge.
     pin VDD metal4 $clamp_left $strap_bottom $clamp_right [expr {$vdd_sheet_bottom + 2.0}]
     pin VSSC metal4 $clamp_left [expr {$vssc_sheet_top - 2.0}] $clamp_right $my1
     lassign [at Xclamp 61.655 40.0] vss_x vss_y
