@@ -9,8 +9,9 @@ latch holds them there for the whole pulse. A timer then lets the latch go, so
 a pulse on a powered rail cannot hold the rail down.
 
 This guide gives you the ports and operating conditions, then every figure of
-the specification and of the recorded sweeps. Each figure names its view
-(extracted, schematic or model) and the run that made it.
+the specification and of the recorded sweeps, the layout and the views that
+you place it with. Each figure names its view (extracted, schematic or model)
+and the run that made it.
 
 Ports
 -----
@@ -19,14 +20,22 @@ Ports
    :header-rows: 1
 
    * - Port
+     - Pin
      - Description
    * - VDD
+     - metal4, x 70.7 to 136.6 um, y 68.1 to 72.2 um
      - Protected rail
    * - VSS
+     - metal1, x 136.2 to 136.5 um, y 86.6 to 90.6 um
      - Ground of the trigger circuit and the substrate taps
    * - VSSC
+     - metal4, x 70.7 to 136.6 um, y 126.6 to 137.9 um
      - Source of the lower clamp device, which carries the discharge current.
        Join it to VSS on the ESD ground bus
+
+The pins are given from the macro's lower left corner. VDD and VSSC lie
+along the clamp's two long edges and reach the macro's right edge, and VSS
+lies on the clamp's substrate ring.
 
 Operating conditions
 --------------------
@@ -52,8 +61,9 @@ Runs
 
 Every figure below comes from one of these runs. A run on the extracted view
 simulates the five leaf cells as extracted from their drawn layouts with
-capacitance, and the top cell that joins them adds the deep n-well junctions
-of the clamp.
+capacitance, joined by the schematic top cell. A run on the extracted macro
+simulates the whole drawn and wired macro as extracted. Every bench adds the
+deep n-well junctions of the clamp, which extraction does not give.
 
 .. list-table::
    :header-rows: 1
@@ -63,9 +73,10 @@ of the clamp.
      - View
      - Made
    * - S
-     - ``bash .ci/run`` on a clean clone, which runs ``make signoff``
-     - extracted
-     - commit 02c43c3
+     - ``signoff run`` on each of the three configurations, as
+       ``make signoff`` runs them
+     - extracted, and extracted macro
+     - commit ca91e08
    * - C
      - ``make characterise``
      - extracted and model
@@ -96,7 +107,10 @@ use that supply at every corner.
 Electrical characteristics
 --------------------------
 
-Run S judged every row at all five corners, and every row was met.
+Run S judged every row at all five corners, and every row was met. The
+records of runs C, T, R, B and H were made before the clamp's buses were
+strapped in metal4, which added about 70 fF from X to VSSC. The clamp
+voltages of run S lie within 1 mV of run T's at the same corners.
 
 .. list-table::
    :header-rows: 1
@@ -111,6 +125,11 @@ Run S judged every row at all five corners, and every row was met.
      - 4.5 V max
      - 2.68 V
      - 2.85 V at ss_hot
+   * - Clamp voltage, whole macro
+     - The same, on the extracted macro
+     - 4.5 V max
+     - 2.68 V
+     - 2.85 V at ss_hot
    * - Clamp voltage, HBM-shaped
      - Unpowered, 1 A peak, 10 ns rise, 150 ns decay, pad voltage after 25 ns
      - 4.5 V max
@@ -119,8 +138,8 @@ Run S judged every row at all five corners, and every row was met.
    * - Power-up peak
      - 1 us ramp to 3.47 V, peak rail current
      - 1000 uA max
-     - 25.8 uA
-     - 29.4 uA at ff_hot
+     - 25.9 uA
+     - 29.6 uA at ff_hot
    * - Power-up settling
      - Rail current 2 us after the ramp, less standby
      - 10 uA max
@@ -129,8 +148,13 @@ Run S judged every row at all five corners, and every row was met.
    * - Bounce
      - 400 mV step with 1 ns edges on 3.3 V, peak clamp current
      - 1000 uA max
-     - 201 uA
-     - 211 uA at ff_hot
+     - 218 uA
+     - 228 uA at ff_hot
+   * - Bounce, whole macro
+     - The same, on the extracted macro
+     - 1000 uA max
+     - 218 uA
+     - 228 uA at ff_hot
    * - Static trigger
      - 3.47 to 4.0 V at 1 V/ms, peak rail current
      - 1000 uA max
@@ -169,8 +193,8 @@ Run S judged every row at all five corners, and every row was met.
    * - Power-up peak, 500 ns (stretch)
      - 500 ns ramp to 3.47 V, peak rail current
      - 1000 uA max
-     - 52.5 uA
-     - 55.9 uA at ss_hot
+     - 52.8 uA
+     - 56.2 uA at ss_hot
    * - Model agreement
      - Model against extracted clamp voltage at 1 A, from run C
      - 8 % max
@@ -184,10 +208,10 @@ On a powered rail the clamp idles with both gates low and draws the standby
 current of the mid-rail divider. A power-up ramp is too slow to trip the
 detector, and the table of run R below gives the fastest ramp that keeps the
 clamp current under 1 mA at each corner. A step on the rail couples into the
-clamp's gate and bus capacitance without tripping it. About 120 uA of the
-bounce current on the extracted layout flows through the 0.59 pF between the
-middle node of the stack and the VSSC bus, which the meter at VSSC reads as
-clamp current.
+clamp's gate and bus capacitance without tripping it. About 130 uA of the
+bounce current on the extracted layout flows through the 0.66 pF between the
+middle node of the stack and the VSSC bus and sheet, which the meter at VSSC
+reads as clamp current.
 
 Power-up ramps
 ~~~~~~~~~~~~~~
@@ -313,7 +337,10 @@ the temperature changes.
    :alt: Clamp voltage at 1 A against temperature at each process corner
 
 The first nanosecond of the pulse has no limit, because the source and the
-rail capacitance set it. Run S prints it from the esd bench.
+rail capacitance set it. Run S prints it from the esd bench on the extracted
+leaves, with each clamp device's largest drain-source voltage over the whole
+pulse, the time that either spends above 4 V, and the upper device's mean
+share of the stack voltage from 25 ns to the pulse's end.
 
 .. list-table::
    :header-rows: 1
@@ -322,26 +349,54 @@ rail capacitance set it. Run S prints it from the esd bench.
      - Peak pad voltage
      - Time above 8 V
      - Time to 4.5 V
+     - Upper device
+     - Lower device
+     - Time above 4 V
+     - Upper share
    * - tt
-     - 9.06 V
+     - 9.05 V
      - 0.11 ns
-     - 0.98 ns
+     - 0.99 ns
+     - 5.03 V
+     - 4.06 V
+     - 0.92 ns
+     - 0.86
    * - ss_hot
      - 9.55 V
      - 0.17 ns
      - 1.17 ns
+     - 5.07 V
+     - 4.42 V
+     - 1.07 ns
+     - 0.83
    * - ff_hot
-     - 8.64 V
+     - 8.63 V
      - 0.09 ns
      - 0.92 ns
+     - 4.83 V
+     - 3.87 V
+     - 0.80 ns
+     - 0.78
    * - fs_cold
      - 8.77 V
      - 0.08 ns
      - 0.87 ns
+     - 4.90 V
+     - 3.95 V
+     - 0.83 ns
+     - 0.88
    * - sf_hot
-     - 9.38 V
+     - 9.37 V
      - 0.15 ns
      - 1.10 ns
+     - 5.20 V
+     - 4.23 V
+     - 1.02 ns
+     - 0.82
+
+The upper device peaks about 0.1 ns into the edge, while the lower gate is
+still rising. On the extracted macro the same figures lie within 0.04 V and
+0.01 ns of these at every corner.
 
 HBM-shaped discharge
 ~~~~~~~~~~~~~~~~~~~~
@@ -601,6 +656,10 @@ place the clamp as ``Nclamp VDD VSS VSSC digrail_model``.
 Area and layout
 ---------------
 
+The macro is 136.7 by 137.9 um. Its five leaves are drawn on their own and
+placed and wired in the macro, which is clean in DRC and matches its
+schematic in LVS as one block.
+
 .. list-table::
    :header-rows: 1
 
@@ -616,20 +675,72 @@ Area and layout
      - 842 um2
    * - digrail_feedback
      - 2,248 um2
-   * - digrail, the assembly, 208.9 by 106.6 um
-     - 22,271 um2
+   * - digrail, the wired macro
+     - 18,852 um2, 1.14 times the sum of its leaves
 
-Leaf areas are the ``CELL.area_um2`` figures of run S, and ``make layout``
-prints the assembly's size.
+All areas are the ``CELL.area_um2`` figures of run S.
 
 .. image:: digrail_layout.png
-   :alt: Layout of the assembly
+   :alt: Layout of the wired macro
+
+The divider lies along the bottom, the clamp above it at the right with VDD
+towards the divider, and the detector, predriver and feedback at the clamp's
+gate side. The clamp's VDD and VSSC buses are strapped by metal4 sheets over
+its two devices. From the finger straps to the pins the metal counts
+22.1 mohm on VDD and 21.9 mohm on VSSC by squares and cuts, and at 2 A no
+cross-section carries more than 30 mA/um. The VG1 and VG2 routes from the
+predriver to the clamp count 3.4 and 2.9 ohm. Extraction gives capacitance
+only, so these resistances are not simulated, and the benches keep their
+0.2 ohm of clamp bus.
+
+Views
+-----
+
+You place Digrail with the views below. Those under ``build/`` are made by
+``make layout`` and are not committed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - View
+     - File
+     - Use
+   * - Layout
+     - ``build/layout/digrail.gds``
+     - Place it as the cell ``digrail``. Its leaves come with it.
+   * - Abstract
+     - ``build/layout/digrail.lef``
+     - Give it to the placer. It has the three pins and hides metal1 to
+       metal4 under obstructions, so route over the macro on metal5 only.
+   * - Schematic symbol
+     - ``views/digrail.sym``
+     - Place it in an xschem schematic. It netlists as
+       ``x1 VDD VSS VSSC digrail``, and you include the circuit or its
+       extracted netlist yourself.
+   * - Blackbox
+     - ``views/digrail.sv``
+     - Read it with a chip's netlist. It declares the module ``digrail``
+       with three inout ports and no contents.
+   * - Circuit
+     - ``cells/digrail.spice`` and the five leaf files in ``cells/``
+     - Simulate the schematic. Add the deep n-well junctions of
+       ``benches/junctions.inc`` with the instance named ``xdut``, or their
+       two capacitors by hand.
+   * - Extracted netlist
+     - ``build/layout/digrail.spice``
+     - Simulate the macro as drawn, with its capacitance and the clamp's
+       fingers merged. It keeps the port order of the circuit.
+   * - Model
+     - ``model/digrail.va``
+     - Simulate a chip's rail quickly, as the section Behavioural model
+       describes.
 
 What these figures leave out
 ----------------------------
 
 No run covers snapback, junction breakdown, self-heating or pulses above 2 A.
 Extraction gives capacitance only, so the clamp bus and the metal of the
-cells add no resistance beyond the 0.2 ohm in every bench. The model is
+macro add no resistance beyond the 0.2 ohm in every bench. Their resistance
+is counted by squares and cuts instead. The model is
 fitted on an unpowered rail and at the corner's supply, and was compared with
 the circuit on the 1 A pulse and on the sweeps of runs R, B and H alone.

@@ -3,7 +3,10 @@ Design review
 
 The plan was reviewed before any circuit was drawn (R1 to R9), and a second
 reading of it gave two more cases (S1 and S2). A review of the first circuit
-and its benches gave C1 and C2. Each finding is a concrete
+and its benches gave C1 and C2, and a review of the drawn leaves gave C3. The
+review of the second release's plan gave M1 to M5. M5 is fixed in the wired
+macro, and M1 to M4 belong to the circuit changes for margin at the edge of a
+discharge, which are not built yet. Each finding is a concrete
 failing case. S1 and S2 were simulated on the plan's version of the circuit and
 bench, at fs_cold, with ``signoff sim`` on the schematic netlists, before the
 fix went in. The last column names the bench or
@@ -128,3 +131,35 @@ in ``signoff run signoff/digrail.toml``.
        the README's results.
      - esd bench on the extracted netlists in
        ``signoff run signoff/digrail_layout.toml`` (esd_clamp_drawn)
+   * - C3
+     - The esd bench printed the pad's peak but not what each clamp device
+       holds. On the extracted leaves at tt the upper device reaches 5.04 V
+       drain to source at 10.22 ns and stays above 4 V for 0.93 ns, and at
+       50 ns it holds 2.11 V while the lower device holds 0.34 V.
+     - margin risk
+     - The esd and hbm benches print each device's largest drain-source
+       voltage over the whole pulse (``vds_upper_max_v``,
+       ``vds_lower_max_v``), the time that either spends above 4 V
+       (``t_vds4_ns``) and the upper device's mean share of the stack
+       voltage from 25 ns to the pulse's end (``upper_share``), with no
+       limit yet. In run ca91e08 on the extracted leaves the upper device
+       peaks at 5.03 V at tt and 5.20 V at sf_hot, the time above 4 V is
+       0.92 ns at tt and 1.07 ns at ss_hot, and the share is 0.78 to 0.88.
+     - esd bench in all three configurations, hbm bench in
+       ``signoff run signoff/digrail.toml``
+   * - M5
+     - The clamp leaf's VDD and VSSC buses were 5 um metal3, about 66 um
+       long and fed from their left ends. With the current drawn along
+       them each drops about 0.2 ohm, none of it extracted, and at 2 A
+       their ends carry 0.32 to 0.40 A/um against 272 mA/um.
+     - margin risk
+     - Metal4 sheets cover each device, VDD over the upper and VSSC over the
+       lower, with via3 along the whole of each bus and comb column. The
+       macro's VDD and VSSC pins lie along the clamp's long edges over the
+       sheets. The count from the finger straps to the pins is 22.1 mohm on
+       VDD and 21.9 mohm on VSSC against 50 mohm, so the benches keep their
+       0.2 ohm of bus, and 2 A gives 30 mA/um across each sheet.
+     - the counts beside the sheets and pins in the layout script;
+       esd_macro on the extracted macro in
+       ``signoff run signoff/digrail_macro.toml``, 2.68 V at tt and 2.85 V
+       at ss_hot in run ca91e08

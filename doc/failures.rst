@@ -106,3 +106,35 @@ ff_hot, where the pull-up hardly weakens on a low rail. The model declared
 its thresholds positive, so ngspice refused the card and the model bench
 failed at that corner, as it should. The thresholds are fit figures rather
 than device thresholds, so the model now accepts any value for them.
+
+Resistors lost their high-resistance marker in the macro
+--------------------------------------------------------
+The first LVS of the wired macro (``signoff run signoff/digrail_macro.toml
+--only drc,lvs``) found every poly resistor as ``res_generic_po``, while each
+leaf still matched on its own. The macro's GDS had no layer 86/20, the
+high-resistance poly marker. Magic writes that marker for a resistor cell only
+the first time it writes the cell in a session, and the leaves had been
+written before the macro. The macro is now drawn in a Magic session of its
+own, which reads the five leaves' GDS read-only and so keeps them exactly.
+
+Spacing of the first macro wiring
+---------------------------------
+The same run found three spacing errors in the top-level wiring. The
+predriver's and the clamp's deep n-wells were 6.25 um apart against 6.3 um,
+the VG1 riser stood 0.3 um from the feedback's wide capacitor plate against
+0.4 um, and the VDD strap and the bias feed stood 0.35 and 0.28 um from the
+bias's MID metal4 against 0.4 and 0.3 um. The channel between the core and
+the clamp is now 4.8 um wide, the riser moved right, and the strap and the
+feed keep 0.45 um from the bias.
+
+Probed nets missing from the macro's netlist
+--------------------------------------------
+The first bounce run on the macro's own netlist (``signoff sim
+signoff/digrail_macro.toml bounce``) stopped with a ``.nodeset`` syntax error
+and warned that xdut.rel, xdut.a, xdut.al and xdut.bl did not exist. Magic's
+flat extraction names a net that only a leaf labels after the instance
+(``Xpredriver.A``), while the benches probe the top cell's names and
+sign-off turns ``xdut.xpredriver.bh`` into ``xdut.xpredriver_bh``. The macro
+now labels A, AL, BL and REL on top-cell squares over the leaves' wires, the
+predriver labels its inner track BH, and the extraction writes a leaf's net
+as ``Xpredriver_BH``.

@@ -33,21 +33,26 @@ Every row of the specification is met. The limits and conditions of each row,
 and every other figure, are in the [datasheet](doc/datasheet.rst), which names
 the run behind each figure.
 
-The extracted figures come from `bash .ci/run` on a clean clone of commit
-02c43c3, which ran `signoff run` on both configurations at all five corners.
-The five leaf cells are extracted from their drawn layouts with capacitance
-only, and the top cell that joins them adds the deep n-well junctions of the
-clamp. The model's figures come from the Verilog-A model with the parameters
-that the model bench fitted at tt, in the runs of `make characterise`,
-`make hbm`, `make ramps` and `make bounce-sweep` on 2026-12-23.
+The extracted figures come from run ca91e08, `signoff run` on each of the
+three configurations at all five corners at commit ca91e08. The rows of the
+first two simulate the five leaf cells as extracted from their drawn layouts
+with capacitance only, joined by the schematic top cell. The macro rows
+simulate the whole drawn and wired macro as extracted. Every bench adds the
+deep n-well junctions of the clamp, which extraction does not give. The
+model's figures come from the Verilog-A model with the parameters that the
+model bench fitted at tt, in the runs of `make characterise`, `make hbm`,
+`make ramps` and `make bounce-sweep` on 2026-12-23, before the clamp's buses
+were strapped in metal4.
 
 | Row | Figure | Extracted at tt | Worst of five corners | Model at tt |
 |---|---|---|---|---|
 | esd_clamp, esd_clamp_drawn | Pad voltage from 25 ns, unpowered 1 A pulse | 2.68 V | 2.85 V at ss_hot | 2.69 V |
+| esd_macro | The same on the whole extracted macro | 2.68 V | 2.85 V at ss_hot | |
 | function_tt, function | Pad voltage after 25 ns, HBM-shaped discharge | 2.49 V | 2.59 V at ss_hot | 2.55 V |
-| powerup_peak | Peak rail current, 1 us ramp to 3.47 V | 25.8 uA | 29.4 uA at ff_hot | 28.5 uA |
+| powerup_peak | Peak rail current, 1 us ramp to 3.47 V | 25.9 uA | 29.6 uA at ff_hot | 28.5 uA |
 | powerup_settle | Rail current 2 us after the ramp, less standby | 0.0007 uA | 0.050 uA at ff_hot | not run |
-| bounce | Peak clamp current, 400 mV step | 201 uA | 211 uA at ff_hot | 1.7 uA |
+| bounce | Peak clamp current, 400 mV step | 218 uA | 228 uA at ff_hot | 1.7 uA |
+| bounce_macro (own) | The same on the whole extracted macro | 218 uA | 228 uA at ff_hot | |
 | static_trigger | Peak rail current, 3.47 to 4.0 V at 1 V/ms | 1.14 uA | 14.0 uA at ff_hot | not run |
 | release_settle | Settling time after a 1 A pulse on 3.3 V | 1.87 us | 2.68 us at sf_hot | not run |
 | release_ringing | Rebounds out of the 10 uA band | 0 | 0 | not run |
@@ -55,23 +60,27 @@ that the model bench fitted at tt, in the runs of `make characterise`,
 | oxide_stress_mismatch | The same over 20 mismatch samples | 1.738 V | tt only | not modelled |
 | standby | Standby current, 3.3 V, 27 C | 0.93 uA | tt only | 0.93 uA, fitted |
 | standby_fast_hot (stretch) | Standby current, ff, 3.47 V, 125 C | not run at tt | 8.52 uA at ff_hot | 8.61 uA at ff_hot, fitted |
-| powerup_500ns (stretch) | Peak rail current, 500 ns ramp | 52.5 uA | 55.9 uA at ss_hot | 54.4 uA |
+| powerup_500ns (stretch) | Peak rail current, 500 ns ramp | 52.8 uA | 56.2 uA at ss_hot | 54.4 uA |
 | model_agreement | Model against extracted clamp voltage at 1 A | 0.63 % | 2.56 % at ff_hot | |
 | release_latched (own) | Lower clamp gate 20 ns after the pulse | 1.97 V | 1.95 V at fs_cold | not run |
 | release_idle (own) | Lower clamp gate before the second pulse | 0.00001 V | 0.0013 V at ff_hot | not run |
+| area (own) | Macro area, at most 1.2 times the leaves' 16,595 um2 | 18,852 um2 | | |
+| area_aimed (own, stretch, missed) | Macro area, 1.1 times the leaves' sum or 18,254 um2 | 18,852 um2 | | |
 
 The model_agreement figures come from `make characterise`, and CI measures
-them again at every corner. The last two rows are the project's own. They
-show that the release bench set the latch and that the clamp let go on a
-stiff rail.
+them again at every corner. The rows marked own are the project's. The
+release rows show that the release bench set the latch and that the clamp let
+go on a stiff rail. The area rows judge the macro against its leaves. At
+1.14 times their sum it meets the 1.2 row and misses the 1.1 that it aims
+at, which gates nothing.
 
-The bounce row's clamp current is about 200 uA on the extracted layout,
+The bounce row's clamp current is about 220 uA on the extracted layout,
 against 68 to 70 uA on the schematic at ss_hot and sf_hot
 (`signoff sim signoff/digrail.toml bounce --schematic`). Extraction finds
-0.59 pF between the X and VSSC buses of the drawn clamp. X idles at MID and
-follows half of the 400 mV step within 1 ns, so that capacitor alone carries
-about 120 uA, which the meter at VSSC reads as clamp current. The model has
-no such capacitor.
+0.66 pF between the X bus and the VSSC bus and sheet of the drawn clamp. X
+idles at MID and follows half of the 400 mV step within 1 ns, so that
+capacitor alone carries about 130 uA, which the meter at VSSC reads as clamp
+current. The model has no such capacitor.
 
 In run 02c43c3 on the extracted layout, MID is left about 110 mV above
 VDD/2 at tt after a release on a powered rail (release bench,
@@ -82,37 +91,59 @@ within its first 400 ns (hbm bench, `mid_drift_mv`), which is more than the
 
 ## Layout
 
-![Layout of the assembly](doc/digrail_layout.png)
+![Layout of the macro](doc/digrail_layout.png)
 
 `make layout` draws the five leaf cells with the kit's device generators in
-Magic and places them in the assembly `digrail` for the area and the plot
-above. The clamp's two devices are four rows of 120 fingers each, the upper
-one in deep n-well with its p-well on X, inside an n-well ring on VDD and a
-substrate guard ring on VSS. The divider halves are interdigitated in one
-array of 55 um segments under the common-centroid MIM array of the two ratio
-capacitors. The datasheet gives the size of the assembly and the area of each
-cell.
+Magic, and then the macro `digrail` in a Magic session of its own, which
+reads the leaves' GDS and wires them. The macro is 136.7 by 137.9 um,
+18,852 um2 (`digrail.area_um2` of run ca91e08), 1.14 times the sum of its
+leaves.
 
-Every leaf is clean in KLayout's and Magic's DRC and matches its schematic in
-LVS. Each extracted leaf is the netlist that sign-off extracts, except the
-clamp. Its 960 fingers would each be a device, so `make layout` writes the
-clamp's netlist itself with Magic's merge of parallel devices and the same
-capacitors, and both configurations simulate that netlist through their
-`extracted` key.
+The divider lies along the bottom. Above it the clamp sits at the right,
+flipped so that VDD faces the divider and VSSC the top edge, and the core
+sits at the clamp's gate side with the predriver next to the clamp's gate
+feeds. VG1, VG2, X and TRIGL cross a 4.8 um channel between the core and the
+clamp, which keeps the two deep n-wells 6.3 um apart. Each route's width,
+length and resistance are given beside it in `layout/macro.tcl`.
+
+| Route | Resistance by squares and cuts | Budget |
+|---|---|---|
+| VG1, predriver track to clamp feed | 3.4 ohm | 5 ohm |
+| VG2, predriver riser to clamp feed | 2.9 ohm | 5 ohm |
+| VDD, finger straps to pin | 22.1 mohm | 50 mohm |
+| VSSC, finger straps to pin | 21.9 mohm | 50 mohm |
+
+Metal4 sheets over the clamp's two devices carry VDD and VSSC from every
+comb column through via3 to the pins, so at 2 A no cross-section carries more
+than 30 mA/um, against the 272 mA/um that 40 times the kit's 6.8 mA/um
+rating allows. The counts stay under their budgets, so the benches carry only
+their 0.2 ohm of clamp bus.
+
+The macro is clean in KLayout's and Magic's DRC and matches its schematic in
+LVS as one block, and every leaf does so on its own. The clamp's 960 fingers
+would each be a device in an extracted netlist, so `make layout` writes the
+clamp's and the macro's netlists itself with Magic's merge of parallel
+devices and the same capacitors, and the configurations simulate those
+through their `extracted` key.
 
 ## Ports
 
-| Port | Direction | Description |
-|---|---|---|
-| VDD | inout | Protected rail, 3.13 to 3.47 V in operation |
-| VSS | inout | Ground of the trigger circuit and the substrate taps |
-| VSSC | inout | Source of the lower clamp device, which carries the discharge current. Join it to VSS on the ESD ground bus |
+| Port | Direction | Pin | Description |
+|---|---|---|---|
+| VDD | inout | metal4 along the clamp's lower long edge, 66 um at y 68.1 to 72.2 um, reaching the right edge | Protected rail, 3.13 to 3.47 V in operation |
+| VSS | inout | metal1 on the clamp's substrate ring at the right edge, x 136.2 to 136.5 um, y 86.6 to 90.6 um | Ground of the trigger circuit and the substrate taps |
+| VSSC | inout | metal4 from the clamp's upper long edge to the top edge, 66 um at y 126.6 to 137.9 um | Source of the lower clamp device, which carries the discharge current. Join it to VSS on the ESD ground bus |
+
+The macro's origin is its lower left corner. The LEF abstract gives the
+pins and hides every other metal from metal1 to metal4 under obstructions,
+so a chip's buses can reach VDD and VSSC from the right edge or from metal5
+above the clamp without crossing the core.
 
 ## Getting started
 
 You need the SKY130 kit under `$PDK_ROOT`, ngspice 45, OpenVAF, Magic,
-Netgen, KLayout, GNU make, patch, Python 3 and `signoff`, the project's
-sign-off command, installed on the machine. The Makefile makes a Python
+Netgen, KLayout, xschem, Yosys, GNU make, patch, Python 3 and `signoff`, the
+project's sign-off command, installed on the machine. The Makefile makes a Python
 environment in `build/venv` with numpy, matplotlib and pytest.
 
 Set up and run the main job, which draws the layout, compiles the model and
@@ -157,9 +188,10 @@ records, and the layout picture.
 
 Only the last line `SIGNOFF PASS` of `signoff run` on each configuration is a
 sign-off. `signoff/digrail.toml` judges every row of the specification and
-the model's agreement, and `signoff/digrail_layout.toml` judges the drawn
-cells. Each plants its faults in a copy and requires that a row catches
-them. `signoff/pending` lists every figure not yet met and every part of the
+the model's agreement, `signoff/digrail_layout.toml` judges the drawn leaf
+cells, and `signoff/digrail_macro.toml` judges the wired macro as one block,
+with its LEF abstract. Each plants its faults in a copy and requires that a
+check catches them. `signoff/pending` lists every figure not yet met and every part of the
 specification not yet built, each with its reason, and CI prints it.
 
 ## Repository
@@ -167,11 +199,13 @@ specification not yet built, each with its reason, and CI prints it.
 | Folder | Contents |
 |---|---|
 | `cells/` | One SPICE subcircuit per block, and the top cell `digrail` |
-| `layout/` | The Magic layout script, with one part per block |
+| `layout/` | The Magic layout scripts, with one part per block and one for the macro's wiring |
+| `views/` | The macro's xschem symbol `digrail.sym` and SystemVerilog blackbox `digrail.sv` |
 | `model/` | The Verilog-A model of the clamp |
 | `benches/` | One ngspice testbench per figure group, the model bench's block decks and the record sweeps' decks |
 | `measure/` | Figure extraction, run after each bench, and the model bench with its fits |
 | `scripts/` | Crossing runs, record sweeps and plots |
 | `tests/` | Tests of the figure extraction, and the planted faults |
 | `signoff/` | Sign-off configurations, the locked limits and the pending list |
+| `build/` | Built, never committed: the GDS of every cell, the macro's LEF `build/layout/digrail.lef`, its extracted netlist `build/layout/digrail.spice` and the LVS schematic `build/schematic/digrail.spice` |
 | `doc/` | Datasheet, design review, design failures, crossing record, plots and the records under `records/` |
