@@ -107,29 +107,6 @@ proc report_size {name} {
     puts [format "layout: %s is %.2f x %.2f um, %.0f um2" $name $width $height [expr {$width * $height}]]
 }
 
-# Place an instance of a drawn cell with its lower left corner at x y
-proc place_cell {name x y} {
-    lassign [cell_size $name] x0 y0 x1 y1
-    load digrail -silent
-    box values [um [expr {$x - $x0}]] [um [expr {$y - $y0}]] [um [expr {$x - $x0}]] [um [expr {$y - $y0}]]
-    getcell $name
-    select clear
-    return [list [expr {$x1 - $x0}] [expr {$y1 - $y0}]]
-}
-
-# Divider with the core blocks above it, clamp beside them
-proc draw_assembly {} {
-    set gap 5.0
-    lassign [place_cell digrail_bias 0 0] bias_width bias_height
-    set x 0.0
-    set y [expr {$bias_height + $gap}]
-    foreach name {digrail_detector digrail_predriver digrail_feedback} {
-        lassign [place_cell $name $x $y] width height
-        set x [expr {$x + $width + $gap}]
-    }
-    place_cell digrail_clamp [expr {$bias_width + $gap}] 0
-}
-
 # Extract a drawn cell with its parallel devices merged
 # Fingers that share every terminal and size become one device with M, which
 # keeps the netlist exact and cuts the simulation time of a wide array. The
