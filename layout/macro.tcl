@@ -59,6 +59,18 @@ proc net_label {name layer x y {square 0}} {
     label $name FreeSans 0.3 0 0 0 c $layer
 }
 
+# Metal2 feed into a clamp gate feed at height y, from x to the clamp's edge
+proc gate_feed {x y clamp_left} {
+    rect metal2 $x [expr {$y - 0.7}] $clamp_left [expr {$y + 0.7}]
+    rect metal2 $clamp_left [expr {$y - 0.385}] [expr {$clamp_left + 0.5}] [expr {$y + 0.385}]
+}
+
+# Metal2 jog at height y from x to the clamp's substrate ring
+proc ring_tap {x y ring_x} {
+    rect metal2 $x [expr {$y - 0.2}] [expr {$ring_x + 0.2}] [expr {$y + 0.2}]
+    via1_at $ring_x $y
+}
+
 # Whole macro
 #
 # The bias leaf lies along the bottom. Above it the clamp sits at the right,
@@ -153,8 +165,7 @@ proc draw_digrail {} {
     set riser_right [expr {$vg1_track + 0.75}]
     rect metal2 [expr {$track_end - 0.2}] [expr {$vg1_y - 0.2}] $vg1_track [expr {$vg1_y + 0.2}]
     rect metal2 [expr {$bar_end - 0.2}] [expr {$bar_y - 0.2}] $vg1_track [expr {$bar_y + 0.2}]
-    rect metal2 $riser_left [expr {$clamp_vg1 - 0.7}] $clamp_left [expr {$clamp_vg1 + 0.7}]
-    rect metal2 $clamp_left [expr {$clamp_vg1 - 0.385}] [expr {$clamp_left + 0.5}] [expr {$clamp_vg1 + 0.385}]
+    gate_feed $riser_left $clamp_vg1 $clamp_left
     rect metal3 $riser_left [expr {$vg1_y - 0.6}] $riser_right [expr {$clamp_vg1 + 0.7}]
     foreach {y half} [list $vg1_y 0.5 $bar_y 0.5 $clamp_vg1 0.6] {
         paint_contact via2 [expr {$riser_left + 0.1}] [expr {$y - $half}] [expr {$riser_right - 0.1}] [expr {$y + $half}]
@@ -174,8 +185,7 @@ proc draw_digrail {} {
     paint_contact via3 [expr {$vg2_track - 0.4}] [expr {$riser_y - 0.4}] [expr {$vg2_track + 0.4}] [expr {$riser_y + 1.4}]
     rect metal3 [expr {$vg2_track - 0.5}] [expr {$riser_y - 0.5}] [expr {$vg2_track + 0.5}] [expr {$clamp_vg2 + 0.7}]
     paint_contact via2 [expr {$vg2_track - 0.4}] [expr {$clamp_vg2 - 0.6}] [expr {$vg2_track + 0.4}] [expr {$clamp_vg2 + 0.6}]
-    rect metal2 [expr {$vg2_track - 0.5}] [expr {$clamp_vg2 - 0.7}] $clamp_left [expr {$clamp_vg2 + 0.7}]
-    rect metal2 $clamp_left [expr {$clamp_vg2 - 0.385}] [expr {$clamp_left + 0.5}] [expr {$clamp_vg2 + 0.385}]
+    gate_feed [expr {$vg2_track - 0.5}] $clamp_vg2 $clamp_left
     net_label VG2 metal4 [expr {($riser_x + $vg2_track) / 2.0}] $riser_y
 
     # X from the predriver's tie to the clamp's middle bus
@@ -205,12 +215,11 @@ proc draw_digrail {} {
 
     # VSS of the predriver to the feedback's capacitor plates and the clamp ring
     lassign [at Xpredriver 19.28 4.9] rail_x0 rail_y0
-    lassign [at Xpredriver 22.29 0] rail_x1 rail_top
+    lassign [at Xpredriver 22.29 0] rail_x1
     lassign [at Xfeedback 0 3.3] - plate_y
     rect metal3 $rail_x0 $rail_y0 $rail_x1 $plate_y
     set rail_y [expr {$rail_y0 + 0.2}]
-    rect metal2 $rail_x1 [expr {$rail_y - 0.2}] [expr {$ring_x + 0.2}] [expr {$rail_y + 0.2}]
-    via1_at $ring_x $rail_y
+    ring_tap $rail_x1 $rail_y $ring_x
 
     # VSS of the detector to the feedback's capacitor plates
     lassign [at Xdetector 6.63 0.265] dvx dvy
@@ -223,8 +232,7 @@ proc draw_digrail {} {
     set bias_vss_y [expr {$row + 5.0}]
     rect metal3 [expr {$bvx - 0.3}] [expr {$bvy - 0.5}] [expr {$bvx + 0.3}] [expr {$bias_vss_y + 0.3}]
     via2_at $bvx $bias_vss_y
-    rect metal2 [expr {$bvx - 0.2}] [expr {$bias_vss_y - 0.2}] [expr {$ring_x + 0.2}] [expr {$bias_vss_y + 0.2}]
-    via1_at $ring_x $bias_vss_y
+    ring_tap [expr {$bvx - 0.2}] $bias_vss_y $ring_x
 
     # Names of the leaves' inner nets for probes
     foreach {net x y} {A 10.0 17.6 AL 15.0 13.6 BL 22.88 14.4} {
