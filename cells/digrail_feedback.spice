@@ -14,6 +14,6 @@ XCR REL VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ 2 pF
 XCR2 REL VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ 2 pF, tau of 3 us keeps the shunt off through an unpowered discharge
 
 * Low-supply hold
-XRB VG1 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=107 $ 100 kohm keeps VG1 low while the stacks cannot act
+XRB VG1 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=17 $ 8 kohm holds VG1 under 0.16 V against the lift's coupling current on a 500 ns ramp at sf_hot, and no lower so that stage 2 still holds the latch in the tail of an HBM discharge at fs_cold
 
 .ends digrail_feedback

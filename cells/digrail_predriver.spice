@@ -1,6 +1,6 @@
 * Digrail stacked predriver
 
-.subckt digrail_predriver VDD VSS MID TRIGL VG1 VG2 X A AL BL
+.subckt digrail_predriver VDD VSS MID TRIGL VG1 VG2 X A AL BL BH
 
 * Stage 1 ratioed inverter
 XP1 A MID VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak load, sets the trip point on TRIGL
@@ -14,7 +14,7 @@ XN2C VG1 MID BL BL sky130_fd_pr__nfet_01v8 l=0.15 w=10 nf=2 ad=1.65 as=3.1 pd=10
 XN2 BL AL VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=10 nf=2 ad=1.65 as=3.1 pd=10.66 ps=21.24 $ pull-down, on while AL idles at MID
 
 * Upper clamp gate
-XPD VG2 VG2 VG1 VDD sky130_fd_pr__pfet_01v8 l=0.15 w=40 nf=4 ad=6.6 as=9.5 pd=41.32 ps=61.9 $ diode lifts VG2 to VG1 less one threshold
+XPD VG2 MID VG1 VDD sky130_fd_pr__pfet_01v8 l=0.15 w=40 nf=4 ad=6.6 as=9.5 pd=41.32 ps=61.9 $ switch takes VG2 to VG1 once VG1 passes MID, 40 um so VG2 follows within a few ns, n-well on VDD so it is back-biased off in idle
 XPS VG2 VG1 MID VG2 sky130_fd_pr__pfet_01v8 l=0.15 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ holds VG2 at MID in idle, opens as VG1 rises
 
 * Idle ties to MID
