@@ -8,7 +8,7 @@ XMU VDD VG2 X X sky130_fd_pr__nfet_01v8 m=4 l=0.15 w=600 nf=120 ad=99 as=100.45 
 * Lower clamp device
 XML X VG1 VSSC VSS sky130_fd_pr__nfet_01v8 m=4 l=0.15 w=600 nf=120 ad=99 as=100.45 pd=639.6 ps=650.18 $ equal to the upper device and drawn the same way, so X splits the rail in idle
 
-* Lower gate lift, metal4 to metal5 over the VDD sheet
-XCG1 VDD VG1 sky130_fd_pr__cap_mim_m3_2 w=27 l=27 $ 1.46 pF against about 4.4 pF on VG1, a coupling ratio of 0.25, so a 100 ps edge lifts VG1 past 1.5 V while a 1 V bounce edge moves it 0.25 V
+* Lower gate lift, its capm2 top plate on VG1 over the metal4 VDD sheet
+XCG1 VG1 VDD sky130_fd_pr__cap_mim_m3_2 w=27 l=27 $ 1.46 pF against about 4.4 pF on VG1, a coupling ratio of 0.25, so a 100 ps edge lifts VG1 past 1.5 V while a 1 V bounce edge moves it 0.25 V
 
 .ends digrail_clamp
