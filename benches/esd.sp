@@ -12,10 +12,11 @@ Vmeter vssc 0 0
 Vpulse source 0 pulse(0 54.5 10n 100p 100p 100n 1)
 Rsource source pad 50
 
+* Every terminal net of the 1.8 V devices is written, for the device scan.
 .control
 set wr_singlescale
 set wr_vecnames
 tran 20p 300n
-wrdata esd.txt v(pad) v(vdd) v(source) i(vmeter) v(xdut.mid) v(xdut.vg1) v(xdut.vg2) v(xdut.trigl) v(xdut.x) v(xdut.rel)
+wrdata esd.txt v(pad) v(vdd) v(source) i(vmeter) v(vssc) v(xdut.mid) v(xdut.vg1) v(xdut.vg2) v(xdut.trigl) v(xdut.x) v(xdut.rel) v(xdut.a) v(xdut.al) v(xdut.bl) v(xdut.bh)
 .endc
 .end

@@ -10,13 +10,20 @@ Vrail pad rail 0
 Rbus rail vdd 0.2
 Vmeter vssc 0 0
 
-* Powered rail through 1 ohm
+* Powered rail through 1 ohm and a bias tee
+* The tee's 1 uH is open to the 100 ps edge, so the pad rises until the clamp conducts, as in
+* power-on TLP. Its 100 ohm across it damps the tee with the rail capacitance and carries the
+* inductor's current when the clamp lets go, and its L/R of about 0.5 us with the supply and the
+* latched clamp leaves the rail stiff within a microsecond of the pulse, ahead of the release.
 Vsupply supply 0 3.3
-Rsupply supply pad 1
+Rsupply supply tee 1
+Ltee tee pad 100n
+Rdamp tee pad 100
 
-* Two 100 ns pulses through 50 ohm, 10 us apart, sized so the clamp carries 1 A
+* Two 100 ns pulses through 50 ohm, 10 us apart
 * The generator rests at the rail, so it draws no current from the powered pad between pulses.
-Vpulse source 0 pulse(3.3 75 1u 100p 100p 100n 10u)
+* Its 56 V drives about 1.1 A into a clamp that holds the pad at 2.5 to 3 V.
+Vpulse source 0 pulse(3.3 56 1u 100p 100p 100n 10u)
 Rsource source pad 50
 
 .control

@@ -79,6 +79,13 @@ def _stress(folder, record):
     return worst_stress(folder / "run.sp", record)
 
 
+def _stress_line(bench, stress, record, microseconds=False):
+    """Log line naming the worst device, its terminal pair and its time."""
+    moment = record.time[stress.index]
+    when = f"{moment * 1e6:.4f} us" if microseconds else f"{moment * 1e9:.3f} ns"
+    return f"{bench} worst device: {stress.device} ({stress.kind}) at {when}"
+
+
 def pulse_window(record, start_fraction, end_fraction):
     """Start and end of a pulse on the source, and a reader of a column from 25 ns after its start."""
     time = record.time
@@ -168,7 +175,35 @@ def esd(folder):
     result.figures["mid_drift_mv"] = shared["mid_drift_mv"]
     result.figures["iclamp_min_a"] = float(late("i(vmeter)").min())
     result.figures.update(_stack(record, late))
+
+    # Every 1.8 V device over the whole record
+    stress = _stress(folder, record)
+    result.figures["device_max_v"] = stress.volts
+    result.figures["trigl_peak_v"] = float(record["v(xdut.trigl)"].max())
     result.info.append(f"esd: pulse from {start * 1e9:.3f} ns to {end * 1e9:.3f} ns")
+    result.info.append(_stress_line("esd", stress, record))
+    return result
+
+
+def esd2a(folder):
+    record = _table(folder, "esd2a.txt")
+    start, end, late = pulse_window(record, 0.5, 0.99)
+    settled = record.between(start + CLAMP_DELAY, end)
+    vdd = settled["v(vdd)"]
+    lower = settled["v(xdut.x)"]
+
+    # Every 1.8 V device from 25 ns to the end of the pulse
+    stress = _stress(folder, settled)
+
+    result = Result()
+    result.figures["vclamp_max_v"] = float(late("v(pad)").max())
+    result.figures["vpeak_v"] = float(record["v(pad)"].max())
+    result.figures["vds_upper_max_v"] = float((vdd - lower).max())
+    result.figures["vds_lower_max_v"] = float(lower.max())
+    result.figures["device_max_v"] = stress.volts
+    result.figures["iclamp_min_a"] = float(late("i(vmeter)").min())
+    result.info.append(f"esd2a: pulse from {start * 1e9:.3f} ns to {end * 1e9:.3f} ns")
+    result.info.append(_stress_line("esd2a", stress, settled))
     return result
 
 
@@ -186,6 +221,7 @@ def hbm(folder):
     result.figures.update(shared)
     result.figures["iclamp_peak_a"] = float(record["i(vmeter)"].max())
     result.figures.update(_stack(record, late))
+    result.figures["trigl_peak_v"] = float(record["v(xdut.trigl)"].max())
     result.info.append(f"hbm: discharge from {start * 1e9:.3f} ns to {end * 1e9:.3f} ns")
     return result
 
@@ -231,9 +267,13 @@ def _powerup(folder, bench):
     result.figures["isettle_dev_ua"] = abs(isettle - istandby) * 1e6
     result.figures["vdevice_max_v"] = stress.volts
     result.figures["rail_cap_pf"] = rail_cap * 1e12
-    result.info.append(
-        f"{bench} worst device: {stress.device} ({stress.kind}) at {time[stress.index] * 1e6:.4f} us"
-    )
+
+    # Gates and MID at the ramp's end
+    mid = value_at(time, record["v(xdut.mid)"], ramp_end)
+    result.figures["mid_offset_mv"] = (mid - value_at(time, vdd, ramp_end) / 2) * 1e3
+    result.figures["vg1_peak_v"] = float(record["v(xdut.vg1)"].max())
+    result.figures["vg2_peak_v"] = float(record["v(xdut.vg2)"].max())
+    result.info.append(_stress_line(bench, stress, record, microseconds=True))
     result.info.append(f"{bench}: ramp from {ramp_start * 1e6:.4f} us to {ramp_end * 1e6:.4f} us")
     return result
 
@@ -246,6 +286,10 @@ def powerup500(folder):
     return _powerup(folder, "powerup500")
 
 
+def powerup300(folder):
+    return _powerup(folder, "powerup300")
+
+
 def bounce(folder):
     record = _table(folder, "bounce.txt")
     pin = -record["i(vsupply)"]
@@ -254,6 +298,16 @@ def bounce(folder):
     result.figures["iclamp_peak_ua"] = float(np.abs(record["i(vmeter)"]).max() * 1e6)
     result.figures["ipin_peak_ua"] = float(np.abs(pin - pin[0]).max() * 1e6)
     result.figures["trigl_peak_v"] = float(record["v(xdut.trigl)"].max())
+    return result
+
+
+def bounce_step(folder):
+    record = _table(folder, "bounce_step.txt")
+
+    result = Result()
+    result.figures["iclamp_peak_ua"] = float(np.abs(record["i(vmeter)"]).max() * 1e6)
+    result.figures["trigl_peak_v"] = float(record["v(xdut.trigl)"].max())
+    result.figures["vg1_peak_v"] = float(record["v(xdut.vg1)"].max())
     return result
 
 
@@ -327,6 +381,9 @@ def release(folder):
         return value_at(time, record[column], second_quiet_end, "release idle time")
 
     result.figures["iclamp_peak_a"] = clamp_peak(start)
+    result.figures["trigl_peak_v"] = float(
+        window(time, record["v(xdut.trigl)"], start - RELEASE_QUIET_LEAD, end, "release pulse")[1].max()
+    )
     result.figures["latched_vg1_v"] = latched_vg1
     result.figures["settle_us"] = settle * 1e6
     result.figures["rebounds"] = rebounds
@@ -357,7 +414,7 @@ def oxide(folder):
 
     result.figures["vmax_v"] = stress.volts
     result.figures["offset_mid_mv"] = (mid - record.point("v(vdd)") / 2) * 1e3
-    for name, node in (("x", "xdut.x"), ("vg2", "xdut.vg2"), ("al", "xdut.al"), ("bh", "xdut.xpredriver.bh")):
+    for name, node in (("x", "xdut.x"), ("vg2", "xdut.vg2"), ("al", "xdut.al"), ("bh", "xdut.bh")):
         result.figures[f"offset_{name}_mv"] = (record.point(f"v({node})") - mid) * 1e3
     result.info.append(f"oxide worst device: {stress.device} ({stress.kind})")
     return result
@@ -376,10 +433,13 @@ def standby(folder):
 
 BENCHES = {
     "esd": esd,
+    "esd2a": esd2a,
     "hbm": hbm,
     "powerup": powerup,
     "powerup500": powerup500,
+    "powerup300": powerup300,
     "bounce": bounce,
+    "bounce_step": bounce_step,
     "static": static,
     "release": release,
     "oxide": oxide,

@@ -37,6 +37,16 @@ class Record:
     def time(self):
         return self["time"]
 
+    def between(self, start, end):
+        """Rows from start to end, as a record of their own."""
+        time = self.time
+        inside = (time >= start) & (time <= end)
+        if inside.sum() < 2:
+            raise MeasureError(
+                f"{self.name}: fewer than two rows from {start * 1e9:.3f} ns to {end * 1e9:.3f} ns"
+            )
+        return Record(self.path, {name: values[inside] for name, values in self.columns.items()})
+
     def point(self, name):
         """Value of an operating-point record."""
         values = self[name]
