@@ -1,5 +1,7 @@
 """Figures on synthetic cases with known answers."""
 
+import shutil
+
 import pytest
 
 # Over the clamp window the stack holds 3 V, and the lower device 0.6 V with 0.6 V more for an
@@ -15,6 +17,18 @@ ESD = {
     "vds_lower_max_v": 5.6,
     "t_vds4_ns": 12.75 - 10.4,
     "upper_share": 1 - (0.6 + 0.6 * 50 / (111.01 - 35.5)) / 3,
+    "device_max_v": 12.0,
+    "trigl_peak_v": 2.5 / 3,
+}
+
+# Over the window from 35.5 ns to 111.01 ns; the pad's 9 V and the device scan's 9 V come before it
+ESD2A = {
+    "vclamp_max_v": 4.4,
+    "vpeak_v": 9.0,
+    "vds_upper_max_v": 3.1,
+    "vds_lower_max_v": 1.0,
+    "device_max_v": 5.0,
+    "iclamp_min_a": 1.95,
 }
 
 # Over the clamp window the stack holds 3 V, and the lower device 0.5 V with 0.6 V more for an
@@ -28,14 +42,17 @@ HBM = {
     "vds_lower_max_v": 5.7,
     "t_vds4_ns": 15.25 - 10.8,
     "upper_share": 1 - (0.5 + 0.6 * 150 / (450 - 35.1)) / 3,
+    "trigl_peak_v": 1.02 * 2 / 3,
 }
 BOUNCE = {"iclamp_peak_ua": 500.0, "ipin_peak_ua": 2500.0, "trigl_peak_v": 0.4}
+BOUNCE_STEP = {"iclamp_peak_ua": 700.0, "trigl_peak_v": 0.55, "vg1_peak_v": 0.2}
 STATIC = {"ipeak_ua": 5.0, "vpad_max_v": 4.2}
 
 # The idle levels are read 10 ns before the second start at 11.001 us
 IDLE_FRACTION = 0.009 / 8
 RELEASE = {
     "iclamp_peak_a": 1.2,
+    "trigl_peak_v": 1.0,
     "latched_vg1_v": 1.8,
     "settle_us": 3.2 + 0.2 * 10 / 15 - 1.101,
     "rebounds": 0,
@@ -50,12 +67,16 @@ RELEASE = {
 RELEASE_REBOUNDS = dict(RELEASE, settle_us=4.0 + 0.5 * 5 / 13 - 1.101, rebounds=1)
 
 # Ramps reach 3.0 V less 1 mV at 0.1 us plus the ramp times 2.999 / 3
+# MID sits 20 mV above half the rail per 3 V of supply, with a 0.415 V bump at 1.5 us in the 1 us case
 POWERUP = {
     "ipeak_ua": 80.0,
     "istandby_ua": 1.2,
     "isettle_dev_ua": 2.0 - (0.1 + 2.999 / 3 + 2 - 3.0) / 0.2 - 1.2,
-    "vdevice_max_v": 1.9,
+    "vdevice_max_v": 1.92,
     "rail_cap_pf": 30e-6 / (0.99 * 3.0 / 1e-6) * 1e12,
+    "mid_offset_mv": 20.0 * 2.999 / 3,
+    "vg1_peak_v": 0.3,
+    "vg2_peak_v": 0.99 * 3.0 / 2 + 0.05,
 }
 POWERUP500 = {
     "ipeak_ua": 80.0,
@@ -63,6 +84,9 @@ POWERUP500 = {
     "isettle_dev_ua": 2.0 - (0.1 + 0.5 * 2.999 / 3 + 2 - 2.5) / 0.2 - 1.2,
     "vdevice_max_v": 1.9,
     "rail_cap_pf": 30e-6 / (0.99 * 3.0 / 0.5e-6) * 1e12,
+    "mid_offset_mv": 20.0 * 2.999 / 3,
+    "vg1_peak_v": 0.3,
+    "vg2_peak_v": 0.99 * 3.0 / 2 + 0.05,
 }
 OXIDE_OFFSETS = {
     "offset_mid_mv": 10.0,
@@ -76,10 +100,14 @@ STANDBY = {"idd_ua": 2.5, "vg1_v": 0.002, "a_v": 3.29, "rel_v": 0.001}
 CASES = [
     ("esd", "esd_first", ESD),
     ("esd", "esd_last", ESD),
+    ("esd2a", "esd2a_first", ESD2A),
+    ("esd2a", "esd2a_last", ESD2A),
     ("hbm", "hbm_first", HBM),
     ("hbm", "hbm_last", HBM),
     ("bounce", "bounce_first", BOUNCE),
     ("bounce", "bounce_last", BOUNCE),
+    ("bounce_step", "bounce_step_first", BOUNCE_STEP),
+    ("bounce_step", "bounce_step_last", BOUNCE_STEP),
     ("static", "static_first", STATIC),
     ("static", "static_last", STATIC),
     ("release", "release", RELEASE),
@@ -105,6 +133,10 @@ def test_figures(measure, cases, bench, case, expected):
 @pytest.mark.parametrize(
     "bench, case, line",
     [
+        ("esd", "esd_first", "esd worst device: xdut.xcore.xn2 (vgd) at 30.000 ns"),
+        ("esd", "esd_last", "esd worst device: xdut.xcore.xn2 (vgs) at 80.000 ns"),
+        ("esd2a", "esd2a_first", "esd2a worst device: xdut.xcore.xn2 (vgd) at 50.000 ns"),
+        ("esd2a", "esd2a_last", "esd2a worst device: xdut.xcore.xn2 (vgd) at 90.000 ns"),
         ("powerup", "powerup", "powerup worst device: xdut.xcore.xn1 (vgs) at 1.5000 us"),
         ("powerup500", "powerup500", "powerup500 worst device: xdut.xcore.xn2 (vds) at 2.5000 us"),
         ("oxide", "oxide_first", "oxide worst device: xdut.xcore.xn1 (vds)"),
@@ -152,9 +184,26 @@ def test_esd_pad_never_above_thresholds(measure, cases, tmp_path):
         fields[column] = repr(float(fields[column]) * 0.4)
         scaled.append(" ".join(fields))
     (tmp_path / "esd.txt").write_text("\n".join(scaled) + "\n")
+    for name in ("run.sp", "cells.spice"):
+        shutil.copy(cases / "esd_first" / name, tmp_path / name)
     run = measure("esd", tmp_path)
     assert run.returncode == 0, run.stderr
     assert run.figures["t45_ns"] == 0.0
     assert run.figures["t8_ns"] == 0.0
     assert run.figures["vclamp_max_v"] == pytest.approx(3.4 * 0.4, rel=1e-4)
     assert run.figures["vpeak_v"] == pytest.approx(9.0 * 0.4, rel=1e-4)
+
+
+@pytest.mark.parametrize("bench, case", [("esd", "esd_first"), ("esd2a", "esd2a_first")])
+def test_device_scan_fails_without_a_device_node(measure, cases, tmp_path, bench, case):
+    lines = (cases / case / f"{bench}.txt").read_text().splitlines()
+    header = lines[1].split()
+    column = header.index("v(xdut.out2)")
+    kept = lines[:1] + [" ".join(field for index, field in enumerate(line.split()) if index != column)
+                        for line in lines[1:]]
+    (tmp_path / f"{bench}.txt").write_text("\n".join(kept) + "\n")
+    for name in ("run.sp", "cells.spice"):
+        shutil.copy(cases / case / name, tmp_path / name)
+    run = measure(bench, tmp_path)
+    assert run.returncode == 2
+    assert "no voltage v(xdut.out2)" in run.stderr

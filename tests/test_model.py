@@ -26,7 +26,7 @@ def fitted(folder):
         "clamp": fit.clamp_line(current, voltage),
         "detector": detector,
         "trip": model.trip(folder, 3.3),
-        "hold": model.hold(folder, detector / model.C_DETECTOR),
+        "hold": model.hold(folder, model.detector_resistance(detector)),
         "gate": model.gate(folder, 3.3),
         "release": model.release(folder),
         "standby": model.standby(folder),

@@ -154,7 +154,12 @@ def esd_case(writer, case, worst_first=True, settles=True):
     clamp = [(0, 0), (10, 0), (11, 1.0), (35, 0.6), (35.5, 0.9), (50, clamp_early), (65, 0.9), (90, clamp_late),
              (105, 0.9), (111.5, 0.9), (114, 0), (150, 0)]
     gate = [(0, 0), (10, 0), (11, 2.5), (111.5, 2.0), (115, 0), (150, 0)]
-    time = grid(2, 150, NS, source, pad, upper, lower, drift, clamp, gate)
+
+    # Device scan: XN2 holds 12 V gate to drain at 30 ns in the first case, gate to source at 80 ns in the last
+    drain_spike, source_spike = (12.0, -11.5) if worst_first else (11.5, -12.0)
+    out2 = [(0, 0), (29, 0), (30, drain_spike), (31, 0), (150, 0)]
+    src = [(0, 0), (79, 0), (80, source_spike), (81, 0), (150, 0)]
+    time = grid(2, 150, NS, source, pad, upper, lower, drift, clamp, gate, out2, src)
     lower_wave = pwl(lower, time, NS)
     vdd_wave = pwl(upper, time, NS) + lower_wave
     writer.table(case, "esd.txt", time, {
@@ -168,7 +173,50 @@ def esd_case(writer, case, worst_first=True, settles=True):
         "v(xdut.trigl)": pwl(gate, time, NS) / 3,
         "v(xdut.x)": lower_wave,
         "v(xdut.rel)": pwl(gate, time, NS) / 10,
+        "v(xdut.xcore.out)": np.zeros_like(time),
+        "v(xdut.out2)": pwl(out2, time, NS),
+        "v(xdut.xcore.src)": pwl(src, time, NS),
     })
+    writer.netlist(case)
+    writer.log(case, len(time))
+
+
+def esd2a_case(writer, case, worst_first=True):
+    """2 A pulse, source above half its peak from 10.5 ns to 111.5 ns, clamp window from 35.5 ns."""
+    writer.folder(case)
+    early, late = (4.4, 4.3) if worst_first else (4.3, 4.4)
+    upper_early, upper_late = (3.1, 3.0) if worst_first else (3.0, 3.1)
+    lower_early, lower_late = (1.0, 0.9) if worst_first else (0.9, 1.0)
+    spike_early, spike_late = (5.0, 4.8) if worst_first else (4.8, 5.0)
+    source = [(0, 0), (10, 0), (11, 100), (111, 100), (112, 0), (150, 0)]
+
+    # Pad and both devices peak before the window, and twice inside it
+    pad = [(0, 0), (10, 0), (10.5, 9.0), (13, 4.2), (50, early), (60, 4.2), (90, late), (100, 4.2), (111.5, 4.2),
+           (114, 0), (150, 0)]
+    upper = [(0, 0), (10, 0), (10.5, 6.0), (13, 2.8), (50, upper_early), (60, 2.8), (90, upper_late), (100, 2.8),
+             (111.5, 2.8), (114, 0), (150, 0)]
+    lower = [(0, 0), (10, 0), (11, 5.0), (13, 0.8), (50, lower_early), (60, 0.8), (90, lower_late), (100, 0.8),
+             (111.5, 0.8), (114, 0), (150, 0)]
+    clamp = [(0, 0), (10, 0), (11, 2.0), (40, 1.95), (111.5, 2.0), (114, 0), (150, 0)]
+
+    # XN2 holds 9 V before the window, then 5.0 and 4.8 V gate to drain inside it, above the 4.1 V of XP1
+    out2 = [(0, 0), (11, 0), (12, 9.0), (13, 0), (49, 0), (50, spike_early), (51, 0), (89, 0), (90, spike_late),
+            (91, 0), (150, 0)]
+    time = grid(2, 150, NS, source, pad, upper, lower, clamp, out2)
+    lower_wave = pwl(lower, time, NS)
+    vdd_wave = pwl(upper, time, NS) + lower_wave
+    writer.table(case, "esd2a.txt", time, {
+        "v(pad)": pwl(pad, time, NS),
+        "v(vdd)": vdd_wave,
+        "v(source)": pwl(source, time, NS),
+        "i(vmeter)": pwl(clamp, time, NS),
+        "v(xdut.mid)": np.full_like(time, 1.5),
+        "v(xdut.x)": lower_wave,
+        "v(xdut.xcore.out)": np.zeros_like(time),
+        "v(xdut.out2)": pwl(out2, time, NS),
+        "v(xdut.xcore.src)": np.zeros_like(time),
+    })
+    writer.netlist(case)
     writer.log(case, len(time))
 
 
@@ -238,6 +286,32 @@ def bounce_case(writer, case, worst_first=True):
         "v(xdut.trigl)": pwl(trigl, time, NS),
         "v(xdut.a)": pwl(pad, time, NS),
         "v(xdut.vg1)": pwl(trigl, time, NS) / 4,
+    })
+    writer.log(case, len(time))
+
+
+def bounce_step_case(writer, case, worst_first=True):
+    """Supply step of 0.8 V up at 100 ns and down at 600 ns."""
+    writer.folder(case)
+    clamp_early, clamp_late = (-700 * UA, 400 * UA) if worst_first else (400 * UA, -700 * UA)
+    trigl_early, trigl_late = (0.55, 0.45) if worst_first else (0.45, 0.55)
+    gate_early, gate_late = (0.2, 0.15) if worst_first else (0.15, 0.2)
+
+    def step(early, late):
+        return [(0, 0), (100, 0), (101, early), (110, 0), (600, 0), (601, late), (610, 0), (1200, 0)]
+
+    pad = [(0, 3.3), (100, 3.3), (101, 4.1), (600, 4.1), (601, 3.3), (1200, 3.3)]
+    clamp = step(clamp_early, clamp_late)
+    trigl = step(trigl_early, trigl_late)
+    gate = step(gate_early, gate_late)
+    time = grid(20, 1200, NS, clamp, trigl, gate, pad)
+    writer.table(case, "bounce_step.txt", time, {
+        "v(pad)": pwl(pad, time, NS),
+        "i(vsupply)": -np.full_like(time, 1 * MA),
+        "i(vrail)": np.full_like(time, 1 * MA),
+        "i(vmeter)": pwl(clamp, time, NS),
+        "v(xdut.trigl)": pwl(trigl, time, NS),
+        "v(xdut.vg1)": pwl(gate, time, NS),
     })
     writer.log(case, len(time))
 
@@ -337,7 +411,7 @@ def release_case(writer, case, first_scale=1.0, second_scale=1.0, latched=True, 
            (11.05, 2.1), (11.2, 3.3), (12, 3.3)]
     a = [(0, 3.25), (1.0, 3.25), (1.002, 0.01), (2.9, 0.01), (3.0, 3.0), (11.0, 3.25), (11.002, 0.01),
          (11.2, 3.25), (12, 3.25)]
-    trigl = [(0, 0), (1.0, 0), (1.002, 1.0), (1.1, 0.5), (3.0, 0.05), (11.0, 0.002), (11.002, 1.0), (11.2, 0),
+    trigl = [(0, 0), (1.0, 0), (1.002, 1.0), (1.1, 0.5), (3.0, 0.05), (11.0, 0.002), (11.002, 1.4), (11.2, 0),
              (12, 0)]
     rel = [(0, 0), (1.0, 0), (2.9, 0.77), (3.0, 0.5), (11.0, 0.05), (11.002, 1.0), (12, 1.0)]
     mid = [(0, 1.65), (1.0, 1.65), (1.002, 2.2), (2.9, 2.0), (3.0, 1.76), (11.0, 1.70), (11.002, 2.5),
@@ -392,6 +466,7 @@ def powerup_case(writer, case, bench, ramp, worst_first=True, end=None, op=None,
     time = time[time <= end * US + 1e-15]
     supply_wave = pwl(supply, time, US)
     vdd = 0.99 * supply_wave
+    gate_bump = [(0, 0.05), (0.6, 0.05), (0.7, 0.3), (0.8, 0.05), (end, 0.05)]
     writer.raw(case, f"{bench}.raw", {
         "time": time,
         BODY_NODE: np.zeros_like(time),
@@ -401,7 +476,9 @@ def powerup_case(writer, case, bench, ramp, worst_first=True, end=None, op=None,
         "i(vmeter)": np.zeros_like(time),
         "i(vrail)": pwl(rail, time, US),
         "i(vsupply)": -pwl(rail, time, US),
-        "v(xdut.mid)": vdd / 2 + pwl(mid_bump, time, US),
+        "v(xdut.mid)": vdd / 2 + pwl(mid_bump, time, US) + 0.02 * supply_wave / 3,
+        "v(xdut.vg1)": pwl(gate_bump, time, US),
+        "v(xdut.vg2)": vdd / 2 + 0.05,
         "v(xdut.out2)": vdd / 2 + pwl(out2_bump, time, US),
         "v(xdut.xcore.out)": vdd / 2,
         "v(xdut.xcore.src)": np.zeros_like(time),
@@ -418,7 +495,7 @@ def oxide_columns(worst_first=True):
         "v(xdut.x)": 1.706,
         "v(xdut.vg2)": 1.717,
         "v(xdut.al)": 1.708,
-        "v(xdut.xpredriver.bh)": 1.713,
+        "v(xdut.bh)": 1.713,
         "v(xdut.xcore.out)": out,
         "v(xdut.xcore.src)": src,
         "v(xdut.out2)": out2,
@@ -452,7 +529,7 @@ MODEL_RISE_THRESHOLD = 0.45
 MODEL_TAU_FALL = 4 * NS
 MODEL_FALL_THRESHOLD = 0.9
 MODEL_HOLD_RESISTANCE = 4.5e3
-MODEL_DETECTOR_RESISTANCE = 30e3
+MODEL_DETECTOR_RESISTANCE = 15e3
 MODEL_TAU_RELEASE = 3 * US
 MODEL_STANDBY = 0.9 * UA
 MODEL_RAIL_CAP = 7e-12
@@ -554,11 +631,15 @@ def main():
     esd_case(writer, "esd_first", worst_first=True)
     esd_case(writer, "esd_last", worst_first=False)
     esd_case(writer, "esd_no_settle", settles=False)
+    esd2a_case(writer, "esd2a_first", worst_first=True)
+    esd2a_case(writer, "esd2a_last", worst_first=False)
     hbm_case(writer, "hbm_first", worst_first=True)
     hbm_case(writer, "hbm_last", worst_first=False)
     hbm_case(writer, "hbm_missing_column", with_x=False)
     bounce_case(writer, "bounce_first", worst_first=True)
     bounce_case(writer, "bounce_last", worst_first=False)
+    bounce_step_case(writer, "bounce_step_first", worst_first=True)
+    bounce_step_case(writer, "bounce_step_last", worst_first=False)
     static_case(writer, "static_first", worst_first=True)
     static_case(writer, "static_last", worst_first=False)
     broken_static_cases(writer)
