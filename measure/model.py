@@ -27,6 +27,7 @@ ROOT = Path(__file__).resolve().parents[1]
 DECKS = ROOT / "benches" / "model"
 OSDI = ROOT / "build" / "model" / "digrail.osdi"
 C_DETECTOR = 1e-12
+C_DIVIDER = 1e-12
 CLAMP_POINTS = 8
 CLAMP_RANGE_A = (0.2, 1.95)
 TRIP_RAILS = 3
@@ -193,6 +194,11 @@ def gate(folder, vdd):
     return tau_rise, v_rise, tau_fall, v_fall
 
 
+def detector_resistance(tau_detector):
+    """Detector resistor behind a fitted time constant, which the divider lengthens."""
+    return tau_detector / (C_DETECTOR + C_DIVIDER)
+
+
 def hold(folder, resistance):
     """Offset and slope resistance of the latch diode."""
     record = read_table(folder / "hold.txt", scale="v-sweep")
@@ -241,7 +247,7 @@ def fit_parameters(folder, header, netlist, vdd):
     v_trip, k_trip, w_trip = trip(folder, vdd)
     tau_detector = detector(folder)
     tau_rise, v_rise, tau_fall, v_fall = gate(folder, vdd)
-    v_hold, r_hold = hold(folder, tau_detector / C_DETECTOR)
+    v_hold, r_hold = hold(folder, detector_resistance(tau_detector))
     i_standby, c_rail = standby(folder)
     return Parameters(
         v_on=v_on,

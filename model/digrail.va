@@ -28,8 +28,10 @@ module digrail(VDD, VSS, VSSC);
 
     // Set from the schematic, not fitted
     parameter real c_detector = 1e-12 from (0:inf);    // detector capacitor, F
+    parameter real c_divider = 1e-12 from [0:inf);     // trigger divider to VSS, its value above 0.5 V, F
     parameter real c_gate = 7e-12 from (0:inf);        // clamp gate capacitance, F
-    parameter real r_bleed = 100e3 from (0:inf);       // low-supply hold resistor on the gate, ohm
+    parameter real c_lift = 2.3e-12 from [0:inf);      // rail-to-gate lift, the lower gate's ratio of 0.25 on c_gate, F
+    parameter real r_bleed = 8e3 from (0:inf);         // low-supply hold resistor on the gate, ohm
     parameter real v_gate_on = 0.7 from (0:inf);       // gate voltage at which the clamp carries half its rail I-V, V
     parameter real w_gate_on = 0.1 from (0:inf);       // width of that turn-on, V
     parameter real v_release = 0.85 from (0:inf);      // shunt threshold on the timer node, read off the release bench at tt, V
@@ -63,9 +65,10 @@ module digrail(VDD, VSS, VSSC);
     endfunction
 
     analog begin
-        // Detector, an RC on the rail
+        // Detector, an RC on the rail with its divider
         I(VDD, trigger) <+ c_detector * ddt(V(VDD, trigger));
-        I(trigger, VSS) <+ V(trigger, VSS) * c_detector / tau_detector;
+        I(trigger, VSS) <+ c_divider * ddt(V(trigger, VSS));
+        I(trigger, VSS) <+ V(trigger, VSS) * (c_detector + c_divider) / tau_detector;
 
         // Latch diode holds the trigger node below the gate
         I(gate, trigger) <+ softplus(V(gate, VSS) - v_hold - V(trigger, VSS), v_smooth) / r_hold;
@@ -83,6 +86,7 @@ module digrail(VDD, VSS, VSSC);
         conductance = rising * strength(V(VDD, VSS), v_rise, v_standby, v_smooth) / tau_rise
             + (1 - rising) * strength(V(VDD, VSS), v_fall, v_standby, v_smooth) / tau_fall;
         I(gate, VSS) <+ c_gate * ddt(V(gate, VSS));
+        I(VDD, gate) <+ c_lift * ddt(V(VDD, gate));
         I(gate, VSS) <+ (V(gate, VSS) - target) * c_gate * conductance;
         I(gate, VSS) <+ V(gate, VSS) / r_bleed;
         I(gate, VSS) <+ V(gate, VSS) * shunt / r_shunt;

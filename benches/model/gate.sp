@@ -1,8 +1,10 @@
 Digrail stage 2 drive of the clamp gates
 * Predriver loaded by the clamp stack, trigger node pulsed at three rails
 .param rail=3.3
-Xpredriver vdd 0 mid trigl vg1 vg2 x a al bl digrail_predriver
+Xpredriver vdd 0 mid trigl vg1 vg2 x a al bl bh digrail_predriver
 Xclamp vdd vssc 0 x vg1 vg2 digrail_clamp
+* The bias holds the upper gate's lift, its MID tied to the bench's own
+Xbias vdd 0 mid vg2 digrail_bias
 Vsupply vdd 0 {rail}
 Vmid mid 0 {rail / 2}
 Vmeter vssc 0 0

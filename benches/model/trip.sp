@@ -1,7 +1,7 @@
 Digrail stage 1 trip point
 * Predriver loaded by the clamp stack, trigger node swept at three rails
 .param rail=3.3
-Xpredriver vdd 0 mid trigl vg1 vg2 x a al bl digrail_predriver
+Xpredriver vdd 0 mid trigl vg1 vg2 x a al bl bh digrail_predriver
 Xclamp vdd vssc 0 x vg1 vg2 digrail_clamp
 Vsupply vdd 0 {rail}
 Vmid mid 0 {rail / 2}
