@@ -56,20 +56,28 @@ proc core_mos {instance device x y w l nf} {
         low $low high $high lower $lower upper $upper nf $nf]
 }
 
-# Join the gate pads on one side and bring them to metal2 at the left edge
-proc core_gate {mos side} {
-    set x0 [dict get $mos x0]
+# Join the gate pads on one side and bring them to metal2 at the left or right edge
+proc core_gate {mos side {edge left}} {
     set y [dict get $mos $side]
     set pads [dict get $mos [expr {$side eq "low" ? "lower" : "upper"}]]
-    rect metal1 [expr {$x0 + 0.05}] [expr {$y - 0.115}] [lindex $pads end] [expr {$y + 0.115}]
-    via1_at [expr {$x0 + 0.18}] $y
+    if {$edge eq "left"} {
+        set xa [expr {[dict get $mos x0] + 0.05}]
+        set xb [lindex $pads end]
+        set x [expr {[dict get $mos x0] + 0.18}]
+    } else {
+        set xa [lindex $pads 0]
+        set xb [expr {[dict get $mos x1] - 0.05}]
+        set x [expr {[dict get $mos x1] - 0.18}]
+    }
+    rect metal1 $xa [expr {$y - 0.115}] $xb [expr {$y + 0.115}]
+    via1_at $x $y
 
     # A single finger's unused pad is below the metal1 area minimum, so lengthen it too
     if {[dict get $mos nf] == 1} {
         set other [dict get $mos [expr {$side eq "low" ? "high" : "low"}]]
-        rect metal1 [expr {$x0 + 0.05}] [expr {$other - 0.115}] [lindex $pads end] [expr {$other + 0.115}]
+        rect metal1 $xa [expr {$other - 0.115}] $xb [expr {$other + 0.115}]
     }
-    return [list [expr {$x0 + 0.18}] $y]
+    return [list $x $y]
 }
 
 # Tie the guard ring to the leftmost stripe in local interconnect
@@ -133,6 +141,42 @@ proc draw_digrail_detector {} {
     pin TRIGL metal3 [expr {$ax0 - 0.4}] 0.4 [expr {$ax1 + 0.4}] $cy0
     pin VDD metal4 [expr {$cx0 + 2}] [expr {$cy0 + 2}] \
         [expr {$cx0 + 20}] [expr {$cy0 + 20}]
+
+    # Divider capacitor right of the detector capacitor
+    # Three rows of four fingers fit the 11 um of room beside the detector
+    # capacitor. The offsets below are those of the kit generator for fingers
+    # 5 um wide and 2 um long, and its n-tap guard ring ties the n-well to VSS.
+    lassign [place XCT sky130_fd_pr__pfet_01v8 [expr {$cx1 + 0.54}] $ry0 \
+        w 5 l 2 nf 4 m 3] tx0 ty0 tx1 ty1
+    set pitch 2.29
+    set rows {0 6.18 12.36}
+
+    # Gate pads joined in rows, and on a metal2 spine at the first finger
+    set spine [expr {$tx0 + 1.98}]
+    set bars {0.66 0.89 6.30 7.07 12.48 13.25 18.66 18.89}
+    foreach {low high} $bars {
+        rect metal1 [expr {$tx0 + 1.0}] [expr {$ty0 + $low}] \
+            [expr {$tx0 + 2.96 + 3 * $pitch}] [expr {$ty0 + $high}]
+        via1_at $spine [expr {$ty0 + ($low + $high) / 2.0}]
+    }
+    rect metal2 [expr {$spine - 0.16}] [expr {$ty0 + 0.615}] [expr {$spine + 0.16}] [expr {$ty0 + 18.935}]
+
+    # Gates to the bottom plate on TRIGL
+    set y [expr {$ty0 + 6.685}]
+    via2_at $spine $y
+    rect metal3 [expr {$cx1 - 0.4}] [expr {$y - 0.5}] [expr {$spine + 0.2}] [expr {$y + 0.5}]
+
+    # Source and drain stripes joined in each row, and tied to the guard ring
+    foreach row $rows {
+        set y [expr {$ty0 + $row + 3.595}]
+        rect metal1 [expr {$tx0 + 0.72}] [expr {$y - 0.25}] [expr {$tx0 + 0.95 + 4 * $pitch}] [expr {$y + 0.25}]
+        rect locali [expr {$tx0 + 0.18}] [expr {$y - 0.15}] [expr {$tx0 + 0.92}] [expr {$y + 0.15}]
+        rect locali [expr {$tx1 - 0.92}] [expr {$y - 0.15}] [expr {$tx1 - 0.18}] [expr {$y + 0.15}]
+    }
+
+    # Guard ring to the VSS pin along the bottom edge
+    paint_contact mcon [expr {$tx0 + 2.0}] [expr {$ty0 + 0.18}] [expr {$tx0 + 4.0}] [expr {$ty0 + 0.35}]
+    rect metal1 [expr {$bx1 + 1.5}] [expr {$ry0 + 0.08}] [expr {$tx0 + 4.1}] [expr {$ry0 + 0.45}]
 }
 
 # Stacked predriver
@@ -145,7 +189,7 @@ proc draw_digrail_predriver {} {
     set lowtop 12.2
     set uptop [expr {$lowtop + 7.0}]
     set tracks {VG1 AL BL BH MID VG2 A}
-    set ports {MID VG1 VG2 A AL BL}
+    set ports {MID VG1 VG2 A AL BL BH}
 
     # Upper row in the deep n-well
     set p1 [core_mos XP1 pfet_01v8 1.0 $uptop 1 0.5 1]
@@ -202,11 +246,13 @@ proc draw_digrail_predriver {} {
     lappend access VDD $x [core_strap $p2 {0 2 4 6} 10.6]
     core_tie $p2 1.2 1.5
 
-    # XPD, diode from VG1 to VG2
+    # XPD, switch from VG1 to VG2
+    # The gates rise at the right edge and the drain at the left, where its
+    # riser reaches the macro's VG2 route at 24 um.
+    lappend access MID {*}[core_gate $pd high right]
+    lappend access MID {*}[core_gate $pd low right]
     set x [expr {[dict get $pd x0] + 0.18}]
-    lappend access VG2 {*}[core_gate $pd high]
-    lappend access VG2 {*}[core_gate $pd low]
-    lappend access VG2 $x [core_strap $pd {1 3} 2.4 $x]
+    lappend access VG2 $x [core_strap $pd {1 3} 5.0 $x]
     set x [expr {[dict get $pd x0] + 1.6}]
     lappend access VG1 $x [core_strap $pd {0 2 4} 1.6]
 
@@ -332,14 +378,15 @@ proc draw_digrail_feedback {} {
         via1_at $x $net
     }
 
-    # Hold resistor in six legs, VSS end tied to its guard ring
-    lassign [place XRB sky130_fd_pr__res_high_po_0p35 36.0 2.0 \
-        w 0.35 l 18.42 nx 6 snake 1] bx0 by0 bx1 by1
-    set x [expr {$bx0 + 1.005}]
+    # Hold resistor in two legs, VSS end tied to its guard ring
+    # Two legs of 8 um extract as 17 um with their bend, as in the schematic.
+    lassign [place XRB sky130_fd_pr__res_high_po_0p69 36.0 2.0 \
+        w 0.69 l 8.0 nx 2 snake 1] bx0 by0 bx1 by1
+    set x [expr {$bx0 + 1.175}]
     paint_contact mcon [expr {$x - 0.085}] [expr {$by0 + 1.0}] [expr {$x + 0.085}] [expr {$by0 + 1.3}]
     rect metal1 [expr {$x - 0.175}] [expr {$vg1 - 0.2}] [expr {$x + 0.175}] [expr {$by0 + 1.3}]
     via1_at $x $vg1
-    set x [expr {$bx1 - 1.005}]
+    set x [expr {$bx1 - 1.175}]
     rect locali [expr {$x - 0.175}] [expr {$by0 + 0.18}] [expr {$x + 0.175}] [expr {$by0 + 1.3}]
     paint_contact mcon [expr {$x - 0.085}] [expr {$by0 + 1.0}] [expr {$x + 0.085}] [expr {$by0 + 1.3}]
     rect metal1 [expr {$x - 0.175}] 2.35 [expr {$x + 0.175}] [expr {$by0 + 1.3}]
