@@ -138,3 +138,40 @@ sign-off turns ``xdut.xpredriver.bh`` into ``xdut.xpredriver_bh``. The macro
 now labels A, AL, BL and REL on top-cell squares over the leaves' wires, the
 predriver labels its inner track BH, and the extraction writes a leaf's net
 as ``Xpredriver_BH``.
+
+Divider capacitor between the kit's bins
+----------------------------------------
+The first TRIGL divider was a PMOS of 40 um2 in eight fingers of 0.625 um by
+3 um. That finger width lies between the kit's bins, and a plain ngspice run of
+the device stopped on the model's parameter check (a negative saturation
+velocity). In the bench the divider took almost none of the edge, and TRIGL
+still reached 0.84 of the pad's 4.35 V peak at tt. The divider is now twelve
+fingers of 5 um by 2 um, a width and length that the kit bins, and gives
+1.0 pF above 0.5 V in an AC run at tt.
+
+Gate lifts too small for the device ceiling
+-------------------------------------------
+Lifts of 0.8 pF on VG1 and 1.0 pF on VG2 left the pad's peak at 5.4 to 5.7 V
+on the unpowered 1 A edge, and the largest device voltage at 4.18 V at ff_hot,
+on the stage 1 load XP1 while A falls. The lifts are now 1.46 pF on VG1 and
+2 pF on VG2, which gave a peak of 4.36 to 4.62 V and 3.58 V at the worst
+corner on the schematic.
+
+Hold resistor too strong for the tail of an HBM discharge
+---------------------------------------------------------
+With a 4 kohm hold on VG1, chosen for the 300 ns ramp, the HBM-shaped
+discharge at fs_cold let go in its tail. As the rail fell below about 1.8 V
+stage 2 could no longer hold VG1 against the resistor, the clamp opened with
+current still flowing, and the pad rose to 7.47 V. The hold is now 8 kohm,
+which keeps the latch through the tail (2.10 V from 25 ns at fs_cold) and
+leaves VG1 at 0.16 V on a 500 ns ramp at sf_hot.
+
+Bias tee of 1 uH starved the powered rail
+-----------------------------------------
+In the power-on TLP form of the release bench, a 1 uH tee let the latched
+clamp pull the pad down to 0.46 V within 1 ns of the pulse's end, so VG1 was
+0.99 V 20 ns later and release_latched failed at tt. When the clamp let go at
+about 3.3 us, the tee's 0.87 A drove the pad to 6.1 V. With 100 nH the tee's
+L/R with the supply is about 100 ns, the pad recovers to 2 V within 20 ns, VG1
+stays at 1.4 V or more 20 ns after the pulse, and the pad peaks at 4.7 V when
+the clamp lets go.
