@@ -32,6 +32,13 @@ proc bias_stack {x y from to} {
     }
 }
 
+# Flip a placed instance left to right in its own place
+proc bias_mirror {instance} {
+    select cell $instance
+    sideways
+    select clear
+}
+
 proc draw_digrail_bias {} {
     # Resistor array
     # Each half is 32 segments of 55 um, 1760 um in all, as in the schematic.
@@ -41,9 +48,10 @@ proc draw_digrail_bias {} {
     set count 66
 
     # Capacitor columns
-    # Columns run U L L U and each holds two units, one above the other.
-    # The two middle columns share VSS on their bottom plates, so only the
-    # 0.4 um between wide met4 parts sets their gap, and met3 fills it.
+    # Columns run U L L U. The first three each hold two units, one above
+    # the other, and the last holds a MID unit under the VG2 lift.
+    # The two middle columns share VSS on their bottom plates and contact
+    # strips, so met3 and met4 fill the 0.1 um between them.
     # Other neighbours keep the 1.2 um between unrelated bottom plates.
     set unit 31.0
     set column_width 32.86
@@ -57,16 +65,34 @@ proc draw_digrail_bias {} {
     set mid_bus [list [expr {$column_top + 0.4}] [expr {$column_top + 1.2}]]
 
     # Capacitor array
-    set kinds {U L L U}
-    set names {XCU1 XCL1 XCL2 XCU2}
+    # The third column is mirrored, so that its MID top plate faces the last
+    # column, and the last column's units are mirrored, so that their bottom
+    # plate contacts face it across the gap.
+    set kinds {U L L}
+    set names {XCU1 XCL1 XCL2}
     set column_x {}
     set x 0.0
     for {set column 0} {$column < 4} {incr column} {
         set x [expr {$x + [lindex $column_gaps $column]}]
         lappend column_x $x
-        place [lindex $names $column] sky130_fd_pr__cap_mim_m3_1 $x $column_y \
-            w $unit l $unit wmax $unit lmax $unit nx 1 ny 2
         set x [expr {$x + $column_width}]
+    }
+    foreach name $names x [lrange $column_x 0 2] {
+        place $name sky130_fd_pr__cap_mim_m3_1 $x $column_y \
+            w $unit l $unit wmax $unit lmax $unit nx 1 ny 2
+    }
+    bias_mirror XCL2
+
+    # Last column, the MID unit below and the VG2 lift above
+    # One unit's bottom plate is its instance's lower edge, 0.6 um in from
+    # the column's end, and the two plates keep the generator's 1.2 um.
+    set last [lindex $column_x 3]
+    set unit_pitch [expr {$column_height / 2.0}]
+    foreach name {XCU2 XCU4} row {0 1} {
+        place $name sky130_fd_pr__cap_mim_m3_1 $last \
+            [expr {$column_y + 0.6 + $row * $unit_pitch}] \
+            w $unit l $unit wmax $unit lmax $unit nx 1 ny 1
+        bias_mirror $name
     }
 
     # Divider segments
@@ -184,11 +210,13 @@ proc draw_digrail_bias {} {
     # Column stubs down to the VDD bus and up to the MID bus
     # Each column's generator leaves top plate and bottom plate stubs
     # 0.6 um beyond its end plates, at these offsets from its left edge.
+    # The mirrored third column has its top plate stub at the mirrored offset.
     set plate_stub {15.44 15.96}
     set strip_stub {32.34 32.86}
-    foreach kind $kinds x $column_x {
-        set plate_left [expr {$x + [lindex $plate_stub 0]}]
-        set plate_right [expr {$x + [lindex $plate_stub 1]}]
+    set mirrored_stub [lmap offset [lreverse $plate_stub] {expr {$column_width - $offset}}]
+    foreach kind $kinds x [lrange $column_x 0 2] stub [list $plate_stub $plate_stub $mirrored_stub] {
+        set plate_left [expr {$x + [lindex $stub 0]}]
+        set plate_right [expr {$x + [lindex $stub 1]}]
         set strip_left [expr {$x + [lindex $strip_stub 0]}]
         set strip_right [expr {$x + [lindex $strip_stub 1]}]
         if {$kind eq "U"} {
@@ -207,12 +235,39 @@ proc draw_digrail_bias {} {
         rect m3 [expr {[lindex $column_x 1] + $column_width}] $low [lindex $column_x 2] $high
     }
 
+    # Contact strips of the two middle columns joined on met4
+    rect m4 [expr {[lindex $column_x 1] + [lindex $strip_stub 1] - 0.1}] $column_y \
+        [expr {[lindex $column_x 2] + 0.1}] $column_top
+
+    # Plates of the last column
+    # Its mirrored units keep their top plate met4 from 1.855 to 32.465 um
+    # and 0.995 um in from each end of a unit, and their bottom plate
+    # contact strips from 0.02 to 0.5 um, from the column's left edge.
+    set top_left [expr {$last + 1.855}]
+    set top_right [expr {$last + 32.465}]
+    set right [expr {$last + $column_width}]
+
+    # Top plates of the MID unit and the lift joined across their gap
+    rect m4 $top_left [expr {$plate_split - 1.2}] $top_right [expr {$plate_split + 1.2}]
+
+    # Top plate of the MID unit down to the VDD bus
+    # The lift's charge comes this way, so the stub spans the plate from its
+    # left edge to the end of the bus.
+    set vdd_right [expr {$last + [lindex $plate_stub 1]}]
+    rect m4 $top_left [lindex $vdd_bus 0] $vdd_right [expr {$column_y + 1.2}]
+
+    # Bottom plate of the MID unit to the top plate of the third column
+    # The third column's mirrored top plate ends 0.395 um short of its
+    # right edge, so met4 bridges the gap to the MID unit's contact strip.
+    rect m4 [expr {[lindex $column_x 2] + 32.0}] [expr {$column_y + 0.995}] \
+        [expr {$last + 0.5}] [expr {$plate_split - 0.995}]
+
     # Buses and ports
     # The VSS port sits on the plate strip of the second column, clear of
-    # its MIM and of the via3 row.
-    set right [expr {[lindex $column_x 3] + $column_width}]
+    # its MIM and of the via3 row. The VG2 port is the lift's bottom plate
+    # carried up on met3 under the MID bus to the top edge, so that the
+    # macro reaches it under its VDD strap.
     set vdd_left [expr {$seg(0) - 0.3}]
-    set vdd_right [expr {[lindex $column_x 3] + [lindex $plate_stub 1]}]
     set mid_left [expr {[lindex $column_x 0] + [lindex $strip_stub 0]}]
     set vss_left [expr {[lindex $column_x 1] + $plate_via - 0.1}]
     rect m4 $vdd_left [lindex $vdd_bus 0] $vdd_right [lindex $vdd_bus 1]
@@ -220,4 +275,5 @@ proc draw_digrail_bias {} {
     pin VDD m4 [expr {$vdd_right - 4.0}] [lindex $vdd_bus 0] $vdd_right [lindex $vdd_bus 1]
     pin VSS m3 $vss_left [expr {$plate_high - 4.0}] [expr {$vss_left + 0.6}] $plate_high
     pin MID m4 [expr {$right - 4.0}] [lindex $mid_bus 0] $right [lindex $mid_bus 1]
+    pin VG2 m3 $last $plate_high $right [lindex $mid_bus 1]
 }

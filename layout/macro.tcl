@@ -188,6 +188,21 @@ proc draw_digrail {} {
     gate_feed [expr {$vg2_track - 0.5}] $clamp_vg2 $clamp_left
     net_label VG2 metal4 [expr {($riser_x + $vg2_track) / 2.0}] $riser_y
 
+    # VG2 from the drop down the channel and along the row gap to the bias's lift
+    # 2.5 um of metal3 runs 10 um down from the via3 drop and 33 um under the
+    # VDD strap to the lift's bottom plate, 17 squares, 0.8 ohm. With the
+    # riser, its metal4 and the drop, the lift is 2.3 ohm from the predriver,
+    # and the VG2 route holds 3.7 ohm in all. The metal3 adds 27 fF, and VG2
+    # extracts at 0.40 pF in all. The lift charges 2 pF in 100 ps, which
+    # 2.3 ohm delays by 5 ps. The drop keeps 0.5 um from the bias's VSS
+    # riser, and the row 0.5 um from the clamp's metal3 sheet above it. The
+    # row reaches 0.4 um into the bias to overlap the lift's port.
+    lassign [at Xbias 133.94 67.6] lift_right bias_top
+    set lift_bottom [expr {$bias_top - 0.4}]
+    set lift_top [expr {$bias_top + 2.1}]
+    rect metal3 [expr {$vg2_track - 1.5}] $lift_bottom [expr {$vg2_track + 1.0}] [expr {$riser_y + 1.5}]
+    rect metal3 [expr {$vg2_track - 1.5}] $lift_bottom $lift_right $lift_top
+
     # X from the predriver's tie to the clamp's middle bus
     lassign [at Xpredriver 17.155 10.895] x_pad_x x_pad_y
     set x_route [expr {($vdd_sheet_top + $vssc_sheet_bottom) / 2.0}]
