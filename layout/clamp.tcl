@@ -115,8 +115,10 @@ proc clamp_device_block {name y width} {
 # Comb of metal3 columns between a lower and an upper bus
 # Columns alternate, lower net first. Each column takes via2 to the straps of
 # its own net that it crosses. Straps are given as lists of y0 y1. The columns
-# of the sheet's net, low or high, take via3 to the metal4 sheet.
+# of the sheet's net, low or high, take via3 to the metal4 sheet. Returns the
+# x0 x1 of those via3 lines.
 proc clamp_comb {width pairs low_top high_bottom low_straps high_straps sheet} {
+    set lines {}
     set gap 0.4
     set count [expr {2 * $pairs}]
     set column [expr {($width - ($count - 1) * $gap) / $count}]
@@ -145,8 +147,49 @@ proc clamp_comb {width pairs low_top high_bottom low_straps high_straps sheet} {
             set y0 [expr {max($y0, $low_top) + 0.1}]
             set y1 [expr {min($y1, $high_bottom) - 0.1}]
             rect via3 [expr {$x0 + 0.1}] $y0 [expr {$x1 - 0.1}] $y1
+            lappend lines [list [expr {$x0 + 0.1}] [expr {$x1 - 0.1}]]
         }
     }
+    return $lines
+}
+
+# Point on Magic's grid
+proc clamp_snap {value} {
+    return [expr {round($value * 200.0) / 200.0}]
+}
+
+# Capm2 plates between the via3 lines of a metal4 sheet
+# Each plate keeps 0.08 um from the via3 (cap2m.8) and 0.14 um inside the
+# sheet (cap2m.3). The plates fill the room from the sheet's right edge
+# leftward, and the last one is narrowed to land on the area asked for.
+# Returns the plates as x0 y0 x1 y1.
+proc clamp_plates {lines x0 y0 x1 y1 area} {
+    set edges [list [expr {$x0 + 0.14}]]
+    foreach line $lines {
+        lappend edges [expr {[lindex $line 0] - 0.08}] [expr {[lindex $line 1] + 0.08}]
+    }
+    lappend edges [expr {$x1 - 0.14}]
+    set y0 [clamp_snap [expr {$y0 + 0.14}]]
+    set y1 [clamp_snap [expr {$y1 - 0.08}]]
+    set plates {}
+    set total 0.0
+    for {set index [expr {[llength $edges] - 2}]} {$index >= 0 && $total < $area} {incr index -2} {
+        set left [clamp_snap [lindex $edges $index]]
+        set right [clamp_snap [lindex $edges $index+1]]
+        if {$right - $left < 1.0} {
+            continue
+        }
+        set room [expr {($area - $total) / ($y1 - $y0)}]
+        if {$room < 1.0} {
+            break
+        }
+        if {$right - $left > $room} {
+            set left [expr {floor(($right - $room) * 200.0) / 200.0}]
+        }
+        lappend plates [list $left $y0 $right $y1]
+        set total [expr {$total + ($right - $left) * ($y1 - $y0)}]
+    }
+    return $plates
 }
 
 # Clamp cell
@@ -222,8 +265,13 @@ proc draw_digrail_clamp {} {
     rect via1 0 [expr {$upper_top + 1.945}] $width [expr {$upper_top + 2.205}]
 
     # Buses
+    # The X bus leaves a notch at its right end, beyond the straps, for the
+    # gate lift's drop to VG1.
+    set notch_left [expr {$width + 0.21}]
+    set notch_top [expr {$upper_bottom - 0.85}]
     rect metal3 $left $bottom $right $vssc_top
-    rect metal3 $left $x_bottom $right $x_top
+    rect metal3 $left $x_bottom $notch_left $x_top
+    rect metal3 $notch_left $notch_top $right $x_top
     rect metal3 $left $vdd_bottom $right $top
 
     # Bus vias to the outer straps
@@ -234,7 +282,7 @@ proc draw_digrail_clamp {} {
 
     # Combs over the inner straps
     clamp_comb $width 10 $vssc_top $x_bottom [lrange $lower_sources 1 end] [lrange $lower_drains 0 end-1] low
-    clamp_comb $width 10 $x_top $vdd_bottom [lrange $upper_sources 1 end] [lrange $upper_drains 0 end-1] high
+    set vdd_lines [clamp_comb $width 10 $x_top $vdd_bottom [lrange $upper_sources 1 end] [lrange $upper_drains 0 end-1] high]
 
     # VSSC sheet over the lower device
     # From the source straps to the bottom edge, at the typical values of the
@@ -254,6 +302,47 @@ proc draw_digrail_clamp {} {
     # 22.1 mohm against 50 mohm, and 2 A across its width gives 30 mA/um.
     rect metal4 $left $upper_bottom $right $top
     rect via3 [expr {$left + 0.1}] [expr {$vdd_bottom + 0.1}] [expr {$right - 0.1}] [expr {$top - 0.1}]
+
+    # Lower gate lift over the VDD sheet
+    # The sheet is the bottom plate, and its via3 field stays whole. The capm2
+    # plates lie between the comb's via3 lines and below the bus's via3, ten
+    # of them for 729 um2. Each has a metal5 strip of its own size, and a
+    # 3 um metal5 bar along their lower ends joins them. Metal5 covers no more
+    # of the sheet than that, since each um2 of metal5 over metal4 adds
+    # 0.07 fF to VG1.
+    set plates [clamp_plates $vdd_lines $left $upper_bottom $right [expr {$vdd_bottom + 0.1}] 729.0]
+    set lift_area 0.0
+    foreach plate $plates {
+        lassign $plate x0 y0 x1 y1
+        rect capm2 $x0 $y0 $x1 $y1
+        rect mim2cc [expr {$x0 + 0.13}] [expr {$y0 + 0.13}] [expr {$x1 - 0.13}] [expr {$y1 - 0.13}]
+        rect metal5 $x0 $y0 $x1 $y1
+        set lift_area [expr {$lift_area + ($x1 - $x0) * ($y1 - $y0)}]
+    }
+    set lift_left [lindex $plates end 0]
+    lassign [lindex $plates 0] - lift_bottom lift_right
+    rect metal5 $lift_left $lift_bottom $lift_right [expr {$lift_bottom + 3.0}]
+    puts [format "layout: capm2 on VG1 %.1f um2" $lift_area]
+
+    # Gate lift drop to the VG1 gate bus
+    # The drop lies in the gap between the sheets, in the X bus's notch, where
+    # its metal4 island keeps 0.4 um from both sheets (met4.5b) and 1.39 um
+    # from the plates (cap2m.11). The far plate is 17.6 squares of the bar
+    # and 1.2 squares of the drop away, 0.55 ohm at 29 mohm a square. Two via4
+    # cuts add 0.19 ohm at 0.38 ohm, 35 via3 cuts 0.10 ohm and 42 via2 cuts
+    # 0.08 ohm at 3.41 ohm, 1.2 squares of metal3 0.06 ohm, 96 via1 cuts under
+    # the via2 0.05 ohm at 4.5 ohm and 0.3 squares of metal1 to the bus
+    # 0.04 ohm. That makes 1.07 ohm, under 2 ps with the 1.46 pF.
+    set drop_bottom [expr {$lower_top + 0.4}]
+    set drop_top [expr {$upper_bottom - 1.25}]
+    rect metal5 [expr {$width + 0.41}] [expr {$drop_bottom - 0.2}] [expr {$right - 0.22}] $lift_bottom
+    rect via4 [expr {$width + 0.61}] $drop_bottom [expr {$right - 0.42}] $drop_top
+    rect via3 [expr {$width + 0.71}] [expr {$drop_bottom + 0.1}] [expr {$right - 0.52}] [expr {$drop_top - 0.1}]
+    rect metal3 [expr {$width + 0.61}] [expr {$lower_top - 4.0}] [expr {$right - 0.12}] $drop_top
+    rect metal2 [expr {$width + 0.31}] [expr {$lower_top - 3.8}] [expr {$width + 3.11}] $drop_top
+    rect via2 [expr {$width + 0.71}] [expr {$lower_top - 3.7}] [expr {$width + 3.01}] [expr {$lower_top - 0.8}]
+    rect metal1 [expr {$width + 0.16}] [expr {$lower_top - 3.8}] [expr {$width + 3.06}] [expr {$lower_top + 0.2}]
+    rect via1 [expr {$width + 0.41}] [expr {$lower_top - 3.7}] [expr {$width + 2.96}] [expr {$lower_top + 0.1}]
 
     # Gate feeds across the rings
     set middle [expr {$clamp_rows / 2}]
