@@ -250,7 +250,7 @@ proc draw_digrail {} {
     ring_tap [expr {$bvx - 0.2}] $bias_vss_y $ring_x
 
     # Names of the leaves' inner nets for probes
-    foreach {net x y} {A 10.0 17.6 AL 15.0 13.6 BL 22.88 14.4} {
+    foreach {net x y} {A 10.0 17.6 AL 15.0 13.6 BL 22.88 14.4 BH 10.0 15.2} {
         lassign [at Xpredriver $x $y] lx ly
         net_label $net metal2 $lx $ly 0.4
     }
