@@ -80,10 +80,14 @@ def _stress(folder, record):
 
 
 def _stress_line(bench, stress, record, microseconds=False):
-    """Log line naming the worst device, its terminal pair and its time."""
+    """Log line naming the worst device, its terminal pair, its time and its nets.
+
+    An extracted netlist numbers its devices, so the nets tell which device it is.
+    """
     moment = record.time[stress.index]
     when = f"{moment * 1e6:.4f} us" if microseconds else f"{moment * 1e9:.3f} ns"
-    return f"{bench} worst device: {stress.device} ({stress.kind}) at {when}"
+    nets = ", ".join(f"{terminal} {node}" for terminal, node in zip(("drain", "gate", "source", "body"), stress.nodes))
+    return f"{bench} worst device: {stress.device} ({stress.kind}) at {when}, {nets}"
 
 
 def pulse_window(record, start_fraction, end_fraction):

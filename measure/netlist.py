@@ -50,6 +50,7 @@ class Stress:
     volts: float
     kind: str
     index: int
+    nodes: tuple = ()
 
 
 def _tokens(text):
@@ -235,7 +236,7 @@ def device_stress(devices, record):
         drain, gate, source, body = (voltage(device, node) for node in nodes)
         values = np.abs(np.vstack((gate - source, gate - drain, gate - body, drain - source)))
         kind, index = np.unravel_index(np.argmax(values), values.shape)
-        stresses.append(Stress(device.name, float(values[kind, index]), STRESS_KINDS[kind], int(index)))
+        stresses.append(Stress(device.name, float(values[kind, index]), STRESS_KINDS[kind], int(index), nodes))
     return stresses
 
 

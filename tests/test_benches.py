@@ -133,12 +133,18 @@ def test_figures(measure, cases, bench, case, expected):
 @pytest.mark.parametrize(
     "bench, case, line",
     [
-        ("esd", "esd_first", "esd worst device: xdut.xcore.xn2 (vgd) at 30.000 ns"),
-        ("esd", "esd_last", "esd worst device: xdut.xcore.xn2 (vgs) at 80.000 ns"),
-        ("esd2a", "esd2a_first", "esd2a worst device: xdut.xcore.xn2 (vgd) at 50.000 ns"),
-        ("esd2a", "esd2a_last", "esd2a worst device: xdut.xcore.xn2 (vgd) at 90.000 ns"),
-        ("powerup", "powerup", "powerup worst device: xdut.xcore.xn1 (vgs) at 1.5000 us"),
-        ("powerup500", "powerup500", "powerup500 worst device: xdut.xcore.xn2 (vds) at 2.5000 us"),
+        ("esd", "esd_first", "esd worst device: xdut.xcore.xn2 (vgd) at 30.000 ns, drain xdut.out2, gate xdut.xcore.out, "
+         "source xdut.xcore.src, body xdut.xcore.src"),
+        ("esd", "esd_last", "esd worst device: xdut.xcore.xn2 (vgs) at 80.000 ns, drain xdut.out2, gate xdut.xcore.out, "
+         "source xdut.xcore.src, body xdut.xcore.src"),
+        ("esd2a", "esd2a_first", "esd2a worst device: xdut.xcore.xn2 (vgd) at 50.000 ns, drain xdut.out2, gate xdut.xcore.out, "
+         "source xdut.xcore.src, body xdut.xcore.src"),
+        ("esd2a", "esd2a_last", "esd2a worst device: xdut.xcore.xn2 (vgd) at 90.000 ns, drain xdut.out2, gate xdut.xcore.out, "
+         "source xdut.xcore.src, body xdut.xcore.src"),
+        ("powerup", "powerup", "powerup worst device: xdut.xcore.xn1 (vgs) at 1.5000 us, drain xdut.xcore.out, gate xdut.mid, "
+         "source 0, body 0"),
+        ("powerup500", "powerup500", "powerup500 worst device: xdut.xcore.xn2 (vds) at 2.5000 us, drain xdut.out2, gate xdut.xcore.out, "
+         "source xdut.xcore.src, body xdut.xcore.src"),
         ("oxide", "oxide_first", "oxide worst device: xdut.xcore.xn1 (vds)"),
         ("oxide", "oxide_last", "oxide worst device: xdut.xcore.xn2 (vds)"),
     ],
