@@ -59,6 +59,12 @@ figure here relies on snapback.
 Runs
 ----
 
+Every figure below predates the circuit as it now stands. The runs were made
+before the gate lifts, the switch from VG1 to VG2, the 8 kohm hold and
+TRIGL's divider went in, and they are rerun in the next step. Until then the
+README's results table gives this circuit's figures on the extracted leaves and
+the extracted macro, each with its run.
+
 Every figure below comes from one of these runs. A run on the extracted view
 simulates the five leaf cells as extracted from their drawn layouts with
 capacitance, joined by the schematic top cell. A run on the extracted macro
@@ -288,9 +294,12 @@ Discharge
 ---------
 
 A discharge on an unpowered rail lifts the detector node past the trip point
-of stage 1 within the first nanosecond. The predriver lifts the lower clamp
-gate to the rail and the upper gate to one threshold below it, and the latch
-holds both until the pulse ends.
+of stage 1 within the first nanosecond. Within the edge itself the lift
+capacitors raise both clamp gates, and TRIGL's divider keeps the trigger node
+at about half of the edge. The predriver then drives the lower clamp gate to
+the rail, the switch XPD takes the upper gate with it, and the latch holds both
+until the pulse ends. The figures of this section predate the lifts, the switch
+and the divider, when the upper gate sat one threshold below the lower.
 
 .. image:: datasheet_clamp_iv.png
    :alt: Clamp current against rail voltage at each corner

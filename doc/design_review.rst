@@ -2,16 +2,23 @@ Design review
 =============
 
 The plan was reviewed before any circuit was drawn (R1 to R9), and a second
-reading of it gave two more cases (S1 and S2). A review of the first circuit
+reading of it gave two more cases (P1 and P2). A review of the first circuit
 and its benches gave C1 and C2, and a review of the drawn leaves gave C3. The
-review of the second release's plan gave M1 to M5. M5 is fixed in the wired
-macro, and M1 to M4 belong to the circuit changes for margin at the edge of a
-discharge, which are not built yet. Each finding is a concrete
-failing case. S1 and S2 were simulated on the plan's version of the circuit and
-bench, at fs_cold, with ``signoff sim`` on the schematic netlists, before the
-fix went in. The last column names the bench or
-run that now covers the case. Every bench named here runs at all five corners
-in ``signoff run signoff/digrail.toml``.
+review of the second release's plan gave M1 to M5, the review of the wired
+macro gave W1 and W2, and the review of the margin additions gave S1 to S5.
+M5 is fixed in the wired macro. M1 to M4, W1 and S1 to S4 are fixed by the
+circuit changes for margin at the edge of a discharge. W2 and S5 belong to the
+step that shrinks standby and area, which is not built yet. Each finding is a
+concrete failing case. P1 and P2 were simulated on the plan's version of the
+circuit and bench, at fs_cold, with ``signoff sim`` on the schematic netlists,
+before the fix went in. The last column names the bench or run that now covers
+the case. Every bench named here runs at all five corners in the
+configuration that it names.
+
+Run E is ``signoff run`` on each of the three configurations at commit
+COMMIT, on the extracted leaves and the extracted macro. Run 0e9cec7 is the
+same benches on the wired macro before the edge changes, with the new device
+scan and 2 A deck run on it through ``signoff sim`` for comparison.
 
 .. list-table::
    :header-rows: 1
@@ -89,7 +96,7 @@ in ``signoff run signoff/digrail.toml``.
      - none
      - Budgets kept.
      - standby bench, CI wall time
-   * - S1
+   * - P1
      - With REL charged from BL, REL stops near MID less a threshold while
        the latched clamp sags a stiff rail. At fs_cold the clamp stayed on
        at 1.1 A for the whole 10 us between pulses (REL reached 0.43 V).
@@ -97,7 +104,7 @@ in ``signoff run signoff/digrail.toml``.
      - REL charges from VG1, which reaches the full rail and idles at 0.
        The release timer has a time constant of 3 us.
      - release bench at fs_cold, release_idle row
-   * - S2
+   * - P2
      - A bias-tee inductor in the release bench starves the rail. With
        5 uH the pad fell to 0.7 V within 10 ns of the pulse's end and the
        latch half dropped, so the result depended on the inductor and not on
@@ -163,3 +170,110 @@ in ``signoff run signoff/digrail.toml``.
        esd_macro on the extracted macro in
        ``signoff run signoff/digrail_macro.toml``, 2.68 V at tt and 2.85 V
        at ss_hot in run ca91e08
+   * - M1
+     - A lift capacitance from VDD to VG1 couples a power-up ramp onto VG1,
+       and below about 1.5 V of rail only the hold resistor holds it. With
+       today's 100 kohm hold the clamp would conduct on every ramp.
+     - misses a row
+     - The hold is 8 kohm. On the extracted leaves VG1 peaks at 0.17 V on the
+       500 ns ramp at sf_hot (run E). A 4 kohm hold, which the 300 ns ramp
+       wanted, let the latch go in the tail of an HBM discharge at fs_cold,
+       so 8 kohm is the trade, and the 300 ns ramp is judged by its own row.
+     - powerup, powerup500 and powerup_500ns rows with ``vg1_peak_v``
+       printed; powerup_300ns on the extracted macro, 136 uA at tt and
+       155 uA at ss_hot in run E against 3.19 mA at sf_hot in run 0e9cec7;
+       HBM rows
+   * - M2
+     - A VG1-to-VG2 switch with its n-well on VG2 has no back bias in idle
+       and leaks from MID into VG1 at ff_hot.
+     - misses a row
+     - The switch XPD has its gate on MID and its n-well on VDD. On the
+       schematic with the n-well moved to VG2, the oxide bench at ff_hot put
+       MID 185 mV below VDD/2, and the new row mid_offset holds MID within
+       85 mV. With the n-well on VDD, MID sits 14 mV low at ff_hot (run E).
+     - mid_offset row in ``signoff/digrail.toml``; oxide_stress; the fault
+       of the switch's well
+   * - M3
+     - With the switch open until VG1 passes MID, the unpowered edge left
+       VG2 at MID, so the upper clamp device held 5.03 V at tt and the pad
+       peaked at 9.04 V (run 0e9cec7).
+     - misses a budget
+     - A 1.46 pF capm2 lift from VDD to VG1 over the clamp's VDD sheet and a
+       2 pF lift from VDD to VG2 in the place of one upper bias unit. The
+       pad peaks at 4.37 V at tt and 4.64 V at ss_hot, and the upper device
+       at 2.85 V at tt and 3.13 V at ss_hot (run E).
+     - peak_1a and device_1a rows on the extracted macro; esd bench's
+       ``vds_upper_max_v``
+   * - M4
+     - With both gates at the rail the upper device is saturated and holds
+       most of the stack's voltage, so no share budget can be met.
+     - misses a budget
+     - The share is printed only. Each device's drain-source voltage has a
+       4.0 V ceiling at 2 A from 25 ns. In run E the upper device holds
+       2.86 V at ss_hot and the lower 1.26 V at ff_hot.
+     - device_2a_upper and device_2a_lower rows on the extracted macro
+   * - W1
+     - The detector coupled 0.97 of the edge onto TRIGL, so the stage 1
+       input XN1 held 8.58 V gate to source at tt and 9.09 V at ss_hot
+       (run 0e9cec7).
+     - blocks
+     - A PMOS in accumulation, 1 pF above 0.5 V, from TRIGL to VSS halves
+       TRIGL's share, and the lifts bring the pad down with it. TRIGL peaks
+       at 2.14 V at tt and 2.44 V at ss_hot, and the largest device voltage
+       over the whole pulse is 3.36 V at tt and 3.58 V at ss_hot, on the
+       stage 2 pull-up XP2 from gate to VDD while A falls (run E). With the
+       divider left out, the fault of the divider is caught by device_1a.
+     - device_1a row on the extracted macro, with the device and its nets
+       in the esd bench's log; the divider's fault
+   * - S1
+     - With TRIGL's divider, the release bench's 1 ohm supply kept the
+       unclamped pad too low to set the latch.
+     - misses a row
+     - The release bench feeds 3.3 V through 1 ohm and a bias tee of 100 nH
+       with 100 ohm across it, and pulses 56 V through 50 ohm. The clamp
+       carries 1.29 to 1.45 A, VG1 is still 1.42 V or more 20 ns after the
+       pulse, and the release settles in 2.72 us at sf_hot with no rebound
+       (run E). A 1 uH tee starved the rail after the pulse, as in P2.
+     - release bench with its 0.9 A check and ``trigl_peak_v``;
+       release_settle, release_ringing, release_latched, release_idle
+   * - S2
+     - Once XPS conducts on a ramp, VG2 and MID are one node with more
+       capacitance toward VDD than toward VSS, so a ramp left MID near
+       0.55 VDD (200 mV high on the schematic before the balance).
+     - misses a budget
+     - The VG2 lift takes the place of one of the four 2 pF upper bias
+       units, so the tied node stays balanced. MID ends the 1 us ramp 31 to
+       53 mV above VDD/2, as it did before the lifts, the largest device
+       voltage on the ramps is 1.794 V, and after a release MID is 96 to
+       144 mV high at four corners and 13 mV low at ff_hot (run E). The balance on MID splits MID
+       low on every edge, so the esd and hbm benches show a MID drift of 135
+       to 158 mV, against the plan's 50 mV, with no row on it.
+     - powerup_device and powerup500_device rows, ``mid_offset_mv`` of the
+       power-up benches, ``idle_mid_offset_mv`` of the release bench,
+       ``mid_drift_mv`` of the esd and hbm benches
+   * - S3
+     - A hold sized at nominal R and C leaves more than 0.15 V on VG1 at
+       sf_hot, where R and C are both high.
+     - misses a budget
+     - The 8 kohm hold is sized at sf_hot for the 500 ns ramp, 0.17 V on the
+       extracted leaves (run E). The 300 ns ramp leaves VG1 above the
+       0.15 V budget, and its row is met at 155 uA.
+     - powerup500 and powerup300 benches with ``vg1_peak_v`` printed
+   * - S4
+     - The 2 A figure was judged on a schematic trial that ran 0.30 V below
+       the extracted leaves at ff_hot.
+     - margin risk
+     - esd_2a is judged on the extracted macro: 3.68 V at tt and 4.38 V at
+       ff_hot (run E, 4.57 V at ff_hot in run 0e9cec7). The same deck on
+       the macro's schematic gives 3.68, 4.16, 4.39, 3.45 and 4.00 V at tt,
+       ss_hot, ff_hot, fs_cold and sf_hot, within 18 mV of the extraction,
+       and on the circuit of run 0e9cec7 the two agree within 3 mV. The
+       gap was not reproduced. The one difference found between the two
+       netlists' clamps is their form: a multi-finger device of w=600 and
+       nf=120 in the schematic against 5 um devices of m=480 in the
+       extraction. With the kit's ``ngbehavior=hsa``, which the sign-off's
+       runs set, both carry 1.82 A at 3.9 V of gate and 1.1 V at ff and
+       125 C, but without it ngspice bins the multi-finger device as 600 um
+       wide and the two differ by 14%.
+     - esd_2a row on the extracted macro; ``signoff sim
+       signoff/digrail_macro.toml esd2a --schematic`` for the side by side

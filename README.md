@@ -8,6 +8,12 @@ gate then lets the latch fall back, so a trigger on a powered rail cannot hold
 the rail down. No 1.8 V device sees more than 1.98 V in normal operation, and
 the design does not rely on snapback.
 
+Within the edge of a discharge, before the predriver has acted, a capacitor
+from VDD to each clamp gate lifts both gates, and a capacitive divider halves
+the share of the edge that reaches the trigger node TRIGL. A switch from VG1 to
+VG2 then takes the upper gate to the rail with the lower one, so no 1.8 V
+device holds more than 4 V on the 1 A edge.
+
 ## Block diagram
 
 ```
@@ -29,65 +35,63 @@ the design does not rely on snapback.
 
 ## Results
 
-Every row of the specification is met. The limits and conditions of each row,
-and every other figure, are in the [datasheet](doc/datasheet.rst), which names
-the run behind each figure.
+Every row of the specification is met, and so is every binding row of the
+project's own. The figures below come from run COMMIT, `signoff run` on each of
+the three configurations at all five corners at commit COMMIT. The rows of
+`signoff/digrail.toml` and `signoff/digrail_layout.toml` simulate the five leaf
+cells as extracted from their drawn layouts with capacitance only, joined by
+the schematic top cell. The rows marked macro simulate the whole drawn and
+wired macro as extracted. Every bench adds the deep n-well junctions of the
+clamp, which extraction does not give. The rows marked own are the project's,
+and a stretch row gates nothing.
 
-The extracted figures come from run ca91e08, `signoff run` on each of the
-three configurations at all five corners at commit ca91e08. The rows of the
-first two simulate the five leaf cells as extracted from their drawn layouts
-with capacitance only, joined by the schematic top cell. The macro rows
-simulate the whole drawn and wired macro as extracted. Every bench adds the
-deep n-well junctions of the clamp, which extraction does not give. The
-model's figures come from the Verilog-A model with the parameters that the
-model bench fitted at tt, in the runs of `make characterise`, `make hbm`,
-`make ramps` and `make bounce-sweep` on 2026-12-23, before the clamp's buses
-were strapped in metal4.
+| Row | Figure | Extracted at tt | Worst of five corners |
+|---|---|---|---|
+| esd_clamp, esd_clamp_drawn, esd_macro | Pad voltage from 25 ns, unpowered 1 A pulse | 2.32 V | 2.60 V at ss_hot |
+| function_tt, function | Pad voltage after 25 ns, HBM-shaped discharge | 2.18 V | 2.44 V at ss_hot |
+| powerup_peak | Peak rail current, 1 us ramp to 3.47 V | 34.2 uA | 37.3 uA at ss_hot |
+| powerup_settle | Rail current 2 us after the ramp, less standby | 0.0007 uA | 0.049 uA at ff_hot |
+| bounce, bounce_macro (own, macro) | Peak clamp current, 400 mV step | 340 uA | 366 uA at sf_hot |
+| static_trigger | Peak rail current, 3.47 to 4.0 V at 1 V/ms | 1.15 uA | 14.0 uA at ff_hot |
+| release_settle | Settling time after a 1 A pulse on 3.3 V | 1.92 us | 2.72 us at sf_hot |
+| release_ringing | Rebounds out of the 10 uA band | 0 | 0 |
+| oxide_stress | Largest 1.8 V device voltage at 3.47 V | 1.735 V | 1.749 V at ff_hot |
+| oxide_stress_mismatch | The same over 20 mismatch samples | 1.737 V | tt only |
+| standby | Standby current, 3.3 V, 27 C | 0.93 uA | tt only |
+| standby_fast_hot (stretch) | Standby current, ff, 3.47 V, 125 C | not run at tt | 8.52 uA at ff_hot |
+| powerup_500ns (stretch) | Peak rail current, 500 ns ramp | 74.6 uA | 83.1 uA at ss_hot |
+| model_agreement | Model against extracted clamp voltage at 1 A | 3.1 % | 5.1 % at fs_cold |
+| powerup_device, powerup500_device (own) | Largest 1.8 V device voltage on the 1 us and 500 ns ramps | 1.786 V, 1.789 V | 1.794 V at fs_cold |
+| mid_offset (own) | MID less VDD/2 at 3.47 V | -0.006 mV | -14.3 mV at ff_hot |
+| release_latched (own) | Lower clamp gate 20 ns after the pulse | 1.46 V | 1.42 V at fs_cold |
+| release_idle (own) | Lower clamp gate before the second pulse | 0.00001 V | 0.0013 V at ff_hot |
+| peak_1a (own, macro) | Peak pad voltage, unpowered 1 A pulse, at most 6.0 V | 4.37 V | 4.64 V at ss_hot |
+| peak_1a_aimed (own, macro, stretch, missed) | The same, at most 4.5 V | 4.37 V | 4.64 V at ss_hot |
+| device_1a (own, macro) | Largest 1.8 V device voltage over the 1 A pulse, at most 4.0 V | 3.36 V | 3.58 V at ss_hot |
+| esd_2a (own, macro) | Pad voltage from 25 ns, unpowered 2 A pulse, at most 4.5 V | 3.68 V | 4.38 V at ff_hot |
+| device_2a_upper, device_2a_lower (own, macro) | Each clamp device's drain-source voltage from 25 ns at 2 A, at most 4.0 V | 2.51 V, 0.77 V | 2.86 V at ss_hot, 1.26 V at ff_hot |
+| bounce_0v8 (own, macro) | Peak clamp current, 0.8 V step, at most 1 mA | 678 uA | 731 uA at sf_hot |
+| bounce_1v2 (own, macro, stretch, missed) | Peak clamp current, 1.2 V step, at most 1 mA | 1017 uA | 1193 uA at sf_hot |
+| powerup_300ns (own, macro, stretch) | Peak rail current, 300 ns ramp, at most 1 mA | 136 uA | 155 uA at ss_hot |
+| area (own, macro) | Macro area, at most 19,913 um2 | 18,852 um2 | |
+| area_aimed (own, macro, stretch, missed) | Macro area, at most 18,254 um2 | 18,852 um2 | |
 
-| Row | Figure | Extracted at tt | Worst of five corners | Model at tt |
-|---|---|---|---|---|
-| esd_clamp, esd_clamp_drawn | Pad voltage from 25 ns, unpowered 1 A pulse | 2.68 V | 2.85 V at ss_hot | 2.69 V |
-| esd_macro | The same on the whole extracted macro | 2.68 V | 2.85 V at ss_hot | |
-| function_tt, function | Pad voltage after 25 ns, HBM-shaped discharge | 2.49 V | 2.59 V at ss_hot | 2.55 V |
-| powerup_peak | Peak rail current, 1 us ramp to 3.47 V | 25.9 uA | 29.6 uA at ff_hot | 28.5 uA |
-| powerup_settle | Rail current 2 us after the ramp, less standby | 0.0007 uA | 0.050 uA at ff_hot | not run |
-| bounce | Peak clamp current, 400 mV step | 218 uA | 228 uA at ff_hot | 1.7 uA |
-| bounce_macro (own) | The same on the whole extracted macro | 218 uA | 228 uA at ff_hot | |
-| static_trigger | Peak rail current, 3.47 to 4.0 V at 1 V/ms | 1.14 uA | 14.0 uA at ff_hot | not run |
-| release_settle | Settling time after a 1 A pulse on 3.3 V | 1.87 us | 2.68 us at sf_hot | not run |
-| release_ringing | Rebounds out of the 10 uA band | 0 | 0 | not run |
-| oxide_stress | Largest 1.8 V device voltage at 3.47 V | 1.735 V | 1.749 V at ff_hot | not modelled |
-| oxide_stress_mismatch | The same over 20 mismatch samples | 1.738 V | tt only | not modelled |
-| standby | Standby current, 3.3 V, 27 C | 0.93 uA | tt only | 0.93 uA, fitted |
-| standby_fast_hot (stretch) | Standby current, ff, 3.47 V, 125 C | not run at tt | 8.52 uA at ff_hot | 8.61 uA at ff_hot, fitted |
-| powerup_500ns (stretch) | Peak rail current, 500 ns ramp | 52.8 uA | 56.2 uA at ss_hot | 54.4 uA |
-| model_agreement | Model against extracted clamp voltage at 1 A | 0.63 % | 2.56 % at ff_hot | |
-| release_latched (own) | Lower clamp gate 20 ns after the pulse | 1.97 V | 1.95 V at fs_cold | not run |
-| release_idle (own) | Lower clamp gate before the second pulse | 0.00001 V | 0.0013 V at ff_hot | not run |
-| area (own) | Macro area, at most 1.2 times the leaves' 16,595 um2 | 18,852 um2 | | |
-| area_aimed (own, stretch, missed) | Macro area, 1.1 times the leaves' sum or 18,254 um2 | 18,852 um2 | | |
+The edge rows judge the circuit against a 100 ps edge, where the pad and
+every node that follows it peak before the latch has settled. On the 1 A edge
+the worst device is the stage 2 pull-up XP2, from its gate A to VDD while A
+falls, and TRIGL peaks at 2.14 V at tt and 2.44 V at ss_hot. Before the gate
+lifts and TRIGL's divider (run 0e9cec7 on the extracted macro) the pad peaked
+at 9.04 V at tt and 9.53 V at ss_hot, and the stage 1 input XN1 held 8.58 V
+and 9.09 V from gate to source. The 1.2 V bounce step no longer sets the latch,
+as it did in run 0e9cec7 at 1.4 A, but the lift's coupling onto VG1 and the
+lower device's gate displacement current still take the clamp meter to
+1.0 to 1.2 mA. The bounce figures include that displacement current.
 
-The model_agreement figures come from `make characterise`, and CI measures
-them again at every corner. The rows marked own are the project's. The
-release rows show that the release bench set the latch and that the clamp let
-go on a stiff rail. The area rows judge the macro against its leaves. At
-1.14 times their sum it meets the 1.2 row and misses the 1.1 that it aims
-at, which gates nothing.
-
-The bounce row's clamp current is about 220 uA on the extracted layout,
-against 68 to 70 uA on the schematic at ss_hot and sf_hot
-(`signoff sim signoff/digrail.toml bounce --schematic`). Extraction finds
-0.66 pF between the X bus and the VSSC bus and sheet of the drawn clamp. X
-idles at MID and follows half of the 400 mV step within 1 ns, so that
-capacitor alone carries about 130 uA, which the meter at VSSC reads as clamp
-current. The model has no such capacitor.
-
-In run 02c43c3 on the extracted layout, MID is left about 110 mV above
-VDD/2 at tt after a release on a powered rail (release bench,
-`idle_mid_offset_mv`), and returns with the divider's time constant of about
-13 us. During the unpowered HBM-shaped discharge MID moves by 80 to 98 mV
-within its first 400 ns (hbm bench, `mid_drift_mv`), which is more than the
-50 mV that the plan budgeted. No row limits either offset.
+The datasheet and the records under `doc/records/` were made before the gate
+lifts, the switch and TRIGL's divider, in runs on commit ca91e08 and on
+2026-12-23. They predate this circuit and are rerun in the next step. The
+model's figures among them predate it too, and the model bench of run COMMIT
+fits the model to this circuit at each corner for model_agreement.
 
 ## Layout
 
@@ -96,8 +100,10 @@ within its first 400 ns (hbm bench, `mid_drift_mv`), which is more than the
 `make layout` draws the five leaf cells with the kit's device generators in
 Magic, and then the macro `digrail` in a Magic session of its own, which
 reads the leaves' GDS and wires them. The macro is 136.7 by 137.9 um,
-18,852 um2 (`digrail.area_um2` of run ca91e08), 1.14 times the sum of its
-leaves.
+18,852 um2 (`digrail.area_um2` of run COMMIT), 1.12 times the 16,873 um2 that
+its leaves sum to. The area rows keep the limits that 1.2 and 1.1 times the
+leaves' earlier sum of 16,595 um2 gave, before the detector grew by TRIGL's
+divider.
 
 The divider lies along the bottom. Above it the clamp sits at the right,
 flipped so that VDD faces the divider and VSSC the top edge, and the core
@@ -106,10 +112,20 @@ feeds. VG1, VG2, X and TRIGL cross a 4.8 um channel between the core and the
 clamp, which keeps the two deep n-wells 6.3 um apart. Each route's width,
 length and resistance are given beside it in `layout/macro.tcl`.
 
+The gate lifts cost no area. VG1's lift is ten capm2 plates, 729.1 um2 in
+all, over the clamp's metal4 VDD sheet between its via3 lines, joined on
+metal5 and dropped to the lower gate's bus (the layout script prints the capm2
+area of each net). VG2's lift is the bias's fourth upper capacitor unit, whose
+bottom plate moved from MID to VG2, and a metal3 branch of the VG2 route
+reaches it along the row gap. TRIGL's divider, a PMOS of twelve 5 by 2 um
+fingers in an n-well of its own on VSS, sits beside the detector's capacitor
+in room that the macro had free.
+
 | Route | Resistance by squares and cuts | Budget |
 |---|---|---|
 | VG1, predriver track to clamp feed | 3.4 ohm | 5 ohm |
-| VG2, predriver riser to clamp feed | 2.9 ohm | 5 ohm |
+| VG2, predriver riser to clamp feed, and its branch to the lift | 2.9 ohm, 3.7 ohm in all | 5 ohm |
+| VG1 lift, metal5 plates to the gate bus | 1.07 ohm | |
 | VDD, finger straps to pin | 22.1 mohm | 50 mohm |
 | VSSC, finger straps to pin | 21.9 mohm | 50 mohm |
 
