@@ -191,8 +191,10 @@ scan and 2 A deck run on it through ``signoff sim`` for comparison.
        schematic with the n-well moved to VG2, the oxide bench at ff_hot put
        MID 185 mV below VDD/2, and the new row mid_offset holds MID within
        85 mV. With the n-well on VDD, MID sits 14 mV low at ff_hot (run E).
-     - mid_offset row in ``signoff/digrail.toml``; oxide_stress; the fault
-       of the switch's well
+     - mid_offset row in ``signoff/digrail.toml``; the fault that puts the
+       switch's n-well on VG2 in the schematic and the layout, caught by
+       mid_offset in run E (MID 162 mV low at ff_hot on the extracted leaves,
+       with oxide_stress met at 1.90 V)
    * - M3
      - With the switch open until VG1 passes MID, the unpowered edge left
        VG2 at MID, so the upper clamp device held 5.03 V at tt and the pad
