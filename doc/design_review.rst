@@ -16,7 +16,7 @@ the case. Every bench named here runs at all five corners in the
 configuration that it names.
 
 Run E is ``signoff run`` on each of the three configurations at commit
-COMMIT, on the extracted leaves and the extracted macro. Run 0e9cec7 is the
+1a27247, on the extracted leaves and the extracted macro. Run 0e9cec7 is the
 same benches on the wired macro before the edge changes, with the new device
 scan and 2 A deck run on it through ``signoff sim`` for comparison.
 

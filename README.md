@@ -36,8 +36,8 @@ device holds more than 4 V on the 1 A edge.
 ## Results
 
 Every row of the specification is met, and so is every binding row of the
-project's own. The figures below come from run COMMIT, `signoff run` on each of
-the three configurations at all five corners at commit COMMIT. The rows of
+project's own. The figures below come from run 1a27247, `signoff run` on each of
+the three configurations at all five corners at commit 1a27247. The rows of
 `signoff/digrail.toml` and `signoff/digrail_layout.toml` simulate the five leaf
 cells as extracted from their drawn layouts with capacitance only, joined by
 the schematic top cell. The rows marked macro simulate the whole drawn and
@@ -90,7 +90,7 @@ lower device's gate displacement current still take the clamp meter to
 The datasheet and the records under `doc/records/` were made before the gate
 lifts, the switch and TRIGL's divider, in runs on commit ca91e08 and on
 2026-12-23. They predate this circuit and are rerun in the next step. The
-model's figures among them predate it too, and the model bench of run COMMIT
+model's figures among them predate it too, and the model bench of run 1a27247
 fits the model to this circuit at each corner for model_agreement.
 
 ## Layout
@@ -100,7 +100,7 @@ fits the model to this circuit at each corner for model_agreement.
 `make layout` draws the five leaf cells with the kit's device generators in
 Magic, and then the macro `digrail` in a Magic session of its own, which
 reads the leaves' GDS and wires them. The macro is 136.7 by 137.9 um,
-18,852 um2 (`digrail.area_um2` of run COMMIT), 1.12 times the 16,873 um2 that
+18,852 um2 (`digrail.area_um2` of run 1a27247), 1.12 times the 16,873 um2 that
 its leaves sum to. The area rows keep the limits that 1.2 and 1.1 times the
 leaves' earlier sum of 16,595 um2 gave, before the detector grew by TRIGL's
 divider.
