@@ -155,7 +155,7 @@ proc clamp_comb {width pairs low_top high_bottom low_straps high_straps sheet} {
 
 # Point on Magic's grid
 proc clamp_snap {value} {
-    return [expr {round($value * 200.0) / 200.0}]
+    return [expr {[um $value] / 200.0}]
 }
 
 # Capm2 plates between the via3 lines of a metal4 sheet

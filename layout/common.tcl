@@ -1,5 +1,8 @@
 # Layout helpers
 
+# Leaves of the macro, in drawing order
+set digrail_leaves {digrail_clamp digrail_bias digrail_detector digrail_predriver digrail_feedback}
+
 # Units in micrometres throughout
 snap internal
 

@@ -10,8 +10,7 @@ foreach part {clamp bias core} {
 }
 
 # Cells to draw, all by default
-set leaves {digrail_clamp digrail_bias digrail_detector digrail_predriver digrail_feedback}
-set cells $leaves
+set cells $digrail_leaves
 if {[info exists env(CELLS)] && $env(CELLS) ne ""} {
     set cells $env(CELLS)
 }

@@ -10,7 +10,7 @@ source $root/layout/macro.tcl
 # first time that it writes the cell in a session, so the macro reads the
 # leaves' GDS read-only in a session of its own, which keeps them exactly.
 gds readonly true
-foreach cell {digrail_bias digrail_detector digrail_predriver digrail_feedback digrail_clamp} {
+foreach cell $digrail_leaves {
     puts "layout: reading $output/$cell.gds"
     gds read $output/$cell.gds
 }

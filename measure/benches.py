@@ -129,12 +129,16 @@ def _discharge(record, start_fraction, end_fraction):
     return start, end, figures, late
 
 
-def _stack(record, late):
-    """Drain-source voltages of the upper and lower clamp devices."""
-    time = record.time
-    vdd = record["v(vdd)"]
+def _clamp_pair(record):
+    """Drain-source voltages of the upper and lower clamp devices over a record."""
     lower = record["v(xdut.x)"]
-    upper = vdd - lower
+    return record["v(vdd)"] - lower, lower
+
+
+def _stack(record, late):
+    """Clamp pair figures over the whole record and the upper share over the clamp window."""
+    time = record.time
+    upper, lower = _clamp_pair(record)
 
     # Upper share over the clamp window
     window_time = late("time")
@@ -193,8 +197,7 @@ def esd2a(folder):
     record = _table(folder, "esd2a.txt")
     start, end, late = pulse_window(record, 0.5, 0.99)
     settled = record.between(start + CLAMP_DELAY, end)
-    vdd = settled["v(vdd)"]
-    lower = settled["v(xdut.x)"]
+    upper, lower = _clamp_pair(settled)
 
     # Every 1.8 V device from 25 ns to the end of the pulse
     stress = _stress(folder, settled)
@@ -202,7 +205,7 @@ def esd2a(folder):
     result = Result()
     result.figures["vclamp_max_v"] = float(late("v(pad)").max())
     result.figures["vpeak_v"] = float(record["v(pad)"].max())
-    result.figures["vds_upper_max_v"] = float((vdd - lower).max())
+    result.figures["vds_upper_max_v"] = float(upper.max())
     result.figures["vds_lower_max_v"] = float(lower.max())
     result.figures["device_max_v"] = stress.volts
     result.figures["iclamp_min_a"] = float(late("i(vmeter)").min())

@@ -68,15 +68,18 @@ RELEASE_REBOUNDS = dict(RELEASE, settle_us=4.0 + 0.5 * 5 / 13 - 1.101, rebounds=
 
 # Ramps reach 3.0 V less 1 mV at 0.1 us plus the ramp times 2.999 / 3
 # MID sits 20 mV above half the rail per 3 V of supply, with a 0.415 V bump at 1.5 us in the 1 us case
+RAMP_END = {
+    "mid_offset_mv": 20.0 * 2.999 / 3,
+    "vg1_peak_v": 0.3,
+    "vg2_peak_v": 0.99 * 3.0 / 2 + 0.05,
+}
 POWERUP = {
     "ipeak_ua": 80.0,
     "istandby_ua": 1.2,
     "isettle_dev_ua": 2.0 - (0.1 + 2.999 / 3 + 2 - 3.0) / 0.2 - 1.2,
     "vdevice_max_v": 1.92,
     "rail_cap_pf": 30e-6 / (0.99 * 3.0 / 1e-6) * 1e12,
-    "mid_offset_mv": 20.0 * 2.999 / 3,
-    "vg1_peak_v": 0.3,
-    "vg2_peak_v": 0.99 * 3.0 / 2 + 0.05,
+    **RAMP_END,
 }
 POWERUP500 = {
     "ipeak_ua": 80.0,
@@ -84,9 +87,7 @@ POWERUP500 = {
     "isettle_dev_ua": 2.0 - (0.1 + 0.5 * 2.999 / 3 + 2 - 2.5) / 0.2 - 1.2,
     "vdevice_max_v": 1.9,
     "rail_cap_pf": 30e-6 / (0.99 * 3.0 / 0.5e-6) * 1e12,
-    "mid_offset_mv": 20.0 * 2.999 / 3,
-    "vg1_peak_v": 0.3,
-    "vg2_peak_v": 0.99 * 3.0 / 2 + 0.05,
+    **RAMP_END,
 }
 OXIDE_OFFSETS = {
     "offset_mid_mv": 10.0,
@@ -181,6 +182,12 @@ def test_columns_found_by_name(measure, cases, tmp_path):
     assert run.figures == pytest.approx(STATIC, rel=1e-4)
 
 
+def copy_netlists(case, folder):
+    """Deck and cells of a case, which the device scan reads."""
+    for name in ("run.sp", "cells.spice"):
+        shutil.copy(case / name, folder / name)
+
+
 def test_esd_pad_never_above_thresholds(measure, cases, tmp_path):
     lines = (cases / "esd_first" / "esd.txt").read_text().splitlines()
     column = lines[1].split().index("v(pad)")
@@ -190,8 +197,7 @@ def test_esd_pad_never_above_thresholds(measure, cases, tmp_path):
         fields[column] = repr(float(fields[column]) * 0.4)
         scaled.append(" ".join(fields))
     (tmp_path / "esd.txt").write_text("\n".join(scaled) + "\n")
-    for name in ("run.sp", "cells.spice"):
-        shutil.copy(cases / "esd_first" / name, tmp_path / name)
+    copy_netlists(cases / "esd_first", tmp_path)
     run = measure("esd", tmp_path)
     assert run.returncode == 0, run.stderr
     assert run.figures["t45_ns"] == 0.0
@@ -208,8 +214,7 @@ def test_device_scan_fails_without_a_device_node(measure, cases, tmp_path, bench
     kept = lines[:1] + [" ".join(field for index, field in enumerate(line.split()) if index != column)
                         for line in lines[1:]]
     (tmp_path / f"{bench}.txt").write_text("\n".join(kept) + "\n")
-    for name in ("run.sp", "cells.spice"):
-        shutil.copy(cases / case / name, tmp_path / name)
+    copy_netlists(cases / case, tmp_path)
     run = measure(bench, tmp_path)
     assert run.returncode == 2
     assert "no voltage v(xdut.out2)" in run.stderr

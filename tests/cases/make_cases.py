@@ -131,6 +131,31 @@ class Writer:
         self.text(case, name, "\n".join(lines) + "\n")
 
 
+def discharge_table(writer, case, name, time, points, inner, after_x=None):
+    """Table, netlist and log of a discharge case.
+
+    points holds the pad, source, clamp, upper, lower, out2 and src points. The rail is the two
+    devices' sum, inner gives the core's columns from it, and after_x the columns after X.
+    """
+    pad, source, clamp, upper, lower, out2, src = points
+    lower_wave = pwl(lower, time, NS)
+    vdd_wave = pwl(upper, time, NS) + lower_wave
+    writer.table(case, name, time, {
+        "v(pad)": pwl(pad, time, NS),
+        "v(vdd)": vdd_wave,
+        "v(source)": pwl(source, time, NS),
+        "i(vmeter)": pwl(clamp, time, NS),
+        **inner(vdd_wave),
+        "v(xdut.x)": lower_wave,
+        **(after_x or {}),
+        "v(xdut.xcore.out)": np.zeros_like(time),
+        "v(xdut.out2)": pwl(out2, time, NS),
+        "v(xdut.xcore.src)": pwl(src, time, NS),
+    })
+    writer.netlist(case)
+    writer.log(case, len(time))
+
+
 def esd_case(writer, case, worst_first=True, settles=True):
     """1 A pulse, source above half its peak from 10.5 ns to 111.5 ns."""
     writer.folder(case)
@@ -160,25 +185,17 @@ def esd_case(writer, case, worst_first=True, settles=True):
     out2 = [(0, 0), (29, 0), (30, drain_spike), (31, 0), (150, 0)]
     src = [(0, 0), (79, 0), (80, source_spike), (81, 0), (150, 0)]
     time = grid(2, 150, NS, source, pad, upper, lower, drift, clamp, gate, out2, src)
-    lower_wave = pwl(lower, time, NS)
-    vdd_wave = pwl(upper, time, NS) + lower_wave
-    writer.table(case, "esd.txt", time, {
-        "v(pad)": pwl(pad, time, NS),
-        "v(vdd)": vdd_wave,
-        "v(source)": pwl(source, time, NS),
-        "i(vmeter)": pwl(clamp, time, NS),
-        "v(xdut.mid)": vdd_wave / 2 + pwl(drift, time, NS),
-        "v(xdut.vg1)": pwl(gate, time, NS),
-        "v(xdut.vg2)": vdd_wave / 2 + pwl(gate, time, NS) / 2,
-        "v(xdut.trigl)": pwl(gate, time, NS) / 3,
-        "v(xdut.x)": lower_wave,
-        "v(xdut.rel)": pwl(gate, time, NS) / 10,
-        "v(xdut.xcore.out)": np.zeros_like(time),
-        "v(xdut.out2)": pwl(out2, time, NS),
-        "v(xdut.xcore.src)": pwl(src, time, NS),
-    })
-    writer.netlist(case)
-    writer.log(case, len(time))
+
+    def inner(vdd_wave):
+        return {
+            "v(xdut.mid)": vdd_wave / 2 + pwl(drift, time, NS),
+            "v(xdut.vg1)": pwl(gate, time, NS),
+            "v(xdut.vg2)": vdd_wave / 2 + pwl(gate, time, NS) / 2,
+            "v(xdut.trigl)": pwl(gate, time, NS) / 3,
+        }
+
+    discharge_table(writer, case, "esd.txt", time, (pad, source, clamp, upper, lower, out2, src), inner,
+                    {"v(xdut.rel)": pwl(gate, time, NS) / 10})
 
 
 def esd2a_case(writer, case, worst_first=True):
@@ -203,21 +220,9 @@ def esd2a_case(writer, case, worst_first=True):
     out2 = [(0, 0), (11, 0), (12, 9.0), (13, 0), (49, 0), (50, spike_early), (51, 0), (89, 0), (90, spike_late),
             (91, 0), (150, 0)]
     time = grid(2, 150, NS, source, pad, upper, lower, clamp, out2)
-    lower_wave = pwl(lower, time, NS)
-    vdd_wave = pwl(upper, time, NS) + lower_wave
-    writer.table(case, "esd2a.txt", time, {
-        "v(pad)": pwl(pad, time, NS),
-        "v(vdd)": vdd_wave,
-        "v(source)": pwl(source, time, NS),
-        "i(vmeter)": pwl(clamp, time, NS),
-        "v(xdut.mid)": np.full_like(time, 1.5),
-        "v(xdut.x)": lower_wave,
-        "v(xdut.xcore.out)": np.zeros_like(time),
-        "v(xdut.out2)": pwl(out2, time, NS),
-        "v(xdut.xcore.src)": np.zeros_like(time),
-    })
-    writer.netlist(case)
-    writer.log(case, len(time))
+    quiet = [(0, 0), (150, 0)]
+    discharge_table(writer, case, "esd2a.txt", time, (pad, source, clamp, upper, lower, out2, quiet),
+                    lambda vdd_wave: {"v(xdut.mid)": np.full_like(time, 1.5)})
 
 
 def hbm_case(writer, case, worst_first=True, with_x=True):
