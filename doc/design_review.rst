@@ -193,8 +193,9 @@ scan and 2 A deck run on it through ``signoff sim`` for comparison.
        85 mV. With the n-well on VDD, MID sits 14 mV low at ff_hot (run E).
      - mid_offset row in ``signoff/digrail.toml``; the fault that puts the
        switch's n-well on VG2 in the schematic and the layout, caught by
-       mid_offset in run E (MID 162 mV low at ff_hot on the extracted leaves,
-       with oxide_stress met at 1.90 V)
+       mid_offset in run E. On the patched and extracted leaves of commit
+       a2f383a, ``signoff sim`` put MID 162 mV low at ff_hot, with
+       oxide_stress met at 1.90 V.
    * - M3
      - With the switch open until VG1 passes MID, the unpowered edge left
        VG2 at MID, so the upper clamp device held 5.03 V at tt and the pad

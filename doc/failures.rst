@@ -175,3 +175,17 @@ about 3.3 us, the tee's 0.87 A drove the pad to 6.1 V. With 100 nH the tee's
 L/R with the supply is about 100 ns, the pad recovers to 2 V within 20 ns, VG1
 stays at 1.4 V or more 20 ns after the pulse, and the pad peaks at 4.7 V when
 the clamp lets go.
+
+Bounce step of 1.2 V above 1 mA on the extracted macro
+-------------------------------------------------------
+On the extracted macro the 1.2 V step drew 1.02 mA at tt and 1.19 mA at
+sf_hot, against 0.51 and 0.73 mA on the schematic. At tt the peak comes
+30 ps into an edge, and the falling edge, where VG1 goes below 0 V, draws
+1.02 mA at tt and 1.09 mA at sf_hot, so the clamp is not conducting. It is the VG1 lift's displacement
+current, which returns to VSSC through the lower device's gate capacitance.
+Half the lift met 1 mA (0.97 mA at sf_hot) but raised the 1 A pad peak from
+4.64 to 5.54 V, and a 6 kohm hold gave 1.18 mA. No fix was taken. The lift
+stays whole and bounce_1v2, a stretch row, stays listed as missed. These
+trials used ``signoff sim`` on the extracted macro of commit a2f383a, with the
+lift plates or the hold length edited in copies of the schematic and the
+extraction.
