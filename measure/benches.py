@@ -435,6 +435,27 @@ def standby(folder):
     result.figures["vg1_v"] = record.point("v(xdut.vg1)")
     result.figures["a_v"] = record.point("v(xdut.a)")
     result.figures["rel_v"] = record.point("v(xdut.rel)")
+
+    # Leakage by leaf
+    progress("breaking the standby current down by leaf")
+    branches = {
+        "bias": "i(vbias_vdd)",
+        "detector": "i(vdetector_vdd)",
+        "predriver": "i(vpredriver_vdd)",
+        "clamp": "i(vclamp_vdd)",
+    }
+    total = 0.0
+    for leaf, meter in branches.items():
+        current = record.point(meter) * 1e6
+        result.figures[f"{leaf}_ua"] = current
+        total += current
+    result.figures["clamp_vssc_ua"] = record.point("i(vclamp_vssc)") * 1e6
+    result.figures["mid_leakage_na"] = record.point("i(vpredriver_mid)") * 1e9
+    result.figures["x_leakage_na"] = record.point("i(vpredriver_x)") * 1e9
+    result.figures["probe_mid_offset_mv"] = (record.point("v(probe_mid)") - record.point("v(probe_vdd)") / 2) * 1e3
+    idd = result.figures["idd_ua"]
+    if abs(total - idd) > 0.02 * abs(idd):
+        result.failures.append(f"standby.raw: the leaf meters add up to {total:.4g} uA, not the {idd:.4g} uA of the device under test")
     return result
 
 

@@ -1,6 +1,7 @@
 """Figures on synthetic cases with known answers."""
 
 import shutil
+from pathlib import Path
 
 import pytest
 
@@ -96,7 +97,20 @@ OXIDE_OFFSETS = {
     "offset_al_mv": -2.0,
     "offset_bh_mv": 3.0,
 }
-STANDBY = {"idd_ua": 2.5, "vg1_v": 0.002, "a_v": 3.29, "rel_v": 0.001}
+STANDBY = {
+    "idd_ua": 2.5,
+    "vg1_v": 0.002,
+    "a_v": 3.29,
+    "rel_v": 0.001,
+    "bias_ua": 2.4,
+    "detector_ua": 0.0,
+    "predriver_ua": 0.06,
+    "clamp_ua": 0.04,
+    "clamp_vssc_ua": 0.03,
+    "mid_leakage_na": 5.0,
+    "x_leakage_na": 0.1,
+    "probe_mid_offset_mv": 2.0,
+}
 
 CASES = [
     ("esd", "esd_first", ESD),
@@ -218,3 +232,32 @@ def test_device_scan_fails_without_a_device_node(measure, cases, tmp_path, bench
     run = measure(bench, tmp_path)
     assert run.returncode == 2
     assert "no voltage v(xdut.out2)" in run.stderr
+
+
+def _leaf_nets(lines, prefix):
+    """Leaf instances of a netlist as leaf cell name and port nets."""
+    leaves = {}
+    for line in lines:
+        words = line.split()
+        if words and words[0].lower().startswith(prefix) and words[-1].startswith("digrail_"):
+            leaves[words[-1]] = words[1:-1]
+    return leaves
+
+
+def test_standby_probe_is_wired_as_the_top_cell():
+    root = Path(__file__).resolve().parent.parent
+    top = (root / "cells" / "digrail.spice").read_text().splitlines()
+    bench = (root / "benches" / "standby.sp").read_text().splitlines()
+    wanted = _leaf_nets(top, "x")
+    probed = _leaf_nets(bench, "xprobe_")
+    assert sorted(probed) == sorted(wanted)
+
+    # Nets of the probe named as in the top cell, once the meters are taken out
+    meters = {"probe_vssc": "VSSC", "0": "VSS"}
+    for leaf in ("bias", "detector", "predriver", "clamp"):
+        meters[f"probe_{leaf}_vdd"] = "VDD"
+    meters["probe_predriver_mid"] = "MID"
+    meters["probe_clamp_x"] = "X"
+    for cell, nets in probed.items():
+        named = [meters.get(net, net.removeprefix("probe_").upper()) for net in nets]
+        assert named == [net.upper() for net in wanted[cell]], cell

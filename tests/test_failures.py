@@ -38,6 +38,7 @@ FAILING = [
     ("release", "release_no_latch", {"latched_vg1_v": 0.9}, "latch is not set"),
     ("release", "release_no_second", {"iclamp2_peak_a": 0.33}, "second pulse peaks below 0.9 A"),
     ("standby", "standby_not_idle", {"a_v": 2.0}, "a 2 V is below 90% of vdd"),
+    ("standby", "standby_meters_apart", {"bias_ua": 1.9}, "the leaf meters add up to 2 uA, not the 2.5 uA"),
     ("oxide", "oxide_not_idle", {"vmax_v": 1.95}, "vg1 1 V is above 10% of vdd"),
     ("powerup", "powerup_not_idle", {"istandby_ua": 1.2}, "rel 0.5 V is above 10% of vdd"),
 ]

@@ -515,10 +515,22 @@ def oxide_case(writer, case, columns, transient_op=False):
     writer.log(case, 1, transient_op)
 
 
-def standby_case(writer, case, a=3.29, transient_op=False):
-    """Operating point at 3.3 V."""
+def standby_case(writer, case, a=3.29, transient_op=False, bias=2.4 * UA):
+    """Operating point at 3.3 V, with the leaf meters of the breakdown."""
     writer.folder(case)
-    writer.raw(case, "standby.raw", operating_point(3.3, 2.5 * UA, vg1=0.002, a=a, rel=0.001), "Operating Point")
+    meters = {
+        "i(vbias_vdd)": bias,
+        "i(vdetector_vdd)": 0.0,
+        "i(vpredriver_vdd)": 0.06 * UA,
+        "i(vclamp_vdd)": 0.04 * UA,
+        "i(vclamp_vssc)": 0.03 * UA,
+        "i(vpredriver_mid)": 5e-9,
+        "i(vpredriver_x)": 1e-10,
+        "v(probe_vdd)": 3.3,
+        "v(probe_mid)": 1.652,
+    }
+    point = operating_point(3.3, 2.5 * UA, vg1=0.002, a=a, rel=0.001, extra=meters)
+    writer.raw(case, "standby.raw", point, "Operating Point")
     writer.log(case, 1, transient_op)
 
 
@@ -676,6 +688,7 @@ def main():
     standby_case(writer, "standby")
     standby_case(writer, "standby_not_idle", a=2.0)
     standby_case(writer, "standby_transient_op", transient_op=True)
+    standby_case(writer, "standby_meters_apart", bias=1.9 * UA)
     netlist_case(writer)
 
     model_case(writer, "model")
