@@ -2,13 +2,14 @@
 
 .subckt digrail_detector VDD VSS TRIGL
 
-* Detector capacitor
-XCD VDD TRIGL sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, large against the gate and junction load on TRIGL
+* Detector capacitor, a MIM stack with TRIGL on the middle plate
+XCD TRIGL VDD sky130_fd_pr__cap_mim_m3_1 w=8.6 l=27.9 $ half of 1 pF with XCD2, VDD on the metal3 below so that the bottom plate's load to the substrate and to the devices under it falls on VDD and not on TRIGL
+XCD2 VDD TRIGL sky130_fd_pr__cap_mim_m3_2 w=8.6 l=27.9 $ other half, 981.8 fF together at tt as for one 22 by 22 um plate, TRIGL on the metal4 between both VDD plates, which screens it so that little besides XCT loads TRIGL against VSS
 
 * Detector resistor
 XRD TRIGL VSS VSS sky130_fd_pr__res_high_po w=0.69 l=60 $ 29 kohm gives tau of 29 ns with 1 pF
 
 * Trigger divider, a PMOS in accumulation with its n-well on VSS
-XCT VSS TRIGL VSS VSS sky130_fd_pr__pfet_01v8 l=2 w=60 nf=12 ad=8.7 as=10.15 pd=69.48 ps=81.06 $ 120 um2 of gate gives 1 pF once TRIGL passes 0.5 V, so TRIGL takes half of an edge, and 0.4 pF at idle
+XCT VSS TRIGL VSS VSS sky130_fd_pr__pfet_01v8 l=2 w=60 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74 $ 120 um2 of gate gives 1 pF once TRIGL passes 0.5 V, so TRIGL takes half of an edge, and 0.4 pF at idle, in four fingers of 15 um across the leaf
 
 .ends digrail_detector

@@ -111,72 +111,109 @@ proc core_terminal {mos offset net stripes y} {
 }
 
 # RC detector
+#
+# The detector capacitor is a MIM stack over the resistor and the divider
+# capacitor. TRIGL is the middle plate, the metal4 sheet that carries the
+# lower plate's capm contacts and is the upper plate's bottom. VDD is both
+# outer plates, metal3 below and capm2 with metal5 above.
 proc draw_digrail_detector {} {
+    set width 11.25
+    set height 32.0
 
-    # Resistor in four legs, both ends at the bottom
-    set resistor [place XRD sky130_fd_pr__res_high_po_0p69 0.5 0 \
-        w 0.69 l 14.86 nx 4 snake 1]
+    # Resistor in six legs, both ends at the bottom
+    # The legs are placed so that the TRIGL end lies under the divider
+    # capacitor's first finger, where one metal2 spine serves both.
+    set resistor [place XRD sky130_fd_pr__res_high_po_0p69 1.015 0 \
+        w 0.69 l 9.98 nx 6 snake 1]
     lassign $resistor rx0 ry0 rx1 ry1
 
-    # Capacitor above the resistor ends
-    set capacitor [place XCD sky130_fd_pr__cap_mim_m3_1 0 2.0 w 22 l 22]
-    lassign $capacitor cx0 cy0 cx1 cy1
+    # Divider capacitor above the resistor, against the top edge
+    # The offsets below are those of the kit generator for four fingers 15 um
+    # wide and 2 um long, and its n-tap guard ring ties the n-well to VSS.
+    set pitch 2.29
+    lassign [place XCT sky130_fd_pr__pfet_01v8 0.21 [expr {$height - 17.19}] \
+        w 15 l 2 nf 4] tx0 ty0 tx1 ty1
+    set spine [expr {$tx0 + 1.98}]
 
-    # Resistor end to the bottom plate
+    # Resistor ends
     set ax0 [expr {$rx0 + 0.83}]
     set ax1 [expr {$rx0 + 1.52}]
-    rect metal3 [expr {$ax0 - 0.4}] 0.4 [expr {$ax1 + 0.4}] $cy0
-    via_stack locali metal3 $ax0 0.95 $ax1 1.55
-
-    # Resistor end to the guard ring
+    via_stack locali metal2 $ax0 0.95 $ax1 1.55
     set bx0 [expr {$rx1 - 1.52}]
     set bx1 [expr {$rx1 - 0.83}]
     rect locali $bx0 [expr {$ry0 + 0.18}] $bx1 [expr {$ry0 + 2.99}]
 
-    # Ports
-    via_stack locali metal1 [expr {$bx1 + 0.6}] [expr {$ry0 + 0.18}] \
-        [expr {$bx1 + 1.6}] [expr {$ry0 + 0.35}]
-    pin VSS metal1 [expr {$bx1 + 0.5}] [expr {$ry0 + 0.08}] \
-        [expr {$bx1 + 1.7}] [expr {$ry0 + 0.45}]
-    pin TRIGL metal3 [expr {$ax0 - 0.4}] 0.4 [expr {$ax1 + 0.4}] $cy0
-    pin VDD metal4 [expr {$cx0 + 2}] [expr {$cy0 + 2}] \
-        [expr {$cx0 + 20}] [expr {$cy0 + 20}]
+    # Guard rings joined
+    rect locali 4.0 [expr {$ry1 - 0.3}] 5.0 [expr {$ty0 + 0.3}]
 
-    # Divider capacitor right of the detector capacitor
-    # Three rows of four fingers fit the 11 um of room beside the detector
-    # capacitor. The offsets below are those of the kit generator for fingers
-    # 5 um wide and 2 um long, and its n-tap guard ring ties the n-well to VSS.
-    lassign [place XCT sky130_fd_pr__pfet_01v8 [expr {$cx1 + 0.54}] $ry0 \
-        w 5 l 2 nf 4 m 3] tx0 ty0 tx1 ty1
-    set pitch 2.29
-    set rows {0 6.18 12.36}
-
-    # Gate pads joined in rows, and on a metal2 spine at the first finger
-    set spine [expr {$tx0 + 1.98}]
-    set bars {0.66 0.89 6.30 7.07 12.48 13.25 18.66 18.89}
-    foreach {low high} $bars {
+    # Gate pads joined below and above the fingers
+    foreach {low high} {0.66 0.89 16.30 16.53} {
         rect metal1 [expr {$tx0 + 1.0}] [expr {$ty0 + $low}] \
             [expr {$tx0 + 2.96 + 3 * $pitch}] [expr {$ty0 + $high}]
         via1_at $spine [expr {$ty0 + ($low + $high) / 2.0}]
     }
-    rect metal2 [expr {$spine - 0.16}] [expr {$ty0 + 0.615}] [expr {$spine + 0.16}] [expr {$ty0 + 18.935}]
 
-    # Gates to the bottom plate on TRIGL
-    set y [expr {$ty0 + 6.685}]
-    via2_at $spine $y
-    rect metal3 [expr {$cx1 - 0.4}] [expr {$y - 0.5}] [expr {$spine + 0.2}] [expr {$y + 0.5}]
+    # TRIGL spine from the resistor end to the upper gate pads
+    rect metal2 [expr {$spine - 0.16}] 0.85 [expr {$spine + 0.16}] [expr {$ty0 + 16.6}]
 
-    # Source and drain stripes joined in each row, and tied to the guard ring
-    foreach row $rows {
-        set y [expr {$ty0 + $row + 3.595}]
-        rect metal1 [expr {$tx0 + 0.72}] [expr {$y - 0.25}] [expr {$tx0 + 0.95 + 4 * $pitch}] [expr {$y + 0.25}]
-        rect locali [expr {$tx0 + 0.18}] [expr {$y - 0.15}] [expr {$tx0 + 0.92}] [expr {$y + 0.15}]
-        rect locali [expr {$tx1 - 0.92}] [expr {$y - 0.15}] [expr {$tx1 - 0.18}] [expr {$y + 0.15}]
-    }
+    # Source and drain stripes joined, and tied to the guard ring
+    set y [expr {$ty0 + 8.6}]
+    rect metal1 [expr {$tx0 + 0.72}] [expr {$y - 0.25}] [expr {$tx0 + 0.95 + 4 * $pitch}] [expr {$y + 0.25}]
+    rect locali [expr {$tx0 + 0.18}] [expr {$y - 0.15}] [expr {$tx0 + 0.92}] [expr {$y + 0.15}]
+    rect locali [expr {$tx1 - 0.92}] [expr {$y - 0.15}] [expr {$tx1 - 0.18}] [expr {$y + 0.15}]
 
-    # Guard ring to the VSS pin along the bottom edge
-    paint_contact mcon [expr {$tx0 + 2.0}] [expr {$ty0 + 0.18}] [expr {$tx0 + 4.0}] [expr {$ty0 + 0.35}]
-    rect metal1 [expr {$bx1 + 1.5}] [expr {$ry0 + 0.08}] [expr {$tx0 + 4.1}] [expr {$ry0 + 0.45}]
+    # VSS riser from the middle stripe to the top edge
+    set riser [expr {$tx0 + 0.835 + 2 * $pitch}]
+    via1_at $riser $y
+    rect metal2 [expr {$riser - 0.16}] [expr {$y - 0.16}] [expr {$riser + 0.16}] [expr {$height - 0.2}]
+    via2_at $riser [expr {$height - 0.4}]
+
+    # TRIGL up to the middle plate
+    # The metal3 island keeps 1.34 um from capm (capm.11) and 0.4 um below the
+    # top edge, so that a wide metal3 or metal4 plate abutting from above
+    # clears it (met3.3d, met4.5b).
+    set y [expr {$ty0 + 16.44}]
+    rect metal2 [expr {$spine - 0.16}] [expr {$y - 0.185}] [expr {$spine + 0.785}] [expr {$y + 0.185}]
+    via2_at [expr {$spine + 0.6}] $y
+    rect metal3 [expr {$spine + 0.35}] [expr {$y - 0.3}] [expr {$spine + 1.5}] [expr {$height - 0.4}]
+    rect via3 [expr {$spine + 1.0}] [expr {$y - 0.2}] [expr {$spine + 1.4}] [expr {$y + 0.2}]
+
+    # Plates
+    # Both plates are the schematic's 8.6 by 27.9 um. They keep to the right,
+    # 0.14 um inside the edge, and 2.5 um from the left edge, which clears an
+    # unrelated metal3 or metal4 of a left neighbour by the 1.34 um of capm.11
+    # and cap2m.11.
+    set left 2.51
+    set right 11.11
+    set plate 27.9
+    set lower 1.67
+    set upper 2.64
+
+    # Lower plate, metal3 on VDD below capm on TRIGL
+    # The capm contacts lie in a strip along the bottom, clear of the capm2
+    # above, since no via3 may lie under capm2 (cap2m.8).
+    rect metal3 [expr {$left - 0.14}] 0.1 $width [expr {$lower + $plate + 0.14}]
+    rect mimcap $left $lower $right [expr {$lower + $plate}]
+    rect mimcc [expr {$left + 0.08}] [expr {$lower + 0.08}] [expr {$right - 0.08}] [expr {$upper - 0.18}]
+
+    # Middle plate, the metal4 sheet on TRIGL
+    rect metal4 [expr {$left - 0.14}] 1.7 $width [expr {$upper + $plate + 0.14}]
+    rect metal4 [expr {$left - 0.14}] [expr {$upper + $plate}] [expr {$spine + 1.5}] [expr {$height - 0.4}]
+
+    # Upper plate, capm2 on VDD under metal5
+    rect mimcap2 $left $upper $right [expr {$upper + $plate}]
+    rect mim2cc [expr {$left + 0.13}] [expr {$upper + 0.13}] [expr {$right - 0.13}] [expr {$upper + $plate - 0.13}]
+    rect metal5 $left 0 $right [expr {$upper + $plate}]
+
+    # Ports
+    pin VDD metal4 0 0 $width 1.3
+    pin TRIGL metal4 [expr {$width - 1.0}] 10.0 $width 20.0
+    pin VSS metal3 [expr {$spine + 1.9}] [expr {$height - 1.0}] $width $height
+
+    # VDD strap to both outer plates
+    rect metal3 0.2 0.1 $left 1.2
+    rect via3 0.3 0.2 [expr {$left - 0.3}] 1.1
+    rect via4 [expr {$left + 0.12}] 0.12 [expr {$right - 0.12}] 1.3
 }
 
 # Stacked predriver
