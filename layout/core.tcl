@@ -357,79 +357,106 @@ proc draw_digrail_predriver {} {
 
 # Latch and release feedback
 #
-# The release timer's resistor lies under the first capacitor, and the hold
-# resistor, the shunt and the latch diode under the second. The capacitors'
-# bottom plate is VSS and their top plate REL. Nothing under a capacitor
-# reaches metal3, which is the bottom plate there.
+# The timer's capacitance is a MIM stack over every device. The lower MIM's
+# bottom plate is a metal3 sheet on VSS over the whole leaf, and its top plate
+# carries REL up to a metal4 sheet, which is the upper MIM's bottom plate. The
+# upper top plate is VSS again and reaches metal5, so VSS shields REL above
+# and below. Devices use only li, metal1 and metal2, and all their links to
+# metal3 and above lie in a strip along the bottom edge, clear of the plates.
 proc draw_digrail_feedback {} {
-    set vg1 0.4
-    set rel 1.2
+    set width 39.0
+    set height 27.5
+    set rel 0.4
+    set vg1 1.2
+    set vss 1.75
+    set plate 2.1
 
-    # Capacitors, bottom plates abutted
-    place XCR sky130_fd_pr__cap_mim_m3_1 0 3.0 w 31 l 31 wmax 31 lmax 31
-    place XCR2 sky130_fd_pr__cap_mim_m3_1 32.86 3.0 w 31 l 31 wmax 31 lmax 31
-
-    # Release timer resistor in 32 legs, both ends at the bottom
-    lassign [place XRR sky130_fd_pr__res_high_po_0p35 1.5 2.0 \
-        w 0.35 l 25 nx 32 snake 1] rx0 ry0 rx1 ry1
-    foreach {x net} [list [expr {$rx0 + 1.005}] $vg1 [expr {$rx1 - 1.005}] $rel] {
-        paint_contact mcon [expr {$x - 0.085}] [expr {$ry0 + 1.0}] [expr {$x + 0.085}] [expr {$ry0 + 1.3}]
-        rect metal1 [expr {$x - 0.175}] [expr {$net - 0.2}] [expr {$x + 0.175}] [expr {$ry0 + 1.3}]
-        via1_at $x $net
-    }
-
-    # Hold resistor in two legs, VSS end tied to its guard ring
-    # Two legs of 8 um extract as 17 um with their bend, as in the schematic.
-    lassign [place XRB sky130_fd_pr__res_high_po_0p69 36.0 2.0 \
-        w 0.69 l 8.0 nx 2 snake 1] bx0 by0 bx1 by1
-    set x [expr {$bx0 + 1.175}]
-    paint_contact mcon [expr {$x - 0.085}] [expr {$by0 + 1.0}] [expr {$x + 0.085}] [expr {$by0 + 1.3}]
-    rect metal1 [expr {$x - 0.175}] [expr {$vg1 - 0.2}] [expr {$x + 0.175}] [expr {$by0 + 1.3}]
-    via1_at $x $vg1
-    set x [expr {$bx1 - 1.175}]
-    rect locali [expr {$x - 0.175}] [expr {$by0 + 0.18}] [expr {$x + 0.175}] [expr {$by0 + 1.3}]
-    paint_contact mcon [expr {$x - 0.085}] [expr {$by0 + 1.0}] [expr {$x + 0.085}] [expr {$by0 + 1.3}]
-    rect metal1 [expr {$x - 0.175}] 2.35 [expr {$x + 0.175}] [expr {$by0 + 1.3}]
-    via1_at $x 2.5
-    via2_at $x 2.5
-    rect metal3 [expr {$x - 0.3}] 2.3 [expr {$x + 0.3}] 3.0
-
-    # Release shunt, gate bars joined on metal2 down to REL
-    set shunt [core_mos XNS nfet_01v8 44.0 2.0 10 0.15 4]
-    set sx0 [dict get $shunt x0]
+    # Release shunt at the left, gate riser on REL
+    set shunt [core_mos XNS nfet_01v8 0.3 2.0 10 0.15 4]
     set sx1 [dict get $shunt x1]
     lassign [core_gate $shunt low] gx
     lassign [core_gate $shunt high] gx gy
     rect metal2 [expr {$gx - 0.16}] [expr {$rel - 0.2}] [expr {$gx + 0.16}] $gy
     set source [expr {$sx1 + 0.3}]
     set drain [expr {$sx1 + 1.0}]
-    core_strap $shunt {0 2 4} 1.5 $source
+    set y [core_strap $shunt {0 2 4} 1.5 $source]
     core_strap $shunt {1 3} 10.5 $drain
     core_tie $shunt 2.0 2.3
-    rect metal2 [expr {$source - 0.2}] 2.5 [expr {$source + 0.2}] 3.5
-    via2_at $source 2.5
-    rect metal3 [expr {$source - 0.3}] 2.3 [expr {$source + 0.3}] 3.0
-    rect metal2 [expr {$drain - 0.2}] $vg1 [expr {$drain + 0.2}] 12.5
+    rect metal2 [expr {$source - 0.2}] $vss [expr {$source + 0.2}] $y
+    via2_at $source $vss
 
-    # Latch diode, gate and drain on VG1, source out as TRIGL
-    set diode [core_mos XND nfet_01v8 49.5 2.0 2 0.15 1]
+    # Hold resistor above the shunt, VSS end left and tied to its guard ring
+    # Two legs of 8 um extract as 17 um with their bend, as in the schematic.
+    lassign [place XRB sky130_fd_pr__res_high_po_0p69 0.3 14.5 \
+        w 0.69 l 8.0 nx 2 snake 1] bx0 by0 bx1 by1
+    set end [expr {$by0 + 1.15}]
+    foreach x [list [expr {$bx0 + 1.175}] [expr {$bx1 - 1.175}]] {
+        paint_contact mcon [expr {$x - 0.085}] [expr {$by0 + 1.0}] [expr {$x + 0.085}] [expr {$by0 + 1.3}]
+        via1_at $x $end
+    }
+    set x [expr {$bx0 + 1.175}]
+    rect locali [expr {$x - 0.175}] [expr {$by0 + 0.18}] [expr {$x + 0.175}] [expr {$by0 + 1.3}]
+
+    # Its VSS drop passes between the shunt's gate riser and drain strap
+    set drop [expr {[dict get $shunt x0] + 0.73}]
+    rect metal2 [expr {$drop - 0.2}] [expr {$y - 0.2}] [expr {$drop + 0.2}] [expr {$end + 0.2}]
+    rect metal2 [expr {$drop - 0.2}] [expr {$end - 0.2}] [expr {$x + 0.16}] [expr {$end + 0.2}]
+    set x [expr {$bx1 - 1.175}]
+    core_bar $x $drain $end
+    rect metal2 [expr {$drain - 0.2}] [expr {$vg1 - 0.2}] [expr {$drain + 0.2}] [expr {$end + 0.2}]
+
+    # Release timer resistor in 34 legs, REL end left and VG1 end right
+    lassign [place XRR sky130_fd_pr__res_high_po_0p35 5.4 1.9 \
+        w 0.35 l 23.4 nx 34 snake 1] rx0 ry0 rx1 ry1
+    foreach {x net} [list [expr {$rx0 + 1.005}] $rel [expr {$rx1 - 1.005}] $vg1] {
+        paint_contact mcon [expr {$x - 0.085}] [expr {$ry0 + 1.0}] [expr {$x + 0.085}] [expr {$ry0 + 1.3}]
+        rect metal1 [expr {$x - 0.175}] [expr {$net - 0.2}] [expr {$x + 0.175}] [expr {$ry0 + 1.3}]
+        via1_at $x $net
+    }
+    set relend [expr {$rx0 + 1.005}]
+
+    # Latch diode at the right, gate and drain on VG1, source out as TRIGL
+    set diode [core_mos XND nfet_01v8 [expr {$rx1 + 0.5}] 2.0 2 0.15 1]
     lassign [core_gate $diode low] dx
-    set y [core_strap $diode 1 1.5 $dx]
-    rect metal2 [expr {$dx - 0.16}] $vg1 [expr {$dx + 0.16}] $y
-    set y [core_strap $diode 0 2.6]
-    set x [lindex [dict get $diode stripes] 0]
-    pin TRIGL metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    set y [core_strap $diode 1 2.6 $dx]
+    rect metal2 [expr {$dx - 0.16}] [expr {$vg1 - 0.2}] [expr {$dx + 0.16}] [expr {$y + 0.2}]
+    set trigl [core_strap $diode 0 1.5 [expr {$width - 0.2}]]
 
-    # REL through metal3 and metal4 to both top plates
-    rect metal3 30.0 0.8 34.1 1.6
-    via2_at 31.0 $rel
-    paint_contact via3 32.84 1.04 33.16 1.36
-    rect metal4 30.0 0.8 34.1 1.6
-    rect metal4 30.0 0.8 30.7 3.8
-    rect metal4 33.4 0.8 34.1 3.8
+    # VSS sheet, the lower bottom plate, with a notch for the REL landing
+    # The notch keeps the wide-metal spacing of 0.4 um (met3.3d).
+    set landing 2.5
+    rect metal3 0 0 $width $height
+    box values [um [expr {$landing - 0.7}]] 0 [um [expr {$landing + 0.7}]] [um [expr {$rel + 0.7}]]
+    erase metal3
 
-    # VG1 and REL bars with their ports, VSS on the bottom plate
-    pin VG1 metal2 [expr {$rx0 + 0.8}] [expr {$vg1 - 0.2}] [expr {$dx + 0.2}] [expr {$vg1 + 0.2}]
-    pin REL metal2 [expr {$rx1 - 1.2}] [expr {$rel - 0.2}] [expr {$gx + 0.2}] [expr {$rel + 0.2}]
-    pin VSS metal3 [expr {$source - 0.3}] 2.3 [expr {$source + 0.3}] 3.0
+    # Lower top plate on REL, contacted along its lower edge
+    set top [expr {$height - 0.14}]
+    rect mimcap 0.14 $plate [expr {$width - 0.14}] $top
+    rect mimcc 0.3 [expr {$plate + 0.14}] [expr {$width - 0.3}] [expr {$plate + 0.46}]
+
+    # REL sheet, the upper bottom plate, down to the REL bar
+    rect metal4 0 $plate $width $height
+    via_stack metal2 metal4 [expr {$landing - 0.16}] [expr {$rel - 0.16}] [expr {$landing + 0.16}] [expr {$rel + 0.16}]
+    rect metal4 [expr {$landing - 0.26}] [expr {$rel - 0.26}] [expr {$landing + 0.26}] $plate
+
+    # Upper top plate on VSS, clear of the via3 row by 0.14 um
+    set upper [expr {$plate + 0.6}]
+    rect capm2 0.14 $upper [expr {$width - 0.14}] $top
+    rect mim2cc 0.27 [expr {$upper + 0.13}] [expr {$width - 0.27}] [expr {$top - 0.13}]
+    rect metal5 0.14 $upper [expr {$width - 0.14}] $top
+
+    # Upper top plate down to the VSS sheet
+    # The metal4 island keeps 1.34 um from the capm2 plate (cap2m.11).
+    set tap 10.0
+    rect metal5 [expr {$tap - 0.21}] 0 [expr {$tap + 1.39}] $upper
+    rect via4 $tap 0.12 [expr {$tap + 1.18}] 1.3
+    rect metal4 $tap 0.12 [expr {$tap + 2.1}] 1.3
+    paint_contact via3 [expr {$tap + 1.5}] 0.55 [expr {$tap + 1.82}] 0.87
+
+    # Bars and ports
+    rect metal2 [expr {$drain - 0.2}] [expr {$vg1 - 0.2}] [expr {$width - 0.4}] [expr {$vg1 + 0.2}]
+    pin VG1 metal2 [expr {$width - 0.4}] [expr {$vg1 - 0.2}] $width [expr {$vg1 + 0.2}]
+    pin TRIGL metal2 [expr {$width - 0.4}] [expr {$trigl - 0.2}] $width [expr {$trigl + 0.2}]
+    pin REL metal2 [expr {$gx - 0.16}] [expr {$rel - 0.2}] [expr {$relend + 0.2}] [expr {$rel + 0.2}]
+    pin VSS metal3 32.0 0 34.9 1.0
 }
