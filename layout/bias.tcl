@@ -32,76 +32,50 @@ proc bias_stack {x y from to} {
     }
 }
 
-# Flip a placed instance left to right in its own place
-proc bias_mirror {instance} {
-    select cell $instance
-    sideways
-    select clear
+# Island of metal3 from a metal2 route up to metal4
+# The via2 and the via3 sit side by side on the island, 1.0 by 0.8 um.
+proc bias_island {x y} {
+    rect m3 [expr {$x - 0.5}] [expr {$y - 0.4}] [expr {$x + 0.5}] [expr {$y + 0.4}]
+    rect m2 [expr {$x - 0.5}] [expr {$y - 0.3}] [expr {$x + 0.1}] [expr {$y + 0.3}]
+    rect via2 [expr {$x - 0.4}] [expr {$y - 0.2}] [expr {$x}] [expr {$y + 0.2}]
+    rect m4 [expr {$x - 0.1}] [expr {$y - 0.4}] [expr {$x + 0.6}] [expr {$y + 0.4}]
+    rect via3 [expr {$x + 0.08}] [expr {$y - 0.2}] [expr {$x + 0.4}] [expr {$y + 0.2}]
+}
+
+# Lower MIM plate, capm over metal3 with its contact to metal4
+# Returns the area of the plate.
+proc bias_capm {x0 y0 x1 y1 contact} {
+    rect capm $x0 $y0 $x1 $y1
+    rect mimcc {*}$contact
+    return [expr {($x1 - $x0) * ($y1 - $y0)}]
+}
+
+# Upper MIM plate, capm2 over metal4 with its contact to metal5
+# Returns the area of the plate.
+proc bias_capm2 {x0 y0 x1 y1} {
+    rect capm2 $x0 $y0 $x1 $y1
+    rect mim2cc [expr {$x0 + 0.13}] [expr {$y0 + 0.13}] [expr {$x1 - 0.13}] [expr {$y1 - 0.13}]
+    rect m5 $x0 $y0 $x1 $y1
+    return [expr {($x1 - $x0) * ($y1 - $y0)}]
 }
 
 proc draw_digrail_bias {} {
     # Resistor array
-    # Each half is 32 segments of 55 um, 1760 um in all, as in the schematic.
+    # Each half is 64 pieces of 55 um, 3520 um in all, as in the schematic.
     # Positions run U L L U across the array, with a dummy at each end.
+    # The array is the cell's outline, and the MIM plates lie over it.
     set length 55.0
     set pitch 0.83
-    set count 66
-
-    # Capacitor columns
-    # Columns run U L L U. The first three each hold two units, one above
-    # the other, and the last holds a MID unit under the VG2 lift.
-    # The two middle columns share VSS on their bottom plates and contact
-    # strips, so met3 and met4 fill the 0.1 um between them.
-    # Other neighbours keep the 1.2 um between unrelated bottom plates.
-    set unit 31.0
-    set column_width 32.86
-    set column_height 65.2
-    set column_gaps {0.0 1.2 0.1 1.2}
-
-    # Bus rows, bottom to top
-    set vdd_bus {0.0 0.8}
-    set column_y 1.2
-    set column_top [expr {$column_y + $column_height}]
-    set mid_bus [list [expr {$column_top + 0.4}] [expr {$column_top + 1.2}]]
-
-    # Capacitor array
-    # The third column is mirrored, so that its MID top plate faces the last
-    # column, and the last column's units are mirrored, so that their bottom
-    # plate contacts face it across the gap.
-    set kinds {U L L}
-    set names {XCU1 XCL1 XCL2}
-    set column_x {}
-    set x 0.0
-    for {set column 0} {$column < 4} {incr column} {
-        set x [expr {$x + [lindex $column_gaps $column]}]
-        lappend column_x $x
-        set x [expr {$x + $column_width}]
-    }
-    foreach name $names x [lrange $column_x 0 2] {
-        place $name sky130_fd_pr__cap_mim_m3_1 $x $column_y \
-            w $unit l $unit wmax $unit lmax $unit nx 1 ny 2
-    }
-    bias_mirror XCL2
-
-    # Last column, the MID unit below and the VG2 lift above
-    # One unit's bottom plate is its instance's lower edge, 0.6 um in from
-    # the column's end, and the two plates keep the generator's 1.2 um.
-    set last [lindex $column_x 3]
-    set unit_pitch [expr {$column_height / 2.0}]
-    foreach name {XCU2 XCU4} row {0 1} {
-        place $name sky130_fd_pr__cap_mim_m3_1 $last \
-            [expr {$column_y + 0.6 + $row * $unit_pitch}] \
-            w $unit l $unit wmax $unit lmax $unit nx 1 ny 1
-        bias_mirror $name
-    }
+    set groups 32
+    set pieces [expr {4 * $groups}]
+    set count [expr {$pieces + 2}]
 
     # Divider segments
-    set res_x 0.5
-    set res_y 0.5
-    set bbox [place XR sky130_fd_pr__res_high_po_0p35 $res_x $res_y \
+    set bbox [place XR sky130_fd_pr__res_high_po_0p35 0 0 \
         l $length nx $count vias 0 guard 1]
-    set center_x [expr {([lindex $bbox 0] + [lindex $bbox 2]) / 2.0}]
-    set center_y [expr {([lindex $bbox 1] + [lindex $bbox 3]) / 2.0}]
+    lassign $bbox left bottom right top
+    set center_x [expr {($left + $right) / 2.0}]
+    set center_y [expr {($bottom + $top) / 2.0}]
 
     # Contact rows of the segments and the guard ring
     set top_low [expr {$center_y + $length / 2.0 - 0.08}]
@@ -113,37 +87,39 @@ proc draw_digrail_bias {} {
     set top_mid [expr {($top_low + $top_high) / 2.0}]
     set bottom_mid [expr {($bottom_low + $bottom_high) / 2.0}]
 
-    # Segment centres by position, the dummies at -1 and 64
-    for {set position -1} {$position <= 64} {incr position} {
-        set seg($position) [expr {$center_x + ($position + 1 - ($count - 1) / 2.0) * $pitch}]
+    # Segment centres by position, the dummies at -1 and 128
+    # Position 0, the VDD end, is at the right, below the lift.
+    set last [expr {$pieces - 1}]
+    for {set position -1} {$position <= $pieces} {incr position} {
+        set seg($position) [expr {$center_x + (($count - 1) / 2.0 - $position - 1) * $pitch}]
     }
 
     # Short links between neighbours on li
     set top_links {}
-    set bottom_links {{62 63}}
-    for {set group 0} {$group < 16} {incr group} {
+    set bottom_links [list [list [expr {$last - 1}] $last]]
+    for {set group 0} {$group < $groups} {incr group} {
         set base [expr {4 * $group}]
         lappend top_links [list [expr {$base + 1}] [expr {$base + 2}]]
-        if {$group < 15} {
+        if {$group < $groups - 1} {
             lappend bottom_links [list [expr {$base + 3}] [expr {$base + 4}]]
         }
     }
     foreach link $top_links {
-        rect li [expr {$seg([lindex $link 0]) - 0.175}] $top_low \
-            [expr {$seg([lindex $link 1]) + 0.175}] $top_high
+        rect li [expr {$seg([lindex $link 1]) - 0.175}] $top_low \
+            [expr {$seg([lindex $link 0]) + 0.175}] $top_high
     }
     foreach link $bottom_links {
-        rect li [expr {$seg([lindex $link 0]) - 0.175}] $bottom_low \
-            [expr {$seg([lindex $link 1]) + 0.175}] $bottom_high
+        rect li [expr {$seg([lindex $link 1]) - 0.175}] $bottom_low \
+            [expr {$seg([lindex $link 0]) + 0.175}] $bottom_high
     }
 
     # Jumps over the other half on met1
     set top_jumps {}
     set bottom_jumps {}
-    for {set group 0} {$group < 16} {incr group} {
+    for {set group 0} {$group < $groups} {incr group} {
         set base [expr {4 * $group}]
         lappend top_jumps [list $base [expr {$base + 3}]]
-        if {$group < 15} {
+        if {$group < $groups - 1} {
             lappend bottom_jumps [list [expr {$base + 2}] [expr {$base + 5}]]
         }
     }
@@ -154,13 +130,13 @@ proc draw_digrail_bias {} {
                     [um [expr {$seg($position) + 0.085}]] [um [expr {$row + 0.265}]]
                 sky130::mcon_draw
             }
-            rect m1 [expr {$seg([lindex $jump 0]) - 0.115}] [expr {$row - 0.325}] \
-                [expr {$seg([lindex $jump 1]) + 0.115}] [expr {$row + 0.325}]
+            rect m1 [expr {$seg([lindex $jump 1]) - 0.115}] [expr {$row - 0.325}] \
+                [expr {$seg([lindex $jump 0]) + 0.115}] [expr {$row + 0.325}]
         }
     }
 
     # Dummies shorted to the guard ring at both ends
-    foreach position {-1 64} {
+    foreach position [list -1 $pieces] {
         rect li [expr {$seg($position) - 0.175}] [expr {$top_high - 0.1}] \
             [expr {$seg($position) + 0.175}] [expr {$ring_top + 0.1}]
         rect li [expr {$seg($position) - 0.175}] [expr {$ring_bottom - 0.1}] \
@@ -171,109 +147,136 @@ proc draw_digrail_bias {} {
     rect li [expr {$seg(1) - 0.175}] [expr {$ring_bottom - 0.1}] \
         [expr {$seg(1) + 0.175}] [expr {$bottom_low + 0.1}]
 
-    # VDD end of the upper half down to the VDD bus
-    set vdd_y 0.3
-    box values [um [expr {$seg(0) - 0.085}]] [um [expr {$bottom_mid - 0.265}]] \
-        [um [expr {$seg(0) + 0.085}]] [um [expr {$bottom_mid + 0.265}]]
-    sky130::mcon_draw
-    rect m1 [expr {$seg(0) - 0.15}] [expr {$vdd_y - 0.25}] \
-        [expr {$seg(0) + 0.15}] [expr {$bottom_mid + 0.325}]
-    bias_stack $seg(0) $vdd_y 1 4
+    # Vertical plan of the plates
+    # The VSS strip on metal4 runs along the bottom edge over a via3 row to
+    # the VSS plate on metal3. The MID sheet on metal4 keeps the 0.4 um of
+    # wide metal4 from it, and the upper plates keep 1.34 um from it and from
+    # the macro's VDD strap above the top edge (cap2m.11).
+    set strip_top 2.0
+    set sheet_bottom [expr {$strip_top + 0.4}]
+    set lower_bottom 2.1
+    set upper_bottom [expr {$strip_top + 1.34}]
+    set upper_top [expr {$top - 1.34}]
+    set plate_top [expr {$top - 0.2}]
 
-    # Plate contacts on met3, in the strip beside each column's capacitor
-    # A via2 must keep 0.1 um from the MIM, and other met3 1.2 um from a
-    # bottom plate, so the divider reaches the plates from below on met2.
-    set plate_via 31.6
+    # The lift fills the top right corner. Below it a band holds the metal3
+    # islands that take the divider's VDD and MID ends up to metal4. Each
+    # island keeps 1.2 um from the bottom plates and 1.34 um from the capm
+    # (capm.2b, capm.11).
+    set lift_length 14.68
+    set lift_bottom [expr {$plate_top - $lift_length}]
+    set gate_bottom [expr {$lift_bottom - 0.2}]
+    set island_y [expr {$gate_bottom - 1.2 - 0.4}]
+    set right_top [expr {$island_y - 0.4 - 1.4}]
 
-    # MID end of the divider to the bottom plate of the first column
-    set mid_x [expr {[lindex $column_x 0] + $plate_via}]
-    set mid_y [expr {$bottom_low + 0.4}]
-    set plate_y [expr {$column_y + 6.0}]
-    box values [um [expr {$seg(63) - 0.085}]] [um [expr {$bottom_high - 0.7}]] \
-        [um [expr {$seg(63) + 0.085}]] [um [expr {$bottom_high - 0.17}]]
-    sky130::mcon_draw
-    rect m1 [expr {$seg(63) - 0.2}] [expr {$mid_y - 0.25}] \
-        [expr {$seg(63) + 0.2}] [expr {$bottom_high - 0.1}]
-    bias_stack $seg(63) $mid_y 1 2
-    rect m2 [expr {$mid_x - 0.25}] [expr {$mid_y - 0.25}] [expr {$seg(63) + 0.3}] [expr {$mid_y + 0.25}]
-    rect m2 [expr {$mid_x - 0.25}] [expr {$mid_y - 0.25}] [expr {$mid_x + 0.25}] $plate_y
-    bias_stack $mid_x $plate_y 2 3
+    # Horizontal plan
+    # The left column runs the full height. The VSS plate reaches the top
+    # edge beside the lift's VG2 plate, 1.2 um apart, both in the channel
+    # of the row above.
+    set column_left 0.2
+    set column_right 40.0
+    set vss_right [expr {$column_right + 0.2}]
+    set gate_left [expr {$vss_right + 1.2}]
+    set lift_left [expr {$gate_left + 0.2}]
+    set lift_right [expr {$right - 0.2}]
+    # The two narrowed widths and the lift's length set the totals, 6.0 pF
+    # on the upper plates, 8.0 pF on the lower ones and 2.0 pF in the lift,
+    # by the kit's model at tt.
+    set unit_gap 0.84
+    set stack_width 19.04
+    set lower_width 21.665
+    set stack_left [expr {$column_right + $unit_gap}]
+    set stack_right [expr {$stack_left + $stack_width}]
+    set lower_left [expr {$stack_right + $unit_gap}]
+    set lower_right [expr {$lower_left + $lower_width}]
 
-    # Guard ring to the bottom plate of the second column
-    set ring_x [expr {[lindex $bbox 2] - 0.18 - 0.085}]
-    set vss_x [expr {[lindex $column_x 1] + $plate_via}]
-    set vss_y 20.0
-    bias_stack $ring_x $vss_y 0 2
-    rect m2 $ring_x [expr {$vss_y - 0.25}] $vss_x [expr {$vss_y + 0.25}]
-    bias_stack $vss_x $vss_y 2 3
+    # VSS plate and strip
+    rect m3 $left $bottom $vss_right $top
+    rect m3 $left $bottom $right [expr {$right_top + 0.2}]
+    rect via3 [expr {$left + 0.3}] 0.8 [expr {$right - 0.3}] 1.7
+    pin VSS m4 $left $bottom $right $strip_top
 
-    # Column stubs down to the VDD bus and up to the MID bus
-    # Each column's generator leaves top plate and bottom plate stubs
-    # 0.6 um beyond its end plates, at these offsets from its left edge.
-    # The mirrored third column has its top plate stub at the mirrored offset.
-    set plate_stub {15.44 15.96}
-    set strip_stub {32.34 32.86}
-    set mirrored_stub [lmap offset [lreverse $plate_stub] {expr {$column_width - $offset}}]
-    foreach kind $kinds x [lrange $column_x 0 2] stub [list $plate_stub $plate_stub $mirrored_stub] {
-        set plate_left [expr {$x + [lindex $stub 0]}]
-        set plate_right [expr {$x + [lindex $stub 1]}]
-        set strip_left [expr {$x + [lindex $strip_stub 0]}]
-        set strip_right [expr {$x + [lindex $strip_stub 1]}]
-        if {$kind eq "U"} {
-            rect m4 $plate_left [lindex $vdd_bus 0] $plate_right [expr {$column_y + 0.1}]
-            rect m4 $strip_left [expr {$column_top - 0.1}] $strip_right [lindex $mid_bus 1]
-        } else {
-            rect m4 $plate_left [expr {$column_top - 0.1}] $plate_right [lindex $mid_bus 1]
-        }
+    # The plate also fills the corner between the left column and the lower
+    # right units, where KLayout sees their two plates 0.56 um apart
+    # (capm.2b). The MID island then keeps 1.2 um from the fill.
+    set fill_right $gate_left
+    set fill_top [expr {$island_y - 0.2}]
+    rect m3 $vss_right $right_top $fill_right $fill_top
+
+    # Guard ring to the VSS plate, every twelve pieces along the bottom
+    for {set position 5} {$position < $pieces} {incr position 12} {
+        bias_stack [expr {$seg($position) - 0.7}] $ring_bottom 0 3
     }
 
-    # Bottom plates of the two middle columns joined on met3
-    set plate_low [expr {$column_y + 0.6}]
-    set plate_high [expr {$column_y + $column_height - 0.6}]
-    set plate_split [expr {$column_y + $column_height / 2.0}]
-    foreach {low high} [list $plate_low [expr {$plate_split - 0.6}] [expr {$plate_split + 0.6}] $plate_high] {
-        rect m3 [expr {[lindex $column_x 1] + $column_width}] $low [lindex $column_x 2] $high
+    # MID sheet over the left column and the lower right units
+    rect m4 $left $sheet_bottom [expr {$column_right + 0.3}] $top
+    rect m4 $left $sheet_bottom [expr {$lower_right + 0.2}] [expr {$right_top + 0.2}]
+
+    # Lower plates on MID
+    # Where an upper plate lies above, the contact stays inside it, since
+    # Magic lets no contact of a lower plate cross the edge of an upper one.
+    set mid_area 0.0
+    set mid_area [expr {$mid_area + [bias_capm $column_left $lower_bottom $column_right $plate_top \
+        [list [expr {$column_left + 0.2}] $upper_bottom [expr {$column_right - 0.2}] $upper_top]]}]
+    set mid_area [expr {$mid_area + [bias_capm $stack_left $lower_bottom $stack_right $right_top \
+        [list [expr {$stack_left + 0.2}] $upper_bottom [expr {$stack_right - 0.2}] [expr {$right_top - 0.2}]]]}]
+    set mid_area [expr {$mid_area + [bias_capm $lower_left $lower_bottom $lower_right $right_top \
+        [list [expr {$lower_left + 0.2}] [expr {$sheet_bottom + 0.1}] [expr {$lower_right - 0.2}] [expr {$right_top - 0.2}]]]}]
+    puts [format "layout: capm on MID %.1f um2" $mid_area]
+
+    # Upper plates on VDD
+    set vdd_upper 0.0
+    set vdd_upper [expr {$vdd_upper + [bias_capm2 $column_left $upper_bottom $column_right $upper_top]}]
+    set vdd_upper [expr {$vdd_upper + [bias_capm2 $stack_left $upper_bottom $stack_right $right_top]}]
+
+    puts [format "layout: capm2 on VDD %.1f um2" $vdd_upper]
+
+    # Metal5 across the gap between the two, which is narrower than met5.2
+    rect m5 $column_right $upper_bottom $stack_left $right_top
+
+    # Lift, VG2 plate below and VDD sheet above
+    # Its contact leaves the plate's left end free for the via4 from the
+    # upper plates' metal5.
+    set via_right [expr {$lift_left + 5.0}]
+    rect m3 $gate_left $gate_bottom $right $top
+    rect m4 [expr {$lift_left + 0.195}] [expr {$lift_bottom + 0.195}] $right $top
+    set lift_area [bias_capm $lift_left $lift_bottom $lift_right $plate_top \
+        [list [expr {$via_right + 0.5}] [expr {$lift_bottom + 0.2}] [expr {$lift_right - 0.2}] [expr {$plate_top - 0.2}]]]
+    puts [format "layout: capm on VDD %.1f um2" $lift_area]
+
+    # Metal5 of the upper plates to the lift's VDD sheet
+    # The via4 field runs the lift's height at its left end.
+    set link_bottom [expr {$right_top - 2.0}]
+    set link_top [expr {$plate_top - 0.3}]
+    rect m5 [expr {$column_right - 2.0}] $link_bottom [expr {$via_right + 0.4}] $link_top
+    rect via4 [expr {$lift_left + 0.7}] [expr {$lift_bottom + 0.7}] $via_right [expr {$link_top - 0.4}]
+
+    # Divider ends up to their sheets
+    # Each route climbs on metal1 over the segment's body, so that its via1
+    # lies clear of the contact row, and goes on up on metal2.
+    set via_y 5.0
+    set mid_island [expr {$fill_right + 1.2 + 0.5}]
+    foreach {position island_x} [list 0 $seg(0) $last $mid_island] {
+        box values [um [expr {$seg($position) - 0.085}]] [um [expr {$bottom_mid - 0.265}]] \
+            [um [expr {$seg($position) + 0.085}]] [um [expr {$bottom_mid + 0.265}]]
+        sky130::mcon_draw
+        rect m1 [expr {$seg($position) - 0.15}] [expr {$bottom_mid - 0.325}] \
+            [expr {$seg($position) + 0.15}] [expr {$via_y + 0.16}]
+        via1_at $seg($position) $via_y
+        rect m2 [expr {$seg($position) - 0.15}] $via_y [expr {$seg($position) + 0.15}] [expr {$island_y + 0.3}]
+        rect m2 [expr {min($seg($position), $island_x) - 0.15}] [expr {$island_y - 0.3}] \
+            [expr {max($seg($position), $island_x) + 0.15}] [expr {$island_y + 0.3}]
+        bias_island $island_x $island_y
     }
 
-    # Contact strips of the two middle columns joined on met4
-    rect m4 [expr {[lindex $column_x 1] + [lindex $strip_stub 1] - 0.1}] $column_y \
-        [expr {[lindex $column_x 2] + 0.1}] $column_top
+    # Island metal4 to the VDD sheet and to the MID sheet
+    rect m4 [expr {$seg(0) - 0.1}] [expr {$island_y - 0.4}] [expr {$seg(0) + 0.6}] [expr {$lift_bottom + 0.5}]
+    rect m4 $column_right $right_top [expr {$mid_island + 0.6}] [expr {$island_y + 0.4}]
 
-    # Plates of the last column
-    # Its mirrored units keep their top plate met4 from 1.855 to 32.465 um
-    # and 0.995 um in from each end of a unit, and their bottom plate
-    # contact strips from 0.02 to 0.5 um, from the column's left edge.
-    set top_left [expr {$last + 1.855}]
-    set top_right [expr {$last + 32.465}]
-    set right [expr {$last + $column_width}]
-
-    # Top plates of the MID unit and the lift joined across their gap
-    rect m4 $top_left [expr {$plate_split - 1.2}] $top_right [expr {$plate_split + 1.2}]
-
-    # Top plate of the MID unit down to the VDD bus
-    # The lift's charge comes this way, so the stub spans the plate from its
-    # left edge to the end of the bus.
-    set vdd_right [expr {$last + [lindex $plate_stub 1]}]
-    rect m4 $top_left [lindex $vdd_bus 0] $vdd_right [expr {$column_y + 1.2}]
-
-    # Bottom plate of the MID unit to the top plate of the third column
-    # The third column's mirrored top plate ends 0.395 um short of its
-    # right edge, so met4 bridges the gap to the MID unit's contact strip.
-    rect m4 [expr {[lindex $column_x 2] + 32.0}] [expr {$column_y + 0.995}] \
-        [expr {$last + 0.5}] [expr {$plate_split - 0.995}]
-
-    # Buses and ports
-    # The VSS port sits on the plate strip of the second column, clear of
-    # its MIM and of the via3 row. The VG2 port is the lift's bottom plate
-    # carried up on met3 under the MID bus to the top edge, so that the
-    # macro reaches it under its VDD strap.
-    set vdd_left [expr {$seg(0) - 0.3}]
-    set mid_left [expr {[lindex $column_x 0] + [lindex $strip_stub 0]}]
-    set vss_left [expr {[lindex $column_x 1] + $plate_via - 0.1}]
-    rect m4 $vdd_left [lindex $vdd_bus 0] $vdd_right [lindex $vdd_bus 1]
-    rect m4 $mid_left [lindex $mid_bus 0] $right [lindex $mid_bus 1]
-    pin VDD m4 [expr {$vdd_right - 4.0}] [lindex $vdd_bus 0] $vdd_right [lindex $vdd_bus 1]
-    pin VSS m3 $vss_left [expr {$plate_high - 4.0}] [expr {$vss_left + 0.6}] $plate_high
-    pin MID m4 [expr {$right - 4.0}] [lindex $mid_bus 0] $right [lindex $mid_bus 1]
-    pin VG2 m3 $last $plate_high $right [lindex $mid_bus 1]
+    # Ports
+    pin MID m4 14.0 [expr {$top - 1.0}] 37.0 $top
+    pin VDD m4 45.0 [expr {$top - 1.0}] 105.0 $top
+    pin VG2 m3 $gate_left [expr {$top - 1.0}] 43.8 $top
+    pin VSS m3 39.2 [expr {$top - 1.0}] $vss_right $top
+    report_size digrail_bias
 }
