@@ -73,40 +73,48 @@ proc ring_tap {x y ring_x} {
 
 # Whole macro
 #
-# The bias leaf lies along the bottom. Above it the clamp sits at the right,
-# flipped so that VDD faces the bias and VSSC the top edge, and the core
-# column sits at its gate side: the predriver beside the clamp over the
-# detector's row, the feedback above both. The clamp's gate feeds then meet
-# the predriver's tracks across one channel.
+# The bias leaf lies along the bottom, its divider and capacitor stack under
+# the whole width. Above it the clamp sits at the right, flipped so that VDD
+# faces the bias and VSSC the top edge, and the core column sits at its gate
+# side: the detector and the predriver side by side over the row gap, the
+# feedback above both. The clamp's gate feeds meet the predriver's tracks
+# across one channel.
 proc draw_digrail {} {
 
     # Spacings
     # The row gap takes the VDD strap between the bias and the row above. The
     # channel between the core and the clamp keeps their deep n-wells 6.3 um
     # apart, and carries the gate, X, TRIGL and VSS routes.
-    set row_gap 2.5
+    set row_gap 2.0
     set core_gap 1.5
     set channel 4.8
+
+    # The detector sits 3.4 um above the row, so that its n-well keeps the
+    # 4.5 um of nwell.7 from the predriver's deep n-well at their corners.
+    set detector_lift 3.4
 
     # Placement
     lassign [place_leaf Xbias digrail_bias 0 0 0] bias_width bias_height
     set row [expr {$bias_height + $row_gap}]
-    lassign [cell_size digrail_feedback] fx0 fy0 fx1 fy1
-    set core_width [expr {$fx1 - $fx0}]
-    lassign [cell_size digrail_predriver] px0 py0 px1 py1
-    set predriver_x [expr {$core_width - ($px1 - $px0)}]
-    place_leaf Xdetector digrail_detector 0 $row 1
+    lassign [place_leaf Xdetector digrail_detector 0 [expr {$row + $detector_lift}] 0] detector_width detector_height
+    set predriver_x [expr {$detector_width + $core_gap}]
     lassign [place_leaf Xpredriver digrail_predriver $predriver_x $row 1] predriver_width predriver_height
-    place_leaf Xfeedback digrail_feedback 0 [expr {$row + $predriver_height + $core_gap}] 0
+    set core_width [expr {$predriver_x + $predriver_width}]
+    place_leaf Xfeedback digrail_feedback 0 [expr {$row + $detector_lift + $detector_height + 0.7}] 0
     set clamp_x [expr {$core_width + $channel}]
     lassign [place_leaf Xclamp digrail_clamp $clamp_x $row 1] clamp_width clamp_height
     lassign [cell_size digrail] mx0 my0 mx1 my1
 
     # Channel tracks, left to right
-    # The VG1 riser keeps 0.4 um from the feedback's wide capacitor plate.
-    set vg1_track [expr {$core_width + 1.15}]
-    set vg2_track [expr {$core_width + 2.8}]
-    set trigl_track [expr {$core_width + 2.8}]
+    # VSS rises along the core's edge, where the feedback's plates do not
+    # reach down. The VG1 riser keeps 1.4 um from the feedback's plates. VG2
+    # takes the last track below the VG1 feed, and TRIGL a track 0.3 um left
+    # of it above, which keeps its metal4 landing 1.2 um from the clamp's VDD
+    # sheet, a capm2 bottom plate (cap2m.2b_a).
+    set vss_track [expr {$core_width + 0.55}]
+    set vg1_track [expr {$core_width + 2.1}]
+    set vg2_track [expr {$core_width + 3.8}]
+    set trigl_track [expr {$core_width + 3.4}]
 
     # Clamp edges and sheets, from the clamp leaf as drawn
     lassign [at Xclamp -4.03 58.33] clamp_left vdd_sheet_bottom
@@ -116,41 +124,49 @@ proc draw_digrail {} {
     lassign [at Xclamp -3.765 0] ring_x
 
     # VDD strap from the predriver's rail to the clamp's VDD sheet
-    # 2.45 um of metal4 over 24 um between the predriver's risers and the
-    # clamp is 9.8 squares, 0.46 ohm at 47 mohm a square, and twelve via3 cuts
-    # up from the risers add 0.28 ohm. It carries stage 2's charge of the
-    # clamp gates, tens of mA for a nanosecond, not the pulse.
-    set strap_bottom [expr {$bias_height + 0.45}]
+    # Over the predriver, which has no metal4, the strap is 6.2 um tall, and
+    # across the channel 1.1 um, 7.6 squares from the predriver's risers to
+    # the clamp, 0.36 ohm at 47 mohm a square. STRAP_CUTS via3 cuts down
+    # onto the risers add STRAP_VIA ohm. It carries stage 2's charge of the
+    # clamp gates, tens of mA for a nanosecond, not the pulse. It keeps
+    # 1.3 um above the bias's MID sheet, which is a capm2 bottom plate
+    # (cap2m.2b_a), and steps down onto the bias's VDD sheet under the clamp,
+    # which feeds the bias's capacitors.
+    set strap_bottom [expr {$bias_height + 1.3}]
     set strap_top [expr {$row + 0.4}]
     lassign [at Xpredriver 1.635 32.09] rail_left
-    rect metal4 [expr {$rail_left - 0.2}] $strap_bottom $clamp_right $strap_top
-    foreach x {1.835 6.96} {
+    rect metal4 [expr {$rail_left - 0.08}] $strap_bottom $clamp_right $strap_top
+    rect metal4 [expr {$rail_left - 0.08}] $strap_bottom $core_width [expr {$row + 5.5}]
+    lassign [at Xbias 42.3 60.32] feed_left feed_bottom
+    rect metal4 $feed_left $feed_bottom $clamp_right $strap_top
+    foreach {x reach} {1.835 5.2 6.96 2.2} {
         lassign [at Xpredriver $x 32.09] rx ry
-        rect metal3 [expr {$rx - 0.2}] [expr {$ry - 0.5}] [expr {$rx + 0.2}] $ry
-        paint_contact via3 [expr {$rx - 0.4}] [expr {$strap_bottom + 0.4}] [expr {$rx + 0.4}] [expr {$ry - 0.5}]
+        paint_contact via3 [expr {$rx - 0.2}] [expr {$ry + 0.3}] [expr {$rx + 0.2}] [expr {$ry + $reach}]
     }
 
-    # VDD feed of the bias from its own bus
-    # The divider draws microamperes, and its capacitors charge in the first
-    # 100 ps of a pulse through 2.7 ohm (57 squares of metal4), about 20 ps
-    # of delay against 8 pF.
-    set feed_left [expr {$bias_width + 0.45}]
-    rect_at metal4 Xbias 116.5 0 $clamp_right 0.8
-    rect metal4 $feed_left 0 $clamp_right $strap_top
+    # VDD of the detector to the bias's upper plates
+    # Both are metal5, and the strap cannot reach the detector past the MID
+    # crossing, so a metal5 bridge spans the row gap. It carries the 1 pF
+    # detector's charge on an edge.
+    lassign [at Xdetector 2.51 1.5] bridge_left bridge_top
+    lassign [at Xbias 11.11 58.5] bridge_right bridge_bottom
+    rect metal5 $bridge_left $bridge_bottom $bridge_right $bridge_top
 
-    # Detector top plate to the bias's upper capacitor plate, both on VDD
-    lassign [at Xdetector 2.0 24.0] dx0 dy0
-    lassign [at Xdetector 20.0 22.0] dx1 dy1
-    rect metal4 $dx0 [expr {$bias_height - 1.5}] $dx1 $dy1
-
-    # MID from the bias's bus to the predriver's track
-    # The route sits left of the VDD strap, so the two never cross.
-    lassign [at Xpredriver 0.98 16.0] mid_x mid_y
-    set mid_drop [expr {$mid_x - 5.0}]
-    rect metal2 [expr {$mid_drop - 0.3}] [expr {$mid_y - 0.2}] [expr {$mid_x + 0.2}] [expr {$mid_y + 0.2}]
-    stack_at metal2 metal4 $mid_drop $mid_y
-    rect metal4 [expr {$mid_drop - 0.5}] [expr {$bias_height - 0.8}] [expr {$mid_drop + 0.5}] [expr {$mid_y + 0.26}]
-    net_label MID metal4 $mid_drop [expr {$mid_y - 5.0}]
+    # MID from the bias's sheet to the predriver's MID column
+    # A metal4 tab up from the sheet drops to metal3 in the row gap, which
+    # passes under the strap into the predriver. The tab is part of a capm2
+    # bottom plate, so the strap keeps 1.2 um from it (cap2m.2b_a), and the
+    # metal3 keeps 1.2 um from the bias's VSS plate below (capm.2b_a).
+    lassign [at Xpredriver 0.98 20.175] column_left column_bottom
+    set mid_x [expr {$predriver_x - 0.45}]
+    set mid_y [expr {$bias_height + 1.5}]
+    set rise_x [expr {$predriver_x - 0.1}]
+    rect metal4 [expr {$mid_x - 0.25}] [expr {$bias_height - 0.5}] [expr {$mid_x + 0.25}] [expr {$mid_y + 0.25}]
+    paint_contact via3 [expr {$mid_x - 0.2}] [expr {$mid_y - 0.2}] [expr {$mid_x + 0.2}] [expr {$mid_y + 0.2}]
+    rect metal3 [expr {$mid_x - 0.25}] [expr {$mid_y - 0.25}] [expr {$rise_x + 0.2}] [expr {$mid_y + 0.25}]
+    rect metal3 [expr {$rise_x - 0.2}] [expr {$mid_y - 0.25}] [expr {$rise_x + 0.2}] [expr {$column_bottom + 0.6}]
+    rect metal3 [expr {$rise_x - 0.2}] [expr {$column_bottom + 0.1}] [expr {$column_left + 0.3}] [expr {$column_bottom + 0.6}]
+    net_label MID metal3 $rise_x [expr {$row + 5.0}]
 
     # VG1 from the predriver's track to the clamp and the release shunt
     # The track's 0.4 um of metal2 over 3.1 um to the riser is 1.0 ohm. The
@@ -160,11 +176,11 @@ proc draw_digrail {} {
     # at the kit's 0.125 and 0.047 ohm a square and 4.5 ohm a via2 cut.
     lassign [at Xpredriver 23.87 12.8] track_end vg1_y
     lassign [at Xclamp -4.03 14.325] - clamp_vg1
-    lassign [at Xfeedback 49.88 0.4] bar_end bar_y
-    set riser_left [expr {$vg1_track - 0.75}]
-    set riser_right [expr {$vg1_track + 0.75}]
+    lassign [at Xfeedback 38.6 1.2] bar_end bar_y
+    set riser_left [expr {$vg1_track - 0.7}]
+    set riser_right [expr {$vg1_track + 0.7}]
     rect metal2 [expr {$track_end - 0.2}] [expr {$vg1_y - 0.2}] $vg1_track [expr {$vg1_y + 0.2}]
-    rect metal2 [expr {$bar_end - 0.2}] [expr {$bar_y - 0.2}] $vg1_track [expr {$bar_y + 0.2}]
+    rect metal2 $bar_end [expr {$bar_y - 0.2}] $vg1_track [expr {$bar_y + 0.2}]
     gate_feed $riser_left $clamp_vg1 $clamp_left
     rect metal3 $riser_left [expr {$vg1_y - 0.6}] $riser_right [expr {$clamp_vg1 + 0.7}]
     foreach {y half} [list $vg1_y 0.5 $bar_y 0.5 $clamp_vg1 0.6] {
@@ -173,10 +189,10 @@ proc draw_digrail {} {
     net_label VG1 metal3 $vg1_track [expr {($vg1_y + $clamp_vg1) / 2.0}]
 
     # VG2 from the predriver's riser to the clamp, over the predriver
-    # 18 via3 cuts take the riser up to 1 um of metal4 over 20 um, 0.9 ohm.
+    # 18 via3 cuts take the riser up to 1 um of metal4 over 21 um, 1.0 ohm.
     # Eight via3 cuts drop it to 1 um of metal3 over 8 um, 0.4 ohm, and six
     # via2 cuts to the 1.4 um metal2 feed, 0.2 ohm. The cuts add 1.4 ohm at
-    # 3.4 ohm a via3 cut, 2.9 ohm in all.
+    # 3.4 ohm a via3 cut, 3.0 ohm in all.
     lassign [at Xpredriver 9.19 24.0] riser_x riser_y
     lassign [at Xclamp -4.03 42.625] - clamp_vg2
     rect metal3 [expr {$riser_x - 0.5}] [expr {$riser_y - 2.0}] [expr {$riser_x + 0.5}] [expr {$riser_y + 2.0}]
@@ -188,20 +204,10 @@ proc draw_digrail {} {
     gate_feed [expr {$vg2_track - 0.5}] $clamp_vg2 $clamp_left
     net_label VG2 metal4 [expr {($riser_x + $vg2_track) / 2.0}] $riser_y
 
-    # VG2 from the drop down the channel and along the row gap to the bias's lift
-    # 2.5 um of metal3 runs 10 um down from the via3 drop and 33 um under the
-    # VDD strap to the lift's bottom plate, 17 squares, 0.8 ohm. With the
-    # riser, its metal4 and the drop, the lift is 2.3 ohm from the predriver,
-    # and the VG2 route holds 3.7 ohm in all. The metal3 adds 27 fF, and VG2
-    # extracts at 0.40 pF in all. The lift charges 2 pF in 100 ps, which
-    # 2.3 ohm delays by 5 ps. The drop keeps 0.5 um from the bias's VSS
-    # riser, and the row 0.5 um from the clamp's metal3 sheet above it. The
-    # row reaches 0.4 um into the bias to overlap the lift's port.
-    lassign [at Xbias 133.94 67.6] lift_right bias_top
-    set lift_bottom [expr {$bias_top - 0.4}]
-    set lift_top [expr {$bias_top + 2.1}]
-    rect metal3 [expr {$vg2_track - 1.5}] $lift_bottom [expr {$vg2_track + 1.0}] [expr {$riser_y + 1.5}]
-    rect metal3 [expr {$vg2_track - 1.5}] $lift_bottom $lift_right $lift_top
+    # VG2 down the channel to the bias's lift
+    # The track continues 7 um down from the via3 drop, under the strap, onto
+    # the lift's bottom plate at the bias's top edge, 0.3 ohm more.
+    rect metal3 [expr {$vg2_track - 0.5}] [expr {$bias_height - 0.5}] [expr {$vg2_track + 0.5}] [expr {$riser_y + 0.5}]
 
     # X from the predriver's tie to the clamp's middle bus
     lassign [at Xpredriver 17.155 10.895] x_pad_x x_pad_y
@@ -212,49 +218,53 @@ proc draw_digrail {} {
     rect via3 [expr {$clamp_left + 0.2}] [expr {$x_route - 0.3}] [expr {$clamp_left + 1.8}] [expr {$x_route + 0.3}]
     net_label X metal4 [expr {$clamp_left - 1.0}] $x_route
 
-    # TRIGL from the detector and the latch diode to the trigger input
+    # TRIGL from the detector to the trigger input and the latch diode
+    # The detector's middle plate comes out on metal4 at its right edge, and
+    # the route passes below the X tie to the predriver's input.
     lassign [at Xpredriver 18.73 11.425] trigl_x trigl_y
-    lassign [at Xdetector 23.6 6.0] - trigl_low
-    lassign [at Xfeedback 50.535 4.6] diode_x diode_y
+    lassign [at Xdetector 10.25 10.5] trigl_start trigl_low
+    lassign [at Xfeedback 38.6 3.5] diode_x diode_y
     set trigl_high [expr {$trigl_y + 1.5}]
     stack_at metal2 metal4 $trigl_x $trigl_y
-    rect_at metal4 Xdetector 23.36 6.5 23.84 5.5
-    rect metal4 23.36 [expr {$trigl_low - 0.25}] [expr {$trigl_x + 0.25}] [expr {$trigl_low + 0.25}]
+    rect metal4 $trigl_start [expr {$trigl_low - 0.25}] [expr {$trigl_x + 0.25}] [expr {$trigl_low + 0.25}]
     rect metal4 [expr {$trigl_x - 0.25}] [expr {$trigl_low - 0.25}] [expr {$trigl_x + 0.25}] [expr {$trigl_high + 0.3}]
-    rect metal4 [expr {$trigl_x - 0.25}] [expr {$trigl_high - 0.3}] [expr {$trigl_track + 0.3}] [expr {$trigl_high + 0.3}]
+    rect metal4 [expr {$trigl_x - 0.25}] [expr {$trigl_high - 0.3}] [expr {$trigl_track + 0.2}] [expr {$trigl_high + 0.3}]
     stack_at metal3 metal4 $trigl_track $trigl_high
-    rect metal3 [expr {$trigl_track - 0.3}] [expr {$trigl_high - 0.3}] [expr {$trigl_track + 0.3}] [expr {$diode_y + 0.3}]
-    rect metal2 [expr {$diode_x - 0.2}] [expr {$diode_y - 0.2}] [expr {$trigl_track + 0.3}] [expr {$diode_y + 0.2}]
+    rect metal3 [expr {$trigl_track - 0.25}] [expr {$trigl_high - 0.3}] [expr {$trigl_track + 0.25}] [expr {$diode_y + 0.3}]
+    rect metal2 $diode_x [expr {$diode_y - 0.2}] [expr {$trigl_track + 0.3}] [expr {$diode_y + 0.2}]
     via2_at $trigl_track $diode_y
     net_label TRIGL metal4 [expr {($trigl_x + $trigl_track) / 2.0}] $trigl_high
 
-    # VSS of the predriver to the feedback's capacitor plates and the clamp ring
+    # VSS of the predriver to the feedback's plates, the clamp ring and the bias
+    # The predriver's rail rises on metal3 into the feedback's VSS plate. A
+    # metal2 jog takes it across the channel to the clamp's substrate ring,
+    # and the VSS track takes it down the channel to the bias's VSS plate.
     lassign [at Xpredriver 19.28 4.9] rail_x0 rail_y0
     lassign [at Xpredriver 22.29 0] rail_x1
-    lassign [at Xfeedback 0 3.3] - plate_y
+    lassign [at Xfeedback 0 0.5] - plate_y
     rect metal3 $rail_x0 $rail_y0 $rail_x1 $plate_y
     set rail_y [expr {$rail_y0 + 0.2}]
     ring_tap $rail_x1 $rail_y $ring_x
 
-    # VSS of the detector to the feedback's capacitor plates
-    lassign [at Xdetector 6.63 0.265] dvx dvy
-    rect metal1 [expr {$dvx - 0.6}] [expr {$dvy - 0.185}] [expr {$dvx + 0.6}] [expr {$dvy + 0.8}]
-    stack_at metal1 metal3 $dvx [expr {$dvy + 0.45}] 0.5
-    rect metal3 [expr {$dvx - 0.5}] [expr {$dvy + 0.1}] [expr {$dvx + 0.5}] [expr {$plate_y + 0.5}]
+    # VSS track from the jog down to the bias's VSS plate
+    # 0.9 um of metal3 over 26 um is 29 squares, 1.4 ohm, and four via2 cuts
+    # at the jog add 1.1 ohm. It carries the predriver's share of the gate
+    # charge back to the VSS pin, while the clamp ring takes the rest.
+    rect metal3 [expr {$vss_track - 0.45}] [expr {$bias_height - 0.5}] [expr {$vss_track + 0.45}] [expr {$rail_y + 0.5}]
+    paint_contact via2 [expr {$vss_track - 0.35}] [expr {$rail_y - 0.15}] [expr {$vss_track + 0.35}] [expr {$rail_y + 0.15}]
+    rect metal2 [expr {$vss_track - 0.45}] [expr {$rail_y - 0.2}] [expr {$vss_track + 0.45}] [expr {$rail_y + 0.2}]
 
-    # VSS of the bias up the channel to the clamp ring
-    lassign [at Xbias 66.16 65.8] bvx bvy
-    set bias_vss_y [expr {$row + 5.0}]
-    rect metal3 [expr {$bvx - 0.3}] [expr {$bvy - 0.5}] [expr {$bvx + 0.3}] [expr {$bias_vss_y + 0.3}]
-    via2_at $bvx $bias_vss_y
-    ring_tap [expr {$bvx - 0.2}] $bias_vss_y $ring_x
+    # VSS of the detector to the feedback's plate
+    lassign [at Xdetector 4.09 31.0] dvx0 dvy0
+    lassign [at Xdetector 11.25 31.0] dvx1
+    rect metal3 $dvx0 $dvy0 $dvx1 $plate_y
 
     # Names of the leaves' inner nets for probes
     foreach {net x y} {A 10.0 17.6 AL 15.0 13.6 BL 22.88 14.4 BH 10.0 15.2} {
         lassign [at Xpredriver $x $y] lx ly
         net_label $net metal2 $lx $ly 0.4
     }
-    lassign [at Xfeedback 40.0 1.2] lx ly
+    lassign [at Xfeedback 3.462 0.4] lx ly
     net_label REL metal2 $lx $ly 0.4
 
     # Pins
@@ -264,12 +274,18 @@ proc draw_digrail {} {
     # 22.1 mohm on VDD and 21.9 mohm on VSSC against 50 mohm, so the benches
     # carry only their 0.2 ohm of bus. At 2 A each pin's 66 um edge carries
     # 30 mA/um, against the 272 mA/um that 40 times the kit's 6.8 mA/um
-    # metal4 rating allows. VSS sits on the clamp's substrate ring at the
-    # macro's right edge.
+    # metal4 rating allows.
     pin VDD metal4 $clamp_left $strap_bottom $clamp_right [expr {$vdd_sheet_bottom + 2.0}]
     pin VSSC metal4 $clamp_left [expr {$vssc_sheet_top - 2.0}] $clamp_right $my1
-    lassign [at Xclamp 61.655 40.0] vss_x vss_y
-    pin VSS metal1 [expr {$vss_x - 0.165}] [expr {$vss_y - 2.0}] [expr {$vss_x + 0.165}] [expr {$vss_y + 2.0}]
+
+    # VSS pin along the bottom edge
+    # The pin is the bias's metal4 strip, 2 um by the whole width, over a
+    # via3 row to the bias's VSS plate. MID's lower capacitors return about
+    # 0.16 A for 100 ps through it on the 1 A edge, 1.5 mA/um of its width
+    # against the 272 mA/um that the clamp's pins are held to. The
+    # predriver's share comes down the VSS track, 2.5 ohm from the jog, and
+    # then through the plate, which is a fraction of a square wide.
+    pin VSS metal4 0 0 $bias_width 2.0
 
     # Pin kinds for the abstract
     foreach {name use} {VDD power VSSC ground VSS ground} {
