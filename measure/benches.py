@@ -36,6 +36,7 @@ RELEASE_QUIET_LEAD = 10e-9
 RELEASE_TRIGGER_A = 0.5
 RELEASE_MIN_CLAMP_A = 0.9
 RELEASE_BAND_A = 10e-6
+RELEASE_DWELL = 10e-9
 
 
 @dataclass
@@ -376,11 +377,22 @@ def release(folder):
         raise MeasureError("release.txt: the rail current never stays within 10 uA of standby before the second pulse")
     entered = last_above(settle_time, deviation, RELEASE_BAND_A)
     settle = 0.0 if entered is None else entered - end
+
+    # First settling is the first stay in the band of at least RELEASE_DWELL. A swing of the
+    # rail current through the band, as the pad rings down after the latch lets go, can
+    # leave a single time step inside it, and that is not settling.
+    entries = falling_edges(settle_time, deviation, RELEASE_BAND_A)
     if deviation[0] <= RELEASE_BAND_A:
-        first_entry = settle_time[0]
-    else:
-        first_entry = falling_edges(settle_time, deviation, RELEASE_BAND_A)[0]
+        entries.insert(0, float(settle_time[0]))
     exits = rising_edges(settle_time, deviation, RELEASE_BAND_A)
+    first_entry = None
+    for entry in entries:
+        leave = next((exit for exit in exits if exit > entry), float(settle_time[-1]))
+        if leave - entry >= RELEASE_DWELL:
+            first_entry = entry
+            break
+    if first_entry is None:
+        raise MeasureError(f"release.txt: the rail current never stays within 10 uA of standby for {RELEASE_DWELL * 1e9:.0f} ns")
     rebounds = sum(1 for leave in exits if leave > first_entry)
 
     # Idle levels before the second pulse

@@ -128,6 +128,7 @@ CASES = [
     ("release", "release", RELEASE),
     ("release", "release_rebounds", RELEASE_REBOUNDS),
     ("release", "release_blip", RELEASE),
+    ("release", "release_swing", RELEASE),
     ("powerup", "powerup", POWERUP),
     ("powerup500", "powerup500", POWERUP500),
     ("oxide", "oxide_first", dict(vmax_v=1.95, **OXIDE_OFFSETS)),

@@ -391,7 +391,8 @@ def broken_static_cases(writer):
     writer.log("static_bad_header")
 
 
-def release_case(writer, case, first_scale=1.0, second_scale=1.0, latched=True, rail_tail="settles", blip=False):
+def release_case(writer, case, first_scale=1.0, second_scale=1.0, latched=True, rail_tail="settles", blip=False,
+                 swing=False):
     """Two clamp pulses starting at 1.001 us and 11.001 us."""
     writer.folder(case)
     first = [(1.002, 1.0), (1.05, 1.2), (1.1, 1.0), (1.15, 1.5), (1.2, 1.0), (2.9, 1.0)]
@@ -407,8 +408,12 @@ def release_case(writer, case, first_scale=1.0, second_scale=1.0, latched=True, 
         "rebounds": [(3.6, 1 * UA), (4.0, 16 * UA), (4.5, 3 * UA), (5.0, 1 * UA), (11.0, 1 * UA)],
         "never": [(3.6, 1 * UA), (10.0, 31 * UA), (11.0, 31 * UA)],
     }[rail_tail]
-    rail = ([(0, 1 * UA), (0.4, 1 * UA), (0.5, 5 * UA), (0.6, 1 * UA), (1.0, 1 * UA), (1.002, 1.0), (2.9, 1.0),
-             (3.0, 51 * UA), (3.1, -29 * UA), (3.2, 21 * UA), (3.4, 6 * UA)] + tail
+    # Rail current swinging through the band for 2 ns as the pad rings down
+    ring = [(3.0, 51 * UA), (3.1, -29 * UA), (3.2, 21 * UA), (3.4, 6 * UA)]
+    if swing:
+        ring = [(3.0, 51 * UA), (3.001, 3 * UA), (3.002, -29 * UA), (3.2, 21 * UA), (3.4, 6 * UA)]
+    rail = ([(0, 1 * UA), (0.4, 1 * UA), (0.5, 5 * UA), (0.6, 1 * UA), (1.0, 1 * UA), (1.002, 1.0), (2.9, 1.0)]
+            + ring + tail
             + [(11.002, 1.0), (11.1, 0.8), (11.2, 1 * UA), (12, 1 * UA)])
     vg1 = [(0, 0), (1.0, 0), (1.002, 2.0), (1.101, 2.0), (1.121, 1.8 if latched else 0.9), (2.9, 1.5),
            (3.0, 0.011), (11.0, 0.001), (11.002, 2.0), (11.2, 0), (12, 0)]
@@ -668,6 +673,7 @@ def main():
     release_case(writer, "release_no_latch", latched=False)
     release_case(writer, "release_no_second", second_scale=0.3)
     release_case(writer, "release_blip", blip=True)
+    release_case(writer, "release_swing", swing=True)
 
     powerup_case(writer, "powerup", "powerup", 1.0, worst_first=True)
     powerup_case(writer, "powerup500", "powerup500", 0.5, worst_first=False)
