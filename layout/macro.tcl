@@ -126,8 +126,8 @@ proc draw_digrail {} {
     # VDD strap from the predriver's rail to the clamp's VDD sheet
     # Over the predriver, which has no metal4, the strap is 6.2 um tall, and
     # across the channel 1.1 um, 7.6 squares from the predriver's risers to
-    # the clamp, 0.36 ohm at 47 mohm a square. STRAP_CUTS via3 cuts down
-    # onto the risers add STRAP_VIA ohm. It carries stage 2's charge of the
+    # the clamp, 0.36 ohm at 47 mohm a square. Sixteen via3 cuts down onto
+    # the risers add 0.21 ohm. It carries stage 2's charge of the
     # clamp gates, tens of mA for a nanosecond, not the pulse. It keeps
     # 1.3 um above the bias's MID sheet, which is a capm2 bottom plate
     # (cap2m.2b_a), and steps down onto the bias's VDD sheet under the clamp,
@@ -169,11 +169,11 @@ proc draw_digrail {} {
     net_label MID metal3 $rise_x [expr {$row + 5.0}]
 
     # VG1 from the predriver's track to the clamp and the release shunt
-    # The track's 0.4 um of metal2 over 3.1 um to the riser is 1.0 ohm. The
-    # riser is 1.5 um of metal3 over 25 um, 0.8 ohm, and the feed 1.4 um of
-    # metal2 over 3 um, 0.3 ohm. Six via2 cuts at the riser's foot and nine at
-    # its head add 0.75 and 0.5 ohm, 3.4 ohm in all against the 5 ohm budget,
-    # at the kit's 0.125 and 0.047 ohm a square and 4.5 ohm a via2 cut.
+    # The track's 0.4 um of metal2 over 4.8 um to the riser is 1.5 ohm. The
+    # riser is 1.4 um of metal3 over 26 um, 0.9 ohm, and the feed 1.4 um of
+    # metal2 over 3.5 um, 0.3 ohm. Six via2 cuts at the riser's foot and nine
+    # at its head add 0.75 and 0.5 ohm, 3.9 ohm in all against the 5 ohm
+    # budget, at the kit's 0.125 and 0.047 ohm a square and 4.5 ohm a via2 cut.
     lassign [at Xpredriver 23.87 12.8] track_end vg1_y
     lassign [at Xclamp -4.03 14.325] - clamp_vg1
     lassign [at Xfeedback 38.6 1.2] bar_end bar_y
@@ -205,8 +205,8 @@ proc draw_digrail {} {
     net_label VG2 metal4 [expr {($riser_x + $vg2_track) / 2.0}] $riser_y
 
     # VG2 down the channel to the bias's lift
-    # The track continues 7 um down from the via3 drop, under the strap, onto
-    # the lift's bottom plate at the bias's top edge, 0.3 ohm more.
+    # The track continues 11 um down from the via3 drop, under the strap, onto
+    # the lift's bottom plate at the bias's top edge, 0.5 ohm more.
     rect metal3 [expr {$vg2_track - 0.5}] [expr {$bias_height - 0.5}] [expr {$vg2_track + 0.5}] [expr {$riser_y + 0.5}]
 
     # X from the predriver's tie to the clamp's middle bus
@@ -247,12 +247,12 @@ proc draw_digrail {} {
     ring_tap $rail_x1 $rail_y $ring_x
 
     # VSS track from the jog down to the bias's VSS plate
-    # 0.9 um of metal3 over 26 um is 29 squares, 1.4 ohm, and four via2 cuts
+    # 0.9 um of metal3 over 30 um is 34 squares, 1.6 ohm, and four via2 cuts
     # at the jog add 1.1 ohm. It carries the predriver's share of the gate
     # charge back to the VSS pin, while the clamp ring takes the rest.
     rect metal3 [expr {$vss_track - 0.45}] [expr {$bias_height - 0.5}] [expr {$vss_track + 0.45}] [expr {$rail_y + 0.5}]
-    paint_contact via2 [expr {$vss_track - 0.35}] [expr {$rail_y - 0.15}] [expr {$vss_track + 0.35}] [expr {$rail_y + 0.15}]
-    rect metal2 [expr {$vss_track - 0.45}] [expr {$rail_y - 0.2}] [expr {$vss_track + 0.45}] [expr {$rail_y + 0.2}]
+    rect metal2 [expr {$vss_track - 0.45}] [expr {$rail_y - 0.6}] [expr {$vss_track + 0.45}] [expr {$rail_y + 0.6}]
+    paint_contact via2 [expr {$vss_track - 0.35}] [expr {$rail_y - 0.5}] [expr {$vss_track + 0.35}] [expr {$rail_y + 0.5}]
 
     # VSS of the detector to the feedback's plate
     lassign [at Xdetector 4.09 31.0] dvx0 dvy0
@@ -283,8 +283,9 @@ proc draw_digrail {} {
     # via3 row to the bias's VSS plate. MID's lower capacitors return about
     # 0.16 A for 100 ps through it on the 1 A edge, 1.5 mA/um of its width
     # against the 272 mA/um that the clamp's pins are held to. The
-    # predriver's share comes down the VSS track, 2.5 ohm from the jog, and
-    # then through the plate, which is a fraction of a square wide.
+    # predriver's share comes down the VSS track, 2.7 ohm from the jog, and
+    # then down the plate's left column, 40 um of metal3 over 58 um, 1.5
+    # squares or 0.07 ohm, to the strip.
     pin VSS metal4 0 0 $bias_width 2.0
 
     # Pin kinds for the abstract
