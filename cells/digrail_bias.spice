@@ -25,6 +25,8 @@ XCU2 VDD MID sky130_fd_pr__cap_mim_m3_2 w=19.04 l=39 $ 1.50 pF, narrowed over XC
 XCG VDD VG2 sky130_fd_pr__cap_mim_m3_1 w=67.28 l=14.68 $ 2.0 pF, about half of VG2's load, so the edge lifts VG2 toward 0.75 VDD while XPD is still open
 
 * Lower ratio capacitor, 8.0 pF of lower MIM plates, equal to the upper side with the lift
+* MID's drift while the latch holds sets 8 pF a side. At 4 pF a side MID drifts half a volt
+* and the tail of an HBM discharge is lost.
 XCL1 MID VSS sky130_fd_pr__cap_mim_m3_1 w=39.8 l=58.52 $ 4.69 pF, the left column's full height, holds MID against latched-state loads
 XCL2 MID VSS sky130_fd_pr__cap_mim_m3_1 w=19.04 l=40.24 $ 1.55 pF, under XCU2 and as wide
 XCL3 MID VSS sky130_fd_pr__cap_mim_m3_1 w=21.665 l=40.24 $ 1.76 pF, narrowed so that the lower side makes 8.0 pF

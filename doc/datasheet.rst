@@ -23,19 +23,19 @@ Ports
      - Pin
      - Description
    * - VDD
-     - metal4, x 70.7 to 136.6 um, y 68.1 to 72.2 um
+     - metal4, x 43.9 to 109.9 um, y 62.1 to 65.0 um
      - Protected rail
    * - VSS
-     - metal1, x 136.2 to 136.5 um, y 86.6 to 90.6 um
+     - metal4, x 0 to 109.1 um, y 0 to 2.0 um
      - Ground of the trigger circuit and the substrate taps
    * - VSSC
-     - metal4, x 70.7 to 136.6 um, y 126.6 to 137.9 um
+     - metal4, x 43.9 to 109.9 um, y 119.3 to 126.4 um
      - Source of the lower clamp device, which carries the discharge current.
        Join it to VSS on the ESD ground bus
 
 The pins are given from the macro's lower left corner. VDD and VSSC lie
 along the clamp's two long edges and reach the macro's right edge, and VSS
-lies on the clamp's substrate ring.
+runs along the bottom edge.
 
 Operating conditions
 --------------------
@@ -59,11 +59,11 @@ figure here relies on snapback.
 Runs
 ----
 
-Every figure below predates the circuit as it now stands. The runs were made
-before the gate lifts, the switch from VG1 to VG2, the 8 kohm hold and
-TRIGL's divider went in, and they are rerun in the next step. Until then the
-README's results table gives this circuit's figures on the extracted leaves and
-the extracted macro, each with its run.
+The electrical characteristics and the area table come from run F, on the
+circuit as it now stands. Every other figure below predates it. Runs S, C, T,
+R, B and H were made before the gate lifts, the switch from VG1 to VG2, the
+8 kohm hold, TRIGL's divider, the 7 Mohm divider and the stacked capacitors
+went in, and they are rerun in the next step.
 
 Every figure below comes from one of these runs. A run on the extracted view
 simulates the five leaf cells as extracted from their drawn layouts with
@@ -78,9 +78,13 @@ deep n-well junctions of the clamp, which extraction does not give.
      - Command
      - View
      - Made
-   * - S
+   * - F
      - ``signoff run`` on each of the three configurations, as
        ``make signoff`` runs them
+     - extracted, and extracted macro
+     - commit 1de13b3
+   * - S
+     - the same
      - extracted, and extracted macro
      - commit ca91e08
    * - C
@@ -113,10 +117,9 @@ use that supply at every corner.
 Electrical characteristics
 --------------------------
 
-Run S judged every row at all five corners, and every row was met. The
-records of runs C, T, R, B and H were made before the clamp's buses were
-strapped in metal4, which added about 70 fF from X to VSSC. The clamp
-voltages of run S lie within 1 mV of run T's at the same corners.
+Run F judged every row at all five corners, and every row was met. The
+standby row under the kit's own clamp is the project's, and is given with
+the specification's rows.
 
 .. list-table::
    :header-rows: 1
@@ -129,48 +132,48 @@ voltages of run S lie within 1 mV of run T's at the same corners.
    * - Clamp voltage
      - Unpowered 1 A, 100 ns pulse, pad voltage from 25 ns
      - 4.5 V max
-     - 2.68 V
-     - 2.85 V at ss_hot
+     - 2.32 V
+     - 2.60 V at ss_hot
    * - Clamp voltage, whole macro
      - The same, on the extracted macro
      - 4.5 V max
-     - 2.68 V
-     - 2.85 V at ss_hot
+     - 2.32 V
+     - 2.60 V at ss_hot
    * - Clamp voltage, HBM-shaped
      - Unpowered, 1 A peak, 10 ns rise, 150 ns decay, pad voltage after 25 ns
      - 4.5 V max
-     - 2.49 V
-     - 2.59 V at ss_hot
+     - 2.18 V
+     - 2.44 V at ss_hot
    * - Power-up peak
      - 1 us ramp to 3.47 V, peak rail current
      - 1000 uA max
-     - 25.9 uA
-     - 29.6 uA at ff_hot
+     - 34.4 uA
+     - 37.8 uA at ss_hot
    * - Power-up settling
      - Rail current 2 us after the ramp, less standby
      - 10 uA max
-     - 0.0007 uA
-     - 0.050 uA at ff_hot
+     - 0.0003 uA
+     - 0.047 uA at ff_hot
    * - Bounce
      - 400 mV step with 1 ns edges on 3.3 V, peak clamp current
      - 1000 uA max
-     - 218 uA
-     - 228 uA at ff_hot
+     - 339 uA
+     - 365 uA at sf_hot
    * - Bounce, whole macro
      - The same, on the extracted macro
      - 1000 uA max
-     - 218 uA
-     - 228 uA at ff_hot
+     - 338 uA
+     - 365 uA at sf_hot
    * - Static trigger
      - 3.47 to 4.0 V at 1 V/ms, peak rail current
      - 1000 uA max
-     - 1.14 uA
-     - 14.0 uA at ff_hot
+     - 0.58 uA
+     - 13.4 uA at ff_hot
    * - Release time
      - After a 1 A pulse on 3.3 V, settling to 10 uA of standby
      - 5 us max
-     - 1.87 us
-     - 2.68 us at sf_hot
+     - 1.92 us
+     - 2.70 us at sf_hot
    * - Release ringing
      - Rebounds out of the 10 uA band
      - 0 max
@@ -180,32 +183,37 @@ voltages of run S lie within 1 mV of run T's at the same corners.
      - 3.47 V DC, largest voltage on a 1.8 V device
      - 1.98 V max
      - 1.735 V
-     - 1.749 V at ff_hot
+     - 1.750 V at ff_hot
    * - Oxide stress with mismatch
      - The same over 20 mismatch samples
      - 1.98 V max
-     - 1.738 V
+     - 1.737 V
      - tt only
    * - Standby current
      - 3.3 V, 27 C
      - 3 uA max
-     - 0.93 uA
+     - 0.471 uA
+     - tt only
+   * - Standby current, under the kit's own clamp
+     - 3.3 V, 27 C
+     - 0.5 uA max
+     - 0.471 uA
      - tt only
    * - Standby current, fast and hot (stretch)
      - ff, 3.47 V, 125 C
      - 20 uA max
      - not run
-     - 8.52 uA at ff_hot
+     - 8.00 uA at ff_hot
    * - Power-up peak, 500 ns (stretch)
      - 500 ns ramp to 3.47 V, peak rail current
      - 1000 uA max
-     - 52.8 uA
-     - 56.2 uA at ss_hot
+     - 75.4 uA
+     - 84.3 uA at ss_hot
    * - Model agreement
-     - Model against extracted clamp voltage at 1 A, from run C
+     - Model against extracted clamp voltage at 1 A, from the model bench of run F
      - 8 % max
-     - 0.63 %
-     - 2.56 % at ff_hot
+     - 3.1 %
+     - 5.1 % at fs_cold
 
 Normal operation
 ----------------
@@ -665,9 +673,11 @@ place the clamp as ``Nclamp VDD VSS VSSC digrail_model``.
 Area and layout
 ---------------
 
-The macro is 136.7 by 137.9 um. Its five leaves are drawn on their own and
-placed and wired in the macro, which is clean in DRC and matches its
-schematic in LVS as one block.
+The macro is 110.0 by 126.4 um, under the kit's own thick-oxide clamp of
+about 15,000 um2. Its five leaves are drawn on their own and placed and wired
+in the macro, which is clean in DRC and matches its schematic in LVS as one
+block. Every capacitor is a stack of the kit's two MIM layers over the
+devices or the divider's poly, which sets the bias's footprint.
 
 .. list-table::
    :header-rows: 1
@@ -677,17 +687,17 @@ schematic in LVS as one block.
    * - digrail_clamp
      - 3,870 um2
    * - digrail_bias
-     - 9,054 um2
+     - 6,634 um2
    * - digrail_detector
-     - 581 um2
+     - 360 um2
    * - digrail_predriver
      - 842 um2
    * - digrail_feedback
-     - 2,248 um2
+     - 1,073 um2
    * - digrail, the wired macro
-     - 18,852 um2, 1.14 times the sum of its leaves
+     - 13,907 um2, 1.09 times the sum of its leaves
 
-All areas are the ``CELL.area_um2`` figures of run S.
+All areas are the ``CELL.area_um2`` figures of run F.
 
 .. image:: digrail_layout.png
    :alt: Layout of the wired macro
@@ -719,8 +729,9 @@ You place Digrail with the views below. Those under ``build/`` are made by
      - Place it as the cell ``digrail``. Its leaves come with it.
    * - Abstract
      - ``build/layout/digrail.lef``
-     - Give it to the placer. It has the three pins and hides metal1 to
-       metal4 under obstructions, so route over the macro on metal5 only.
+     - Give it to the placer. It has the three pins on metal4 and hides
+       metal1 to metal5 under obstructions, since its capacitor plates use
+       metal5, so no route may cross the macro.
    * - Schematic symbol
      - ``views/digrail.sym``
      - Place it in an xschem schematic. It netlists as

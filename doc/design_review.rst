@@ -7,8 +7,9 @@ and its benches gave C1 and C2, and a review of the drawn leaves gave C3. The
 review of the second release's plan gave M1 to M5, the review of the wired
 macro gave W1 and W2, and the review of the margin additions gave S1 to S5.
 M5 is fixed in the wired macro. M1 to M4, W1 and S1 to S4 are fixed by the
-circuit changes for margin at the edge of a discharge. W2 and S5 belong to the
-step that shrinks standby and area, which is not built yet. Each finding is a
+circuit changes for margin at the edge of a discharge. W2 and S5, and the part
+of S2 that sizes MID's capacitors, are fixed in the step that brings standby
+and area under the kit's own clamp. Each finding is a
 concrete failing case. P1 and P2 were simulated on the plan's version of the
 circuit and bench, at fs_cold, with ``signoff sim`` on the schematic netlists,
 before the fix went in. The last column names the bench or run that now covers
@@ -18,7 +19,9 @@ configuration that it names.
 Run E is ``signoff run`` on each of the three configurations at commit
 1a27247, on the extracted leaves and the extracted macro. Run 0e9cec7 is the
 same benches on the wired macro before the edge changes, with the new device
-scan and 2 A deck run on it through ``signoff sim`` for comparison.
+scan and 2 A deck run on it through ``signoff sim`` for comparison. Run F is
+``signoff run`` on each of the three configurations at commit 1de13b3, after
+the standby and area step.
 
 .. list-table::
    :header-rows: 1
@@ -228,6 +231,19 @@ scan and 2 A deck run on it through ``signoff sim`` for comparison.
        divider left out, the fault of the divider is caught by device_1a.
      - device_1a row on the extracted macro, with the device and its nets
        in the esd bench's log; the divider's fault
+   * - W2
+     - VSS was a 0.33 by 4 um metal1 pin at the macro's right edge, while
+       VDD and VSSC were metal4, so a chip grid on metal4 could not reach
+       VSS without a route of its own down to metal1.
+     - margin risk
+     - VSS is a metal4 pin along the macro's whole bottom edge, 2 um by
+       110 um, the bias's own strip over a via3 row to its VSS plate. MID's
+       lower capacitors return about 0.16 A for 100 ps through it on the 1 A
+       edge, 1.5 mA/um of its width. The predriver's share comes down a
+       metal3 track in the channel, 2.7 ohm by squares and cuts, counted in
+       the layout script beside the VDD strap's 0.57 ohm.
+     - LEF check of the macro configuration, which lists all three pins on
+       metal4 (run F); the route counts in ``layout/macro.tcl``
    * - S1
      - With TRIGL's divider, the release bench's 1 ohm supply kept the
        unclamped pad too low to set the latch.
@@ -251,6 +267,16 @@ scan and 2 A deck run on it through ``signoff sim`` for comparison.
        144 mV high at four corners and 13 mV low at ff_hot (run E). The balance on MID splits MID
        low on every edge, so the esd and hbm benches show a MID drift of 135
        to 158 mV, against the plan's 50 mV, with no row on it.
+       With the 7 Mohm divider the four charges were compared on the
+       schematic at 8, 6 and 4 pF a side. The drift while latched sets the
+       size. At 4 pF a side MID drifts up to 509 mV and the HBM discharge is
+       lost, and at 6 pF a side the HBM pad voltage at ss_hot rises to
+       3.07 V, while the power-up imbalance (up to 74 mV) and the dump after
+       a release (up to 286 mV) stay smaller at 4 pF a side. MID keeps 8 pF
+       a side, as MIM stacks over the divider. In run F MID ends the 1 us
+       ramp 25 to 46 mV above VDD/2, the largest device voltage on the ramps
+       is 1.786 V, MID is 124 to 176 mV high after a release (14 mV low at
+       ff_hot), and it drifts 138 to 173 mV on the HBM and 1 A edges.
      - powerup_device and powerup500_device rows, ``mid_offset_mv`` of the
        power-up benches, ``idle_mid_offset_mv`` of the release bench,
        ``mid_drift_mv`` of the esd and hbm benches
@@ -280,3 +306,29 @@ scan and 2 A deck run on it through ``signoff sim`` for comparison.
        wide and the two differ by 14%.
      - esd_2a row on the extracted macro; ``signoff sim
        signoff/digrail_macro.toml esd2a --schematic`` for the side by side
+   * - S5
+     - A divider for 0.5 uA is about 6,200 um2 of res_high_po, more than
+       stacked MIM needs for every capacitor, so 0.5 uA and 14,000 um2 are
+       one pair, and 0.2 uA or 12,000 um2 need another resistor.
+     - margin risk
+     - The divider is 7.02 Mohm of res_high_po in 128 pieces of 55 um, and
+       every capacitor of the bias, 8 pF a side with the 2 pF VG2 lift, is a
+       stack of cap_mim_m3_1 and cap_mim_m3_2 over it. The release timer's
+       and the detector's capacitors are stacks over their own devices. The
+       bias is 6,634 um2, the leaves sum to 12,779 um2, and the macro is
+       13,907 um2 (run F, 1.09 times the leaves). Standby is 0.471 uA at tt,
+       of which the divider draws 0.463 uA. At ff_hot it is 8.00 uA: the
+       predriver 6.64 uA, almost all the off-current of the stage 2 pull-up
+       XP2 through its cascode stack to VSS, the clamp pair 0.84 uA and the
+       divider 0.52 uA. Two leakage paths of about 190 nA each meet at MID
+       at ff_hot: XP2's off-current reaches it through XNBH, and XPS passes
+       MID's charge through XPD to VG1 (an ngspice run on the schematic of
+       commit 9e57f15 with the 7 Mohm divider, ff, 125 C and 3.47 V, with a
+       meter on each MID terminal of a copy of the predriver). They nearly
+       cancel, 8.9 nA leaves MID, and MID sits 14.9 mV low at ff_hot,
+       against the 85 mV that 50 nA would give. The aims of 0.2 uA and
+       12,000 um2 are stretch rows, missed, with their attempts listed as
+       open items.
+     - standby_low, mid_offset, area and area_aimed rows; the standby
+       bench's breakdown by leaf; the layout script's capm and capm2 area
+       of each net

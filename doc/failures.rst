@@ -189,3 +189,51 @@ stays whole and bounce_1v2, a stretch row, stays listed as missed. These
 trials used ``signoff sim`` on the extracted macro of commit a2f383a, with the
 lift plates or the hold length edited in copies of the schematic and the
 extraction.
+
+Half-size MID capacitors lost the HBM discharge
+-----------------------------------------------
+With the 7 Mohm divider, MID's capacitors were tried at 4 pF a side (lower
+4 pF, upper 2 pF beside the 2 pF VG2 lift) and at 6 pF a side on the
+schematic. At 4 pF a side MID drifted 336 to 509 mV while the latch held, the
+cascodes lost their gate drive in the tail of the HBM-shaped discharge, and
+the pad rose to 8.7 V at tt and 12.0 V at fs_cold. At 6 pF a side the drift
+was 185 to 218 mV and the HBM pad voltage at ss_hot rose from 2.44 to
+3.07 V. MID's capacitors stay at 8 pF a side, drawn as MIM stacks over the
+divider. The trials used ``signoff sim`` on copies of the schematic of commit
+9e57f15 with only the bias changed.
+
+Release ringing counted a swing through the band
+------------------------------------------------
+On the extracted leaves of the smaller macro, release_ringing counted one
+rebound at tt and at sf_hot. When the latch lets go, the bias tee lifts the
+pad to 4.7 V, and as the pad falls back the rail current swings from 5 mA
+to -2.1 mA while the rail capacitance discharges. One time step of that
+swing landed 8.3 uA from standby, so the count took it as the first settling
+and the undershoot as a rebound. The same undershoot is in every earlier run,
+where no time step happened to land inside the band. The count now takes
+first settling as the first stay of 10 ns or more inside the band, and a
+synthetic case of a swing with one step inside the band checks it. The
+settling time, taken from the last exit, is unchanged.
+
+Detector n-well too close to the predriver's deep n-well
+--------------------------------------------------------
+The first packing of the macro put the detector's n-well, which holds TRIGL's
+divider, 2.2 um from the corner of the predriver's deep n-well, against the
+4.5 um of nwell.7. The detector now sits 3.4 um above the row, and the
+feedback 0.7 um above it, so that the feedback's REL landing also keeps the
+1.2 um of cap2m.2b_a from the detector's TRIGL plate.
+
+VDD strap too close to the bias's MID plate
+-------------------------------------------
+The VDD strap in the row gap first kept 0.45 um from the bias's MID sheet.
+That sheet is the bottom plate of the upper MIM layer, and KLayout's deck
+holds other metal4 1.2 um from such a plate (cap2m.2b_a). The strap now
+starts 1.3 um above the bias, and to keep its resistance it widens to 6.2 um
+over the predriver, which has no metal4 of its own.
+
+Via3 of 0.2 um drew no cut
+--------------------------
+MID's drop from metal4 to metal3 in the row gap was first painted as a
+0.2 um square of via3, the size of one cut. Magic places cuts inside a contact
+area with their borders, so none was drawn, and LVS found the bias's MID
+apart from the predriver's. The contact area is now 0.4 um square.

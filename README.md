@@ -14,6 +14,12 @@ the share of the edge that reaches the trigger node TRIGL. A switch from VG1 to
 VG2 then takes the upper gate to the rail with the lower one, so no 1.8 V
 device holds more than 4 V on the 1 A edge.
 
+The mid-rail divider is 7 Mohm of high-resistance poly, so the clamp draws
+0.47 uA on a 3.3 V rail at 27 C, and every capacitor is a stack of the kit's
+two MIM layers over the devices or the divider. The macro is 13,907 um2,
+under the kit's own thick-oxide clamp, and brings all three pins out on
+metal4.
+
 ## Block diagram
 
 ```
@@ -36,8 +42,8 @@ device holds more than 4 V on the 1 A edge.
 ## Results
 
 Every row of the specification is met, and so is every binding row of the
-project's own. The figures below come from run 1a27247, `signoff run` on each of
-the three configurations at all five corners at commit 1a27247. The rows of
+project's own. The figures below come from run 1de13b3, `signoff run` on each
+of the three configurations at all five corners at commit 1de13b3. The rows of
 `signoff/digrail.toml` and `signoff/digrail_layout.toml` simulate the five leaf
 cells as extracted from their drawn layouts with capacitance only, joined by
 the schematic top cell. The rows marked macro simulate the whole drawn and
@@ -49,37 +55,39 @@ and a stretch row gates nothing.
 |---|---|---|---|
 | esd_clamp, esd_clamp_drawn, esd_macro | Pad voltage from 25 ns, unpowered 1 A pulse | 2.32 V | 2.60 V at ss_hot |
 | function_tt, function | Pad voltage after 25 ns, HBM-shaped discharge | 2.18 V | 2.44 V at ss_hot |
-| powerup_peak | Peak rail current, 1 us ramp to 3.47 V | 34.2 uA | 37.3 uA at ss_hot |
-| powerup_settle | Rail current 2 us after the ramp, less standby | 0.0007 uA | 0.049 uA at ff_hot |
-| bounce, bounce_macro (own, macro) | Peak clamp current, 400 mV step | 340 uA | 366 uA at sf_hot |
-| static_trigger | Peak rail current, 3.47 to 4.0 V at 1 V/ms | 1.15 uA | 14.0 uA at ff_hot |
-| release_settle | Settling time after a 1 A pulse on 3.3 V | 1.92 us | 2.72 us at sf_hot |
+| powerup_peak | Peak rail current, 1 us ramp to 3.47 V | 34.4 uA | 37.8 uA at ss_hot |
+| powerup_settle | Rail current 2 us after the ramp, less standby | 0.0003 uA | 0.047 uA at ff_hot |
+| bounce, bounce_macro (own, macro) | Peak clamp current, 400 mV step | 339 uA | 365 uA at sf_hot |
+| static_trigger | Peak rail current, 3.47 to 4.0 V at 1 V/ms | 0.58 uA | 13.4 uA at ff_hot |
+| release_settle | Settling time after a 1 A pulse on 3.3 V | 1.92 us | 2.70 us at sf_hot |
 | release_ringing | Rebounds out of the 10 uA band | 0 | 0 |
-| oxide_stress | Largest 1.8 V device voltage at 3.47 V | 1.735 V | 1.749 V at ff_hot |
+| oxide_stress | Largest 1.8 V device voltage at 3.47 V | 1.735 V | 1.750 V at ff_hot |
 | oxide_stress_mismatch | The same over 20 mismatch samples | 1.737 V | tt only |
-| standby | Standby current, 3.3 V, 27 C | 0.93 uA | tt only |
-| standby_fast_hot (stretch) | Standby current, ff, 3.47 V, 125 C | not run at tt | 8.52 uA at ff_hot |
-| powerup_500ns (stretch) | Peak rail current, 500 ns ramp | 74.6 uA | 83.1 uA at ss_hot |
+| standby | Standby current, 3.3 V, 27 C, at most 3 uA | 0.471 uA | tt only |
+| standby_low (own) | The same, at most 0.5 uA | 0.471 uA | tt only |
+| standby_low_aimed (own, stretch, missed) | The same, at most 0.2 uA | 0.471 uA | tt only |
+| standby_fast_hot (stretch) | Standby current, ff, 3.47 V, 125 C | not run at tt | 8.00 uA at ff_hot |
+| powerup_500ns (stretch) | Peak rail current, 500 ns ramp | 75.4 uA | 84.3 uA at ss_hot |
 | model_agreement | Model against extracted clamp voltage at 1 A | 3.1 % | 5.1 % at fs_cold |
-| powerup_device, powerup500_device (own) | Largest 1.8 V device voltage on the 1 us and 500 ns ramps | 1.786 V, 1.789 V | 1.794 V at fs_cold |
-| mid_offset (own) | MID less VDD/2 at 3.47 V | -0.006 mV | -14.3 mV at ff_hot |
+| powerup_device, powerup500_device (own) | Largest 1.8 V device voltage on the 1 us and 500 ns ramps | 1.778 V, 1.781 V | 1.786 V at fs_cold |
+| mid_offset (own) | MID less VDD/2 at 3.47 V | -0.012 mV | -14.9 mV at ff_hot |
 | release_latched (own) | Lower clamp gate 20 ns after the pulse | 1.46 V | 1.42 V at fs_cold |
 | release_idle (own) | Lower clamp gate before the second pulse | 0.00001 V | 0.0013 V at ff_hot |
-| peak_1a (own, macro) | Peak pad voltage, unpowered 1 A pulse, at most 6.0 V | 4.37 V | 4.64 V at ss_hot |
-| peak_1a_aimed (own, macro, stretch, missed) | The same, at most 4.5 V | 4.37 V | 4.64 V at ss_hot |
-| device_1a (own, macro) | Largest 1.8 V device voltage over the 1 A pulse, at most 4.0 V | 3.36 V | 3.58 V at ss_hot |
+| peak_1a (own, macro) | Peak pad voltage, unpowered 1 A pulse, at most 6.0 V | 4.36 V | 4.63 V at ff_hot |
+| peak_1a_aimed (own, macro, stretch, missed) | The same, at most 4.5 V | 4.36 V | 4.63 V at ff_hot |
+| device_1a (own, macro) | Largest 1.8 V device voltage over the 1 A pulse, at most 4.0 V | 3.35 V | 3.56 V at ss_hot |
 | esd_2a (own, macro) | Pad voltage from 25 ns, unpowered 2 A pulse, at most 4.5 V | 3.68 V | 4.38 V at ff_hot |
 | device_2a_upper, device_2a_lower (own, macro) | Each clamp device's drain-source voltage from 25 ns at 2 A, at most 4.0 V | 2.51 V, 0.77 V | 2.86 V at ss_hot, 1.26 V at ff_hot |
-| bounce_0v8 (own, macro) | Peak clamp current, 0.8 V step, at most 1 mA | 678 uA | 731 uA at sf_hot |
-| bounce_1v2 (own, macro, stretch, missed) | Peak clamp current, 1.2 V step, at most 1 mA | 1017 uA | 1193 uA at sf_hot |
-| powerup_300ns (own, macro, stretch) | Peak rail current, 300 ns ramp, at most 1 mA | 136 uA | 155 uA at ss_hot |
-| area (own, macro) | Macro area, at most 19,913 um2 | 18,852 um2 | |
-| area_aimed (own, macro, stretch, missed) | Macro area, at most 18,254 um2 | 18,852 um2 | |
+| bounce_0v8 (own, macro) | Peak clamp current, 0.8 V step, at most 1 mA | 676 uA | 730 uA at sf_hot |
+| bounce_1v2 (own, macro, stretch, missed) | Peak clamp current, 1.2 V step, at most 1 mA | 1015 uA | 1193 uA at sf_hot |
+| powerup_300ns (own, macro, stretch) | Peak rail current, 300 ns ramp, at most 1 mA | 137 uA | 156 uA at ss_hot |
+| area (own, macro) | Macro area, at most 14,000 um2 | 13,907 um2 | |
+| area_aimed (own, macro, stretch, missed) | Macro area, at most 12,000 um2 | 13,907 um2 | |
 
 The edge rows judge the circuit against a 100 ps edge, where the pad and
 every node that follows it peak before the latch has settled. On the 1 A edge
 the worst device is the stage 2 pull-up XP2, from its gate A to VDD while A
-falls, and TRIGL peaks at 2.14 V at tt and 2.44 V at ss_hot. Before the gate
+falls, and TRIGL peaks at 2.15 V at tt and 2.45 V at ss_hot. Before the gate
 lifts and TRIGL's divider (run 0e9cec7 on the extracted macro) the pad peaked
 at 9.04 V at tt and 9.53 V at ss_hot, and the stage 1 input XN1 held 8.58 V
 and 9.09 V from gate to source. The 1.2 V bounce step no longer sets the latch,
@@ -87,11 +95,18 @@ as it did in run 0e9cec7 at 1.4 A, but the lift's coupling onto VG1 and the
 lower device's gate displacement current still take the clamp meter to
 1.0 to 1.2 mA. The bounce figures include that displacement current.
 
+Standby at tt is almost all the divider's 0.463 uA. At ff_hot the standby
+bench breaks its 8.00 uA down by leaf: 6.64 uA in the predriver, almost all
+the off-current of the stage 2 pull-up XP2, 0.84 uA in the clamp pair and
+0.52 uA in the divider. Before the divider grew (run 1a27247) standby was
+0.93 uA at tt and 8.52 uA at ff_hot, and the macro was 18,852 um2.
+
 The datasheet and the records under `doc/records/` were made before the gate
-lifts, the switch and TRIGL's divider, in runs on commit ca91e08 and on
-2026-12-23. They predate this circuit and are rerun in the next step. The
-model's figures among them predate it too, and the model bench of run 1a27247
-fits the model to this circuit at each corner for model_agreement.
+lifts, the switch, TRIGL's divider and the 7 Mohm divider, in runs on commit
+ca91e08 and on 2026-12-23. They predate this circuit and are rerun in the
+next step. The model's figures among them predate it too, and the model bench
+of run 1de13b3 fits the model to this circuit at each corner for
+model_agreement.
 
 ## Layout
 
@@ -99,41 +114,58 @@ fits the model to this circuit at each corner for model_agreement.
 
 `make layout` draws the five leaf cells with the kit's device generators in
 Magic, and then the macro `digrail` in a Magic session of its own, which
-reads the leaves' GDS and wires them. The macro is 136.7 by 137.9 um,
-18,852 um2 (`digrail.area_um2` of run 1a27247), 1.12 times the 16,873 um2 that
-its leaves sum to. The area rows keep the limits that 1.2 and 1.1 times the
-leaves' earlier sum of 16,595 um2 gave, before the detector grew by TRIGL's
-divider.
+reads the leaves' GDS and wires them. The macro is 110.0 by 126.4 um,
+13,907 um2 (`digrail.area_um2` of run 1de13b3), 1.09 times the 12,779 um2
+that its leaves sum to, against about 15,000 um2 for the kit's own
+thick-oxide clamp.
 
-The divider lies along the bottom. Above it the clamp sits at the right,
-flipped so that VDD faces the divider and VSSC the top edge, and the core
-sits at the clamp's gate side with the predriver next to the clamp's gate
-feeds. VG1, VG2, X and TRIGL cross a 4.8 um channel between the core and the
-clamp, which keeps the two deep n-wells 6.3 um apart. Each route's width,
-length and resistance are given beside it in `layout/macro.tcl`.
+| Leaf | Size | Area |
+|---|---|---|
+| bias | 109.1 by 60.8 um | 6,634 um2 |
+| clamp | 66.2 by 58.5 um | 3,870 um2 |
+| feedback | 39.0 by 27.5 um | 1,073 um2 |
+| predriver | 26.3 by 32.1 um | 842 um2 |
+| detector | 11.3 by 32.0 um | 360 um2 |
 
-The gate lifts cost no area. VG1's lift is ten capm2 plates, 729.1 um2 in
-all, over the clamp's metal4 VDD sheet between its via3 lines, joined on
-metal5 and dropped to the lower gate's bus (the layout script prints the capm2
-area of each net). VG2's lift is the bias's fourth upper capacitor unit, whose
-bottom plate moved from MID to VG2, and a metal3 branch of the VG2 route
-reaches it along the row gap. TRIGL's divider, a PMOS of twelve 5 by 2 um
-fingers in an n-well of its own on VSS, sits beside the detector's capacitor
-in room that the macro had free.
+The bias lies along the bottom. Its divider, 128 pieces of 0.35 by 55 um
+with the halves interdigitated, fills the whole leaf, and MID's capacitors
+lie over it as stacks of the kit's two MIM layers: VSS on the metal3 below,
+MID on the metal4 between, and VDD on the metal5 above. The VG2 lift is a
+single MIM plate in one corner. The release timer's 3.9 pF and the
+detector's 1 pF are stacks of the same kind over their own devices, with REL
+and TRIGL on the middle plate between two plates of VSS and VDD. The layout
+script prints the capm and capm2 area of each net.
+
+Above the bias the clamp sits at the right, flipped so that VDD faces the
+bias and VSSC the top edge, and the core column sits at its gate side: the
+detector and the predriver side by side, the feedback above both. The
+detector sits 3.4 um above the predriver, which keeps its n-well 4.5 um from
+the predriver's deep n-well. VG1, VG2, X, TRIGL and VSS cross a 4.8 um
+channel between the core and the clamp, which keeps the two deep n-wells
+6.3 um apart. Each route's width, length and resistance are given beside it
+in `layout/macro.tcl`.
+
+VG1's lift is ten capm2 plates, 729.1 um2 in all, over the clamp's metal4
+VDD sheet between its via3 lines, joined on metal5 and dropped to the lower
+gate's bus. VG2's lift is the bias's own plate, which a metal3 branch of the
+VG2 route reaches at the bias's top edge.
 
 | Route | Resistance by squares and cuts | Budget |
 |---|---|---|
-| VG1, predriver track to clamp feed | 3.4 ohm | 5 ohm |
-| VG2, predriver riser to clamp feed, and its branch to the lift | 2.9 ohm, 3.7 ohm in all | 5 ohm |
+| VG1, predriver track to clamp feed | 3.9 ohm | 5 ohm |
+| VG2, predriver riser to clamp feed, and its branch to the lift | 3.0 ohm, 3.5 ohm in all | 5 ohm |
 | VG1 lift, metal5 plates to the gate bus | 1.07 ohm | |
+| VDD strap, predriver risers to the clamp's sheet | 0.57 ohm | |
+| VSS track, predriver rail to the bias's VSS plate | 2.7 ohm | |
 | VDD, finger straps to pin | 22.1 mohm | 50 mohm |
 | VSSC, finger straps to pin | 21.9 mohm | 50 mohm |
 
 Metal4 sheets over the clamp's two devices carry VDD and VSSC from every
 comb column through via3 to the pins, so at 2 A no cross-section carries more
 than 30 mA/um, against the 272 mA/um that 40 times the kit's 6.8 mA/um
-rating allows. The counts stay under their budgets, so the benches carry only
-their 0.2 ohm of clamp bus.
+rating allows. VSS is the bias's metal4 strip along the bottom edge, over a
+via3 row to its VSS plate, and carries about 0.16 A for 100 ps from MID's
+lower capacitors on the 1 A edge, 1.5 mA/um of its width.
 
 The macro is clean in KLayout's and Magic's DRC and matches its schematic in
 LVS as one block, and every leaf does so on its own. The clamp's 960 fingers
@@ -146,14 +178,15 @@ through their `extracted` key.
 
 | Port | Direction | Pin | Description |
 |---|---|---|---|
-| VDD | inout | metal4 along the clamp's lower long edge, 66 um at y 68.1 to 72.2 um, reaching the right edge | Protected rail, 3.13 to 3.47 V in operation |
-| VSS | inout | metal1 on the clamp's substrate ring at the right edge, x 136.2 to 136.5 um, y 86.6 to 90.6 um | Ground of the trigger circuit and the substrate taps |
-| VSSC | inout | metal4 from the clamp's upper long edge to the top edge, 66 um at y 126.6 to 137.9 um | Source of the lower clamp device, which carries the discharge current. Join it to VSS on the ESD ground bus |
+| VDD | inout | metal4 along the clamp's lower long edge, 66 um at x 43.9 to 109.9 um and y 62.1 to 65.0 um | Protected rail, 3.13 to 3.47 V in operation |
+| VSS | inout | metal4 along the bottom edge, x 0 to 109.1 um and y 0 to 2.0 um | Ground of the trigger circuit and the substrate taps |
+| VSSC | inout | metal4 from the clamp's upper long edge to the top edge, 66 um at x 43.9 to 109.9 um and y 119.3 to 126.4 um | Source of the lower clamp device, which carries the discharge current. Join it to VSS on the ESD ground bus |
 
 The macro's origin is its lower left corner. The LEF abstract gives the
-pins and hides every other metal from metal1 to metal4 under obstructions,
-so a chip's buses can reach VDD and VSSC from the right edge or from metal5
-above the clamp without crossing the core.
+pins and hides every other metal from metal1 to metal5 under obstructions,
+since the capacitor plates use metal5. A chip's buses can reach VDD and VSSC
+from the right edge and VSS from the bottom edge on metal4 without crossing
+the core.
 
 ## Getting started
 
