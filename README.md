@@ -101,9 +101,10 @@ the off-current of the stage 2 pull-up XP2, 0.84 uA in the clamp pair and
 0.52 uA in the divider. Before the divider grew (run 1a27247) standby was
 0.93 uA at tt and 8.52 uA at ff_hot, and the macro was 18,852 um2.
 
-The datasheet and the records under `doc/records/` were made before the gate
-lifts, the switch, TRIGL's divider and the 7 Mohm divider, in runs on commit
-ca91e08 and on 2026-12-23. They predate this circuit and are rerun in the
+The datasheet's figures other than its electrical and area tables, the
+records under `doc/records/` and the crossing record `doc/crossings.rst` were
+made before the gate lifts, the switch, TRIGL's divider and the 7 Mohm
+divider, in runs on commit ca91e08 and on 2026-12-22 and 2026-12-23. They predate this circuit and are rerun in the
 next step. The model's figures among them predate it too, and the model bench
 of run 1de13b3 fits the model to this circuit at each corner for
 model_agreement.
