@@ -42,23 +42,6 @@ proc bias_island {x y} {
     rect via3 [expr {$x + 0.08}] [expr {$y - 0.2}] [expr {$x + 0.4}] [expr {$y + 0.2}]
 }
 
-# Lower MIM plate, capm over metal3 with its contact to metal4
-# Returns the area of the plate.
-proc bias_capm {x0 y0 x1 y1 contact} {
-    rect capm $x0 $y0 $x1 $y1
-    rect mimcc {*}$contact
-    return [expr {($x1 - $x0) * ($y1 - $y0)}]
-}
-
-# Upper MIM plate, capm2 over metal4 with its contact to metal5
-# Returns the area of the plate.
-proc bias_capm2 {x0 y0 x1 y1} {
-    rect capm2 $x0 $y0 $x1 $y1
-    rect mim2cc [expr {$x0 + 0.13}] [expr {$y0 + 0.13}] [expr {$x1 - 0.13}] [expr {$y1 - 0.13}]
-    rect m5 $x0 $y0 $x1 $y1
-    return [expr {($x1 - $x0) * ($y1 - $y0)}]
-}
-
 proc draw_digrail_bias {} {
     # Resistor array
     # Each half is 64 pieces of 55 um, 3520 um in all, as in the schematic.
@@ -216,18 +199,18 @@ proc draw_digrail_bias {} {
     # Where an upper plate lies above, the contact stays inside it, since
     # Magic lets no contact of a lower plate cross the edge of an upper one.
     set mid_area 0.0
-    set mid_area [expr {$mid_area + [bias_capm $column_left $lower_bottom $column_right $plate_top \
+    set mid_area [expr {$mid_area + [lower_plate $column_left $lower_bottom $column_right $plate_top \
         [list [expr {$column_left + 0.2}] $upper_bottom [expr {$column_right - 0.2}] $upper_top]]}]
-    set mid_area [expr {$mid_area + [bias_capm $stack_left $lower_bottom $stack_right $right_top \
+    set mid_area [expr {$mid_area + [lower_plate $stack_left $lower_bottom $stack_right $right_top \
         [list [expr {$stack_left + 0.2}] $upper_bottom [expr {$stack_right - 0.2}] [expr {$right_top - 0.2}]]]}]
-    set mid_area [expr {$mid_area + [bias_capm $lower_left $lower_bottom $lower_right $right_top \
+    set mid_area [expr {$mid_area + [lower_plate $lower_left $lower_bottom $lower_right $right_top \
         [list [expr {$lower_left + 0.2}] [expr {$sheet_bottom + 0.1}] [expr {$lower_right - 0.2}] [expr {$right_top - 0.2}]]]}]
     puts [format "layout: capm on MID %.1f um2" $mid_area]
 
     # Upper plates on VDD
     set vdd_upper 0.0
-    set vdd_upper [expr {$vdd_upper + [bias_capm2 $column_left $upper_bottom $column_right $upper_top]}]
-    set vdd_upper [expr {$vdd_upper + [bias_capm2 $stack_left $upper_bottom $stack_right $right_top]}]
+    set vdd_upper [expr {$vdd_upper + [upper_plate $column_left $upper_bottom $column_right $upper_top]}]
+    set vdd_upper [expr {$vdd_upper + [upper_plate $stack_left $upper_bottom $stack_right $right_top]}]
 
     puts [format "layout: capm2 on VDD %.1f um2" $vdd_upper]
 
@@ -240,7 +223,7 @@ proc draw_digrail_bias {} {
     set via_right [expr {$lift_left + 5.0}]
     rect m3 $gate_left $gate_bottom $right $top
     rect m4 [expr {$lift_left + 0.195}] [expr {$lift_bottom + 0.195}] $right $top
-    set lift_area [bias_capm $lift_left $lift_bottom $lift_right $plate_top \
+    set lift_area [lower_plate $lift_left $lift_bottom $lift_right $plate_top \
         [list [expr {$via_right + 0.5}] [expr {$lift_bottom + 0.2}] [expr {$lift_right - 0.2}] [expr {$plate_top - 0.2}]]]
     puts [format "layout: capm on VDD %.1f um2" $lift_area]
 

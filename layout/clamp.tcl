@@ -313,11 +313,7 @@ proc draw_digrail_clamp {} {
     set plates [clamp_plates $vdd_lines $left $upper_bottom $right [expr {$vdd_bottom + 0.1}] 729.0]
     set lift_area 0.0
     foreach plate $plates {
-        lassign $plate x0 y0 x1 y1
-        rect capm2 $x0 $y0 $x1 $y1
-        rect mim2cc [expr {$x0 + 0.13}] [expr {$y0 + 0.13}] [expr {$x1 - 0.13}] [expr {$y1 - 0.13}]
-        rect metal5 $x0 $y0 $x1 $y1
-        set lift_area [expr {$lift_area + ($x1 - $x0) * ($y1 - $y0)}]
+        set lift_area [expr {$lift_area + [upper_plate {*}$plate]}]
     }
     set lift_left [lindex $plates end 0]
     lassign [lindex $plates 0] - lift_bottom lift_right

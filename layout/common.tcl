@@ -34,6 +34,23 @@ proc rect {layer x0 y0 x1 y1} {
     paint $layer
 }
 
+# Lower MIM plate, capm over metal3, with its contact to metal4 in the box given
+# Returns the area of the plate.
+proc lower_plate {x0 y0 x1 y1 contact} {
+    rect capm $x0 $y0 $x1 $y1
+    rect mimcc {*}$contact
+    return [expr {($x1 - $x0) * ($y1 - $y0)}]
+}
+
+# Upper MIM plate, capm2 over metal4 with its contact up to metal5 over it
+# Returns the area of the plate.
+proc upper_plate {x0 y0 x1 y1} {
+    rect capm2 $x0 $y0 $x1 $y1
+    rect mim2cc [expr {$x0 + 0.13}] [expr {$y0 + 0.13}] [expr {$x1 - 0.13}] [expr {$y1 - 0.13}]
+    rect metal5 $x0 $y0 $x1 $y1
+    return [expr {($x1 - $x0) * ($y1 - $y0)}]
+}
+
 # Paint a rectangle and label it as a port
 proc pin {name layer x0 y0 x1 y1} {
     rect $layer $x0 $y0 $x1 $y1

@@ -193,17 +193,16 @@ proc draw_digrail_detector {} {
     # The capm contacts lie in a strip along the bottom, clear of the capm2
     # above, since no via3 may lie under capm2 (cap2m.8).
     rect metal3 [expr {$left - 0.14}] 0.1 $width [expr {$lower + $plate + 0.14}]
-    rect mimcap $left $lower $right [expr {$lower + $plate}]
-    rect mimcc [expr {$left + 0.08}] [expr {$lower + 0.08}] [expr {$right - 0.08}] [expr {$upper - 0.18}]
+    lower_plate $left $lower $right [expr {$lower + $plate}] \
+        [list [expr {$left + 0.08}] [expr {$lower + 0.08}] [expr {$right - 0.08}] [expr {$upper - 0.18}]]
 
     # Middle plate, the metal4 sheet on TRIGL
     rect metal4 [expr {$left - 0.14}] 1.7 $width [expr {$upper + $plate + 0.14}]
     rect metal4 [expr {$left - 0.14}] [expr {$upper + $plate}] [expr {$spine + 1.5}] [expr {$height - 0.4}]
 
     # Upper plate, capm2 on VDD under metal5
-    rect mimcap2 $left $upper $right [expr {$upper + $plate}]
-    rect mim2cc [expr {$left + 0.13}] [expr {$upper + 0.13}] [expr {$right - 0.13}] [expr {$upper + $plate - 0.13}]
-    rect metal5 $left 0 $right [expr {$upper + $plate}]
+    upper_plate $left $upper $right [expr {$upper + $plate}]
+    rect metal5 $left 0 $right $upper
 
     # Ports
     pin VDD metal4 0 0 $width 1.3
@@ -468,8 +467,8 @@ proc draw_digrail_feedback {} {
 
     # Lower top plate on REL, contacted along its lower edge
     set top [expr {$height - 0.14}]
-    rect mimcap 0.14 $plate [expr {$width - 0.14}] $top
-    rect mimcc 0.3 [expr {$plate + 0.14}] [expr {$width - 0.3}] [expr {$plate + 0.46}]
+    lower_plate 0.14 $plate [expr {$width - 0.14}] $top \
+        [list 0.3 [expr {$plate + 0.14}] [expr {$width - 0.3}] [expr {$plate + 0.46}]]
 
     # REL sheet, the upper bottom plate, down to the REL bar
     rect metal4 0 $plate $width $height
@@ -478,9 +477,7 @@ proc draw_digrail_feedback {} {
 
     # Upper top plate on VSS, clear of the via3 row by 0.14 um
     set upper [expr {$plate + 0.6}]
-    rect capm2 0.14 $upper [expr {$width - 0.14}] $top
-    rect mim2cc 0.27 [expr {$upper + 0.13}] [expr {$width - 0.27}] [expr {$top - 0.13}]
-    rect metal5 0.14 $upper [expr {$width - 0.14}] $top
+    upper_plate 0.14 $upper [expr {$width - 0.14}] $top
 
     # Upper top plate down to the VSS sheet
     # The metal4 island keeps 1.34 um from the capm2 plate (cap2m.11).

@@ -387,7 +387,7 @@ def release(folder):
     exits = rising_edges(settle_time, deviation, RELEASE_BAND_A)
     first_entry = None
     for entry in entries:
-        leave = next((exit for exit in exits if exit > entry), float(settle_time[-1]))
+        leave = next((later for later in exits if later > entry), float(settle_time[-1]))
         if leave - entry >= RELEASE_DWELL:
             first_entry = entry
             break
