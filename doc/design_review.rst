@@ -21,7 +21,7 @@ Run E is ``signoff run`` on each of the three configurations at commit
 same benches on the wired macro before the edge changes, with the new device
 scan and 2 A deck run on it through ``signoff sim`` for comparison. Run F is
 ``signoff run`` on each of the three configurations at commit 1de13b3, after
-the standby and area step.
+the standby and area step, on the extracted leaves and the extracted macro.
 
 .. list-table::
    :header-rows: 1
@@ -239,7 +239,7 @@ the standby and area step.
      - VSS is a metal4 pin along the macro's whole bottom edge, 2 um by
        110 um, the bias's own strip over a via3 row to its VSS plate. MID's
        lower capacitors return about 0.16 A for 100 ps through it on the 1 A
-       edge, 1.5 mA/um of its width. The predriver's share comes down a
+       edge (8 pF taking about 2 V, by hand), 1.5 mA/um of its width. The predriver's share comes down a
        metal3 track in the channel, 2.7 ohm by squares and cuts, counted in
        the layout script beside the VDD strap's 0.57 ohm.
      - LEF check of the macro configuration, which lists all three pins on
@@ -267,8 +267,9 @@ the standby and area step.
        144 mV high at four corners and 13 mV low at ff_hot (run E). The balance on MID splits MID
        low on every edge, so the esd and hbm benches show a MID drift of 135
        to 158 mV, against the plan's 50 mV, with no row on it.
-       With the 7 Mohm divider the four charges were compared on the
-       schematic at 8, 6 and 4 pF a side. The drift while latched sets the
+       With the 7 Mohm divider the four charges were compared at 8, 6 and
+       4 pF a side, with ``signoff sim`` on copies of the schematic of
+       commit 9e57f15. The drift while latched sets the
        size. At 4 pF a side MID drifts up to 509 mV and the HBM discharge is
        lost, and at 6 pF a side the HBM pad voltage at ss_hot rises to
        3.07 V, while the power-up imbalance (up to 74 mV) and the dump after

@@ -204,8 +204,8 @@ divider. The trials used ``signoff sim`` on copies of the schematic of commit
 
 Release ringing counted a swing through the band
 ------------------------------------------------
-On the extracted leaves of the smaller macro, release_ringing counted one
-rebound at tt and at sf_hot. When the latch lets go, the bias tee lifts the
+In ``signoff run`` of the models configuration at commit 2eed85e, on the
+extracted leaves, release_ringing counted one rebound at tt and at sf_hot. When the latch lets go, the bias tee lifts the
 pad to 4.7 V, and as the pad falls back the rail current swings from 5 mA
 to -2.1 mA while the rail capacitance discharges. One time step of that
 swing landed 8.3 uA from standby, so the count took it as the first settling
@@ -217,23 +217,46 @@ settling time, taken from the last exit, is unchanged.
 
 Detector n-well too close to the predriver's deep n-well
 --------------------------------------------------------
-The first packing of the macro put the detector's n-well, which holds TRIGL's
-divider, 2.2 um from the corner of the predriver's deep n-well, against the
-4.5 um of nwell.7. The detector now sits 3.4 um above the row, and the
+The first packing of the macro, a draft before commit b221c5a, put the
+detector's n-well, which holds TRIGL's divider, 2.2 um from the corner of the
+predriver's deep n-well, against the 4.5 um of nwell.7 in Magic's DRC of the
+macro configuration. The detector now sits 3.4 um above the row, and the
 feedback 0.7 um above it, so that the feedback's REL landing also keeps the
 1.2 um of cap2m.2b_a from the detector's TRIGL plate.
 
 VDD strap too close to the bias's MID plate
 -------------------------------------------
-The VDD strap in the row gap first kept 0.45 um from the bias's MID sheet.
+In the same draft, the VDD strap in the row gap kept 0.45 um from the bias's
+MID sheet.
 That sheet is the bottom plate of the upper MIM layer, and KLayout's deck
 holds other metal4 1.2 um from such a plate (cap2m.2b_a). The strap now
 starts 1.3 um above the bias, and to keep its resistance it widens to 6.2 um
 over the predriver, which has no metal4 of its own.
 
-Via3 of 0.2 um drew no cut
---------------------------
-MID's drop from metal4 to metal3 in the row gap was first painted as a
-0.2 um square of via3, the size of one cut. Magic places cuts inside a contact
-area with their borders, so none was drawn, and LVS found the bias's MID
-apart from the predriver's. The contact area is now 0.4 um square.
+Two joins of the first macro drew no connection
+-----------------------------------------------
+In the same draft, LVS of the macro found the bias's MID apart from the
+predriver's, and the detector's VDD plates apart from VDD. MID's drop from
+metal4 to metal3 in the row gap was painted as a 0.2 um square of via3, the
+size of one cut, and Magic places cuts inside a contact area with their
+borders, so none was drawn. The contact area is now 0.4 um square. The
+metal5 bridge from the detector's plates down to the bias's ended 0.02 um
+above the bias's metal5, which also broke met5.2. It now overlaps it by
+1 um.
+
+REL notch in the feedback's VSS sheet
+-------------------------------------
+The first drawing of the stacked feedback cut a narrow notch in its metal3
+VSS sheet around the REL landing, which broke the 0.4 um spacing of wide
+metal3 (met3.3d) in DRC of the layout configuration. The notch is now
+1.4 um wide.
+
+Release timer and divider capacitor figures did not follow the model
+--------------------------------------------------------------------
+While the feedback was redrawn, the kit model at tt gave 797 kohm for XRR,
+whose comment said 740 kohm, and 3.88 pF for the two 31 um units called
+4 pF. The timer's tau was 3.09 us, not 3.0 us. The stack now gives 3.90 pF
+and XRR is 795.6 um, which holds the same tau, and the comments give the
+model's values. In the detector, XCT's drain and source perimeters did not
+follow the kit's formulas for its fingers. They are now computed by them for
+four fingers of 15 um.

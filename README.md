@@ -15,10 +15,10 @@ VG2 then takes the upper gate to the rail with the lower one, so no 1.8 V
 device holds more than 4 V on the 1 A edge.
 
 The mid-rail divider is 7 Mohm of high-resistance poly, so the clamp draws
-0.47 uA on a 3.3 V rail at 27 C, and every capacitor is a stack of the kit's
-two MIM layers over the devices or the divider. The macro is 13,907 um2,
-under the kit's own thick-oxide clamp, and brings all three pins out on
-metal4.
+0.47 uA on a 3.3 V rail at 27 C (extracted leaves, run 1de13b3), and every
+capacitor is a stack of the kit's two MIM layers over the devices or the
+divider. The drawn macro is 13,907 um2 (run 1de13b3), under the kit's own
+thick-oxide clamp, and brings all three pins out on metal4.
 
 ## Block diagram
 
@@ -95,11 +95,12 @@ as it did in run 0e9cec7 at 1.4 A, but the lift's coupling onto VG1 and the
 lower device's gate displacement current still take the clamp meter to
 1.0 to 1.2 mA. The bounce figures include that displacement current.
 
-Standby at tt is almost all the divider's 0.463 uA. At ff_hot the standby
-bench breaks its 8.00 uA down by leaf: 6.64 uA in the predriver, almost all
-the off-current of the stage 2 pull-up XP2, 0.84 uA in the clamp pair and
-0.52 uA in the divider. Before the divider grew (run 1a27247) standby was
-0.93 uA at tt and 8.52 uA at ff_hot, and the macro was 18,852 um2.
+In run 1de13b3, on the extracted leaves, standby at tt is almost all the
+divider's 0.463 uA. At ff_hot the standby bench breaks its 8.00 uA down by
+leaf: 6.64 uA in the predriver, almost all the off-current of the stage 2
+pull-up XP2, 0.84 uA in the clamp pair and 0.52 uA in the divider. Before
+the divider grew (run 1a27247, extracted) standby was 0.93 uA at tt and
+8.52 uA at ff_hot, and the macro was 18,852 um2.
 
 The datasheet's figures other than its electrical and area tables, the
 records under `doc/records/` and the crossing record `doc/crossings.rst` were
@@ -119,6 +120,8 @@ reads the leaves' GDS and wires them. The macro is 110.0 by 126.4 um,
 13,907 um2 (`digrail.area_um2` of run 1de13b3), 1.09 times the 12,779 um2
 that its leaves sum to, against about 15,000 um2 for the kit's own
 thick-oxide clamp.
+
+The leaves' sizes below are their `area_um2` figures of run 1de13b3.
 
 | Leaf | Size | Area |
 |---|---|---|
@@ -151,6 +154,9 @@ VDD sheet between its via3 lines, joined on metal5 and dropped to the lower
 gate's bus. VG2's lift is the bias's own plate, which a metal3 branch of the
 VG2 route reaches at the bias's top edge.
 
+The route resistances below are counted by squares and cuts from the drawn
+widths in `layout/macro.tcl` and the clamp's script, not extracted.
+
 | Route | Resistance by squares and cuts | Budget |
 |---|---|---|
 | VG1, predriver track to clamp feed | 3.9 ohm | 5 ohm |
@@ -165,8 +171,9 @@ Metal4 sheets over the clamp's two devices carry VDD and VSSC from every
 comb column through via3 to the pins, so at 2 A no cross-section carries more
 than 30 mA/um, against the 272 mA/um that 40 times the kit's 6.8 mA/um
 rating allows. VSS is the bias's metal4 strip along the bottom edge, over a
-via3 row to its VSS plate, and carries about 0.16 A for 100 ps from MID's
-lower capacitors on the 1 A edge, 1.5 mA/um of its width.
+via3 row to its VSS plate. On the 1 A edge it carries about 0.16 A for
+100 ps from MID's lower capacitors (8 pF taking about 2 V, by hand), 1.5 mA/um
+of its width.
 
 The macro is clean in KLayout's and Magic's DRC and matches its schematic in
 LVS as one block, and every leaf does so on its own. The clamp's 960 fingers
