@@ -1,6 +1,7 @@
 Digrail release after a pulse on a powered rail
 .include cells/digrail.spice
 .param vrail=3.3
+.param rsupply=1
 .include benches/idle.inc
 
 * Device under test on the clamp bus
@@ -10,13 +11,12 @@ Vrail pad rail 0
 Rbus rail vdd 0.2
 Vmeter vssc 0 0
 
-* Powered rail through 1 ohm and a bias tee
-* The tee's 1 uH is open to the 100 ps edge, so the pad rises until the clamp conducts, as in
-* power-on TLP. Its 100 ohm across it damps the tee with the rail capacitance and carries the
-* inductor's current when the clamp lets go, and its L/R of about 0.5 us with the supply and the
-* latched clamp leaves the rail stiff within a microsecond of the pulse, ahead of the release.
+* Powered rail through the supply resistance and a bias tee
+* The tee's 100 nH is open to the 100 ps edge, so the pad rises until the clamp conducts, as in
+* power-on TLP. Its 100 ohm damps the tee with the rail capacitance and carries the inductor's
+* current when the clamp lets go. With 1 ohm of supply its L/R is about 100 ns.
 Vsupply supply 0 3.3
-Rsupply supply tee 1
+Rsupply supply tee {rsupply}
 Ltee tee pad 100n
 Rdamp tee pad 100
 

@@ -37,6 +37,8 @@ RELEASE_TRIGGER_A = 0.5
 RELEASE_MIN_CLAMP_A = 0.9
 RELEASE_BAND_A = 10e-6
 RELEASE_DWELL = 10e-9
+RELEASE_HOLD_A = 10e-3
+CAPACITANCE_POINTS = ((100e3, ""), (1e6, "_1mhz"))
 
 
 @dataclass
@@ -50,9 +52,9 @@ def progress(message):
     print(f"measure: {message}", file=sys.stderr, flush=True)
 
 
-def _table(folder, name):
+def _table(folder, name, scale="time"):
     progress(f"reading {name}")
-    return read_table(folder / name)
+    return read_table(folder / name, scale)
 
 
 def _operating_point(folder, name, result):
@@ -80,7 +82,7 @@ def _stress(folder, record):
     return worst_stress(folder / "run.sp", record)
 
 
-def _stress_line(bench, stress, record, microseconds=False):
+def _stress_line(bench, stress, record, microseconds=False, label="worst device"):
     """Log line naming the worst device, its terminal pair, its time and its nets.
 
     An extracted netlist numbers its devices, so the nets tell which device it is.
@@ -88,7 +90,7 @@ def _stress_line(bench, stress, record, microseconds=False):
     moment = record.time[stress.index]
     when = f"{moment * 1e6:.4f} us" if microseconds else f"{moment * 1e9:.3f} ns"
     nets = ", ".join(f"{terminal} {node}" for terminal, node in zip(("drain", "gate", "source", "body"), stress.nodes))
-    return f"{bench} worst device: {stress.device} ({stress.kind}) at {when}, {nets}"
+    return f"{bench} {label}: {stress.device} ({stress.kind}) at {when}, {nets}"
 
 
 def pulse_window(record, start_fraction, end_fraction):
@@ -200,8 +202,9 @@ def esd2a(folder):
     settled = record.between(start + CLAMP_DELAY, end)
     upper, lower = _clamp_pair(settled)
 
-    # Every 1.8 V device from 25 ns to the end of the pulse
+    # Every 1.8 V device from 25 ns to the end of the pulse, and over the whole record
     stress = _stress(folder, settled)
+    pulse_stress = _stress(folder, record)
 
     result = Result()
     result.figures["vclamp_max_v"] = float(late("v(pad)").max())
@@ -209,9 +212,33 @@ def esd2a(folder):
     result.figures["vds_upper_max_v"] = float(upper.max())
     result.figures["vds_lower_max_v"] = float(lower.max())
     result.figures["device_max_v"] = stress.volts
+    result.figures["device_pulse_max_v"] = pulse_stress.volts
     result.figures["iclamp_min_a"] = float(late("i(vmeter)").min())
     result.info.append(f"esd2a: pulse from {start * 1e9:.3f} ns to {end * 1e9:.3f} ns")
     result.info.append(_stress_line("esd2a", stress, settled))
+    result.info.append(_stress_line("esd2a", pulse_stress, record, label="worst device over the pulse"))
+    return result
+
+
+def pulse(folder):
+    """Clamp voltage of an unpowered pulse of any current, and one point of the clamp I-V.
+
+    The pad may stay above 4.5 V, since a sweep of the current goes past the clamp's limit.
+    """
+    record = _table(folder, "pulse.txt")
+    start, end, late = pulse_window(record, 0.5, 0.99)
+    sample_time = start + CLAMP_DELAY
+
+    def sample(column):
+        return value_at(record.time, record[column], sample_time, "pulse.txt sample 25 ns into the pulse")
+
+    result = Result()
+    result.figures["vclamp_max_v"] = float(late("v(pad)").max())
+    result.figures["vpeak_v"] = float(record["v(pad)"].max())
+    result.figures["iclamp_25ns_a"] = sample("i(vmeter)")
+    result.figures["vdd_25ns_v"] = sample("v(vdd)")
+    result.figures["vssc_25ns_v"] = sample("v(vssc)")
+    result.info.append(f"pulse: pulse from {start * 1e9:.3f} ns to {end * 1e9:.3f} ns")
     return result
 
 
@@ -298,6 +325,16 @@ def powerup300(folder):
     return _powerup(folder, "powerup300")
 
 
+def ramp(folder):
+    record = _table(folder, "ramp.txt")
+
+    result = Result()
+    result.figures["iclamp_peak_ua"] = float(np.abs(record["i(vmeter)"]).max() * 1e6)
+    result.figures["irail_peak_ua"] = float(record["i(vrail)"].max() * 1e6)
+    result.figures["vg1_peak_v"] = float(record["v(xdut.vg1)"].max())
+    return result
+
+
 def bounce(folder):
     record = _table(folder, "bounce.txt")
     pin = -record["i(vsupply)"]
@@ -369,6 +406,15 @@ def release(folder):
     latch_time = end + RELEASE_LATCH_DELAY
     latched_vg1 = value_at(time, record["v(xdut.vg1)"], latch_time)
     latch_pad = value_at(time, record["v(pad)"], latch_time)
+    latched_clamp = value_at(time, clamp, latch_time)
+
+    # Hold of the latch on the powered rail, up to the idle time of the second pulse
+    hold_time, hold_clamp = window(time, clamp, end, second_quiet_end, "release hold window")
+    if hold_clamp[-1] > RELEASE_HOLD_A:
+        raise MeasureError("release.txt: the clamp current is still above 10 mA 10 ns before the second pulse")
+    released = last_above(hold_time, hold_clamp, RELEASE_HOLD_A)
+    hold = 0.0 if released is None else released - end
+    charge = mean_over(time, clamp, end, released, "release hold") * hold if hold > 0 else 0.0
 
     # Settling into the standby band
     settle_time, settle_rail = window(time, rail, end, second_quiet_end, "release settling window")
@@ -404,6 +450,9 @@ def release(folder):
         window(time, record["v(xdut.trigl)"], start - RELEASE_QUIET_LEAD, end, "release pulse")[1].max()
     )
     result.figures["latched_vg1_v"] = latched_vg1
+    result.figures["latched_a"] = latched_clamp
+    result.figures["hold_us"] = hold * 1e6
+    result.figures["charge_uc"] = charge * 1e6
     result.figures["settle_us"] = settle * 1e6
     result.figures["rebounds"] = rebounds
     result.figures["istandby_ua"] = standby * 1e6
@@ -413,6 +462,10 @@ def release(folder):
     result.figures["idle_rel_v"] = idle("v(xdut.rel)")
     result.figures["idle_mid_offset_mv"] = (idle("v(xdut.mid)") - idle("v(pad)") / 2) * 1e3
     result.figures["iclamp2_peak_a"] = clamp_peak(second_start)
+    second_pad = window(
+        time, record["v(pad)"], second_start + CLAMP_DELAY, second_start + RELEASE_PULSE, "release second clamp window"
+    )[1]
+    result.figures["vclamp2_v"] = float(second_pad.max())
 
     if result.figures["iclamp_peak_a"] < RELEASE_MIN_CLAMP_A:
         result.failures.append(f"clamp current in the first pulse peaks below {RELEASE_MIN_CLAMP_A} A")
@@ -422,6 +475,42 @@ def release(folder):
         )
     if result.figures["iclamp2_peak_a"] < RELEASE_MIN_CLAMP_A:
         result.failures.append(f"clamp current in the second pulse peaks below {RELEASE_MIN_CLAMP_A} A")
+    return result
+
+
+def release_repeat(folder):
+    """Second pulse on a powered rail, placed at any time after the first one's release."""
+    record = _table(folder, "release_repeat.txt")
+    time = record.time
+    source = record["v(source)"]
+
+    # Pulses, from the source rising through half its swing above the rail
+    rest = float(source[0])
+    swing = float(source.max()) - rest
+    if not swing > 0:
+        raise MeasureError("release_repeat.txt: v(source) never rises above its starting level")
+    level = rest + swing / 2
+    starts = rising_edges(time, source, level)
+    if len(starts) < 2:
+        raise MeasureError(f"release_repeat.txt: fewer than two pulses on v(source), found {len(starts)}")
+    second_start = starts[1]
+    second_end = next((edge for edge in falling_edges(time, source, level) if edge > second_start), None)
+    if second_end is None:
+        raise MeasureError("release_repeat.txt: the second pulse does not end within the record")
+    if second_end <= second_start + CLAMP_DELAY:
+        raise MeasureError("release_repeat.txt: the second pulse ends before the window 25 ns after its start")
+
+    def pulse_values(column, delay=0.0):
+        return window(time, record[column], second_start + delay, second_end, "release_repeat second pulse")[1]
+
+    result = Result()
+    result.figures["vclamp2_v"] = float(pulse_values("v(pad)", CLAMP_DELAY).max())
+    result.figures["vpeak2_v"] = float(pulse_values("v(pad)").max())
+    result.figures["iclamp2_peak_a"] = float(pulse_values("i(vmeter)").max())
+    result.figures["iclamp2_min_a"] = float(pulse_values("i(vmeter)", CLAMP_DELAY).min())
+    result.figures["rel2_v"] = value_at(time, record["v(xdut.rel)"], second_start, "release_repeat second start")
+    result.figures["second_us"] = second_start * 1e6
+    result.info.append(f"release_repeat: pulses start at {starts[0] * 1e6:.4f} us and {second_start * 1e6:.4f} us")
     return result
 
 
@@ -471,17 +560,48 @@ def standby(folder):
     return result
 
 
+def capacitance(folder):
+    """Idle capacitance from VDD, and its parts returning through VSSC and VSS, from an AC run."""
+    result = Result()
+    _operating_point(folder, "capacitance_idle.raw", result)
+    record = _table(folder, "capacitance.txt", "frequency")
+    frequency = record["frequency"]
+    vdd = record["real(v(vdd))"] + 1j * record["imag(v(vdd))"]
+    rail = record["real(i(vrail))"] + 1j * record["imag(i(vrail))"]
+    meter = record["real(i(vmeter))"] + 1j * record["imag(i(vmeter))"]
+
+    # Capacitance from the imaginary part of each admittance
+    for target, suffix in CAPACITANCE_POINTS:
+        rows = np.flatnonzero(np.isclose(frequency, target, rtol=1e-6, atol=0))
+        if len(rows) != 1:
+            raise MeasureError(f"capacitance.txt: {len(rows)} rows at {target:.4g} Hz, expected one")
+        row = rows[0]
+        if not abs(vdd[row]) > 0:
+            raise MeasureError(f"capacitance.txt: v(vdd) is 0 at {target:.4g} Hz")
+        omega = 2 * np.pi * frequency[row]
+        total = (rail[row] / vdd[row]).imag / omega
+        returned = (meter[row] / vdd[row]).imag / omega
+        result.figures[f"c_vdd_pf{suffix}"] = total * 1e12
+        result.figures[f"c_vssc_pf{suffix}"] = returned * 1e12
+        result.figures[f"c_vss_pf{suffix}"] = (total - returned) * 1e12
+    return result
+
+
 BENCHES = {
     "esd": esd,
     "esd2a": esd2a,
+    "pulse": pulse,
     "hbm": hbm,
     "powerup": powerup,
     "powerup500": powerup500,
     "powerup300": powerup300,
+    "ramp": ramp,
     "bounce": bounce,
     "bounce_step": bounce_step,
     "static": static,
     "release": release,
+    "release_repeat": release_repeat,
     "oxide": oxide,
     "standby": standby,
+    "capacitance": capacitance,
 }

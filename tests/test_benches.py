@@ -22,14 +22,25 @@ ESD = {
     "trigl_peak_v": 2.5 / 3,
 }
 
-# Over the window from 35.5 ns to 111.01 ns; the pad's 9 V and the device scan's 9 V come before it
+# Over the window from 35.5 ns to 111.01 ns; the pad's 9 V comes before it, and the device scan over
+# the whole record finds 12 V on the edge in the first case and after the pulse in the last
 ESD2A = {
     "vclamp_max_v": 4.4,
     "vpeak_v": 9.0,
     "vds_upper_max_v": 3.1,
     "vds_lower_max_v": 1.0,
     "device_max_v": 5.0,
+    "device_pulse_max_v": 12.0,
     "iclamp_min_a": 1.95,
+}
+
+# The pad stays above 4.5 V over the whole window from 35.05 ns to 110.101 ns, which the pulse bench accepts
+PULSE = {
+    "vclamp_max_v": 5.6,
+    "vpeak_v": 9.0,
+    "iclamp_25ns_a": 1.05,
+    "vdd_25ns_v": 2.4,
+    "vssc_25ns_v": 0.4 * 1.05,
 }
 
 # Over the clamp window the stack holds 3 V, and the lower device 0.5 V with 0.6 V more for an
@@ -48,13 +59,20 @@ HBM = {
 BOUNCE = {"iclamp_peak_ua": 500.0, "ipin_peak_ua": 2500.0, "trigl_peak_v": 0.4}
 BOUNCE_STEP = {"iclamp_peak_ua": 700.0, "trigl_peak_v": 0.55, "vg1_peak_v": 0.2}
 STATIC = {"ipeak_ua": 5.0, "vpad_max_v": 4.2}
+RAMP = {"iclamp_peak_ua": 600.0, "irail_peak_ua": 50.0, "vg1_peak_v": 0.25}
 
 # The idle levels are read 10 ns before the second start at 11.001 us
 IDLE_FRACTION = 0.009 / 8
+
+# The first pulse ends at 1.101 us, and its clamp current falls through 10 mA at 2.999 us
+HOLD_CHARGE_UC = (1.01 + 1.5) / 2 * 0.049 + (1.5 + 1.0) / 2 * 0.05 + 1.0 * 1.7 + (1.0 + 0.01) / 2 * 0.099
 RELEASE = {
     "iclamp_peak_a": 1.2,
     "trigl_peak_v": 1.0,
     "latched_vg1_v": 1.8,
+    "latched_a": 1.0 + 0.5 * 0.021 / 0.05,
+    "hold_us": 2.999 - 1.101,
+    "charge_uc": HOLD_CHARGE_UC,
     "settle_us": 3.2 + 0.2 * 10 / 15 - 1.101,
     "rebounds": 0,
     "istandby_ua": 1.0,
@@ -64,8 +82,36 @@ RELEASE = {
     "idle_rel_v": 0.05 + 0.45 * IDLE_FRACTION,
     "idle_mid_offset_mv": (1.70 + 0.06 * IDLE_FRACTION - 1.65) * 1e3,
     "iclamp2_peak_a": 1.1,
+    "vclamp2_v": 2.9,
 }
-RELEASE_REBOUNDS = dict(RELEASE, settle_us=4.0 + 0.5 * 5 / 13 - 1.101, rebounds=1)
+
+# The clamp current comes back above 10 mA from 3.45 us to 3.55 us
+RELEASE_REBOUNDS = dict(
+    RELEASE,
+    hold_us=3.55 - 1.101,
+    charge_uc=HOLD_CHARGE_UC + 0.01 / 2 * 0.001 + 0.02 / 2 * 0.1 + (0.02 + 0.01) / 2 * 0.05,
+    settle_us=4.0 + 0.5 * 5 / 13 - 1.101,
+    rebounds=1,
+)
+
+# The blip takes the clamp current to 0.3 A at 2.954 us, from where it falls to 0 at 3.0 us
+BLIP_RELEASE = 2.954 + 0.046 * 0.29 / 0.3
+RELEASE_BLIP = dict(
+    RELEASE,
+    hold_us=BLIP_RELEASE - 1.101,
+    charge_uc=(HOLD_CHARGE_UC - (1.0 + 0.01) / 2 * 0.099 + (1.0 + 0.3) / 2 * 0.05 + 0.5 * 0.001 + 0.7 * 0.002
+               + 0.5 * 0.001 + (0.3 + 0.01) / 2 * (BLIP_RELEASE - 2.954)),
+)
+
+# The second pulse runs from 4.00005 us to 4.10015 us, with its clamp window from 4.02505 us
+RELEASE_REPEAT = {
+    "vclamp2_v": 2.95,
+    "vpeak2_v": 7.2,
+    "iclamp2_peak_a": 1.3,
+    "iclamp2_min_a": 0.9,
+    "rel2_v": 0.45,
+    "second_us": 4.00005,
+}
 
 # Ramps reach 3.0 V less 1 mV at 0.1 us plus the ramp times 2.999 / 3
 # MID sits 20 mV above half the rail per 3 V of supply, with a 0.415 V bump at 1.5 us in the 1 us case
@@ -112,11 +158,22 @@ STANDBY = {
     "probe_mid_offset_mv": 2.0,
 }
 
+CAPACITANCE = {
+    "c_vdd_pf": 9.0,
+    "c_vssc_pf": 0.4,
+    "c_vss_pf": 8.6,
+    "c_vdd_pf_1mhz": 8.5,
+    "c_vssc_pf_1mhz": 0.35,
+    "c_vss_pf_1mhz": 8.15,
+}
+
 CASES = [
     ("esd", "esd_first", ESD),
     ("esd", "esd_last", ESD),
     ("esd2a", "esd2a_first", ESD2A),
     ("esd2a", "esd2a_last", ESD2A),
+    ("pulse", "pulse_first", PULSE),
+    ("pulse", "pulse_last", PULSE),
     ("hbm", "hbm_first", HBM),
     ("hbm", "hbm_last", HBM),
     ("bounce", "bounce_first", BOUNCE),
@@ -125,15 +182,20 @@ CASES = [
     ("bounce_step", "bounce_step_last", BOUNCE_STEP),
     ("static", "static_first", STATIC),
     ("static", "static_last", STATIC),
+    ("ramp", "ramp_first", RAMP),
+    ("ramp", "ramp_last", RAMP),
     ("release", "release", RELEASE),
     ("release", "release_rebounds", RELEASE_REBOUNDS),
-    ("release", "release_blip", RELEASE),
+    ("release", "release_blip", RELEASE_BLIP),
     ("release", "release_swing", RELEASE),
+    ("release_repeat", "release_repeat_first", RELEASE_REPEAT),
+    ("release_repeat", "release_repeat_last", RELEASE_REPEAT),
     ("powerup", "powerup", POWERUP),
     ("powerup500", "powerup500", POWERUP500),
     ("oxide", "oxide_first", dict(vmax_v=1.95, **OXIDE_OFFSETS)),
     ("oxide", "oxide_last", dict(vmax_v=2.0, **OXIDE_OFFSETS)),
     ("standby", "standby", STANDBY),
+    ("capacitance", "capacitance", CAPACITANCE),
 ]
 
 
@@ -157,6 +219,10 @@ def test_figures(measure, cases, bench, case, expected):
          "source xdut.xcore.src, body xdut.xcore.src"),
         ("esd2a", "esd2a_last", "esd2a worst device: xdut.xcore.xn2 (vgd) at 90.000 ns, drain xdut.out2, gate xdut.xcore.out, "
          "source xdut.xcore.src, body xdut.xcore.src"),
+        ("esd2a", "esd2a_first", "esd2a worst device over the pulse: xdut.xcore.xn2 (vgd) at 12.000 ns, drain xdut.out2, "
+         "gate xdut.xcore.out, source xdut.xcore.src, body xdut.xcore.src"),
+        ("esd2a", "esd2a_last", "esd2a worst device over the pulse: xdut.xcore.xn2 (vgd) at 113.000 ns, drain xdut.out2, "
+         "gate xdut.xcore.out, source xdut.xcore.src, body xdut.xcore.src"),
         ("powerup", "powerup", "powerup worst device: xdut.xcore.xn1 (vgs) at 1.5000 us, drain xdut.xcore.out, gate xdut.mid, "
          "source 0, body 0"),
         ("powerup500", "powerup500", "powerup500 worst device: xdut.xcore.xn2 (vds) at 2.5000 us, drain xdut.out2, gate xdut.xcore.out, "

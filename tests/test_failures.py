@@ -20,6 +20,12 @@ UNMEASURABLE = [
     ("esd", "esd_no_settle", "t45_ns", "still above 4.5 V"),
     ("hbm", "hbm_missing_column", "vds_upper_max_v", "no column v(xdut.x)"),
     ("release", "release_never_settles", "settle_us", "never stays within 10 uA"),
+    ("release", "release_held", "hold_us", "still above 10 mA"),
+    ("release_repeat", "release_repeat_one_pulse", "second_us", "fewer than two pulses on v(source), found 1"),
+    ("pulse", "pulse_missing_column", "vssc_25ns_v", "no column v(vssc)"),
+    ("ramp", "ramp_missing_column", "vg1_peak_v", "no column v(xdut.vg1)"),
+    ("capacitance", "capacitance_no_1mhz", "c_vdd_pf_1mhz", "0 rows at 1e+06 Hz"),
+    ("capacitance", "capacitance_transient_op", "c_vdd_pf", "transient"),
 ]
 
 
@@ -41,6 +47,7 @@ FAILING = [
     ("standby", "standby_meters_apart", {"bias_ua": 1.9}, "the leaf meters add up to 2 uA, not the 2.5 uA"),
     ("oxide", "oxide_not_idle", {"vmax_v": 1.95}, "vg1 1 V is above 10% of vdd"),
     ("powerup", "powerup_not_idle", {"istandby_ua": 1.2}, "rel 0.5 V is above 10% of vdd"),
+    ("capacitance", "capacitance_not_idle", {"c_vdd_pf": 9.0}, "vg1 1 V is above 10% of vdd"),
 ]
 
 

@@ -205,6 +205,7 @@ def esd2a_case(writer, case, worst_first=True):
     upper_early, upper_late = (3.1, 3.0) if worst_first else (3.0, 3.1)
     lower_early, lower_late = (1.0, 0.9) if worst_first else (0.9, 1.0)
     spike_early, spike_late = (5.0, 4.8) if worst_first else (4.8, 5.0)
+    edge_spike, tail_spike = (12.0, 11.5) if worst_first else (11.5, 12.0)
     source = [(0, 0), (10, 0), (11, 100), (111, 100), (112, 0), (150, 0)]
 
     # Pad and both devices peak before the window, and twice inside it
@@ -216,13 +217,74 @@ def esd2a_case(writer, case, worst_first=True):
              (111.5, 0.8), (114, 0), (150, 0)]
     clamp = [(0, 0), (10, 0), (11, 2.0), (40, 1.95), (111.5, 2.0), (114, 0), (150, 0)]
 
-    # XN2 holds 9 V before the window, then 5.0 and 4.8 V gate to drain inside it, above the 4.1 V of XP1
-    out2 = [(0, 0), (11, 0), (12, 9.0), (13, 0), (49, 0), (50, spike_early), (51, 0), (89, 0), (90, spike_late),
-            (91, 0), (150, 0)]
+    # XN2 holds 12 V and 11.5 V gate to drain on the edge at 12 ns and after the pulse at 113 ns, above the
+    # 10.36 V of XP1 at 11 ns, then 5.0 and 4.8 V inside the window, above the 4.1 V of XP1 there
+    out2 = [(0, 0), (11, 0), (12, edge_spike), (13, 0), (49, 0), (50, spike_early), (51, 0), (89, 0),
+            (90, spike_late), (91, 0), (112, 0), (113, tail_spike), (114, 0), (150, 0)]
     time = grid(2, 150, NS, source, pad, upper, lower, clamp, out2)
     quiet = [(0, 0), (150, 0)]
     discharge_table(writer, case, "esd2a.txt", time, (pad, source, clamp, upper, lower, out2, quiet),
                     lambda vdd_wave: {"v(xdut.mid)": np.full_like(time, 1.5)})
+
+
+def pulse_case(writer, case, worst_first=True, with_vssc=True):
+    """Unpowered 1 A pulse, source above half its peak from 10.05 ns to 110.15 ns, pad above 4.5 V throughout."""
+    writer.folder(case)
+    early, late = (5.6, 5.4) if worst_first else (5.4, 5.6)
+    edge, tail = (9.0, 8.0) if worst_first else (8.0, 9.0)
+    source = [(0, 0), (10, 0), (10.1, 54.5), (110.1, 54.5), (110.2, 0), (150, 0)]
+
+    # Pad peaks on the edge, twice inside the window from 35.05 ns to 110.101 ns, and once after it
+    pad = [(0, 0), (10, 0), (10.5, edge), (12, 5.2), (20, 5.0), (40, 5.0), (50, early), (60, 5.0), (70, 5.0),
+           (80, late), (90, 5.0), (110.1, 5.0), (110.2, tail), (111, 0), (150, 0)]
+
+    # Clamp current and rail at the clamp pass through round values 25 ns after the start
+    clamp = [(0, 0), (10, 0), (11, 1.2), (35.05, 1.05), (60, 0.9), (110.1, 0.95), (111, 0), (150, 0)]
+    vdd = [(0, 0), (10, 0), (10.5, 8.0), (35.05, 2.4), (110.1, 2.6), (111, 0), (150, 0)]
+    time = grid(2, 150, NS, source, pad, clamp, vdd)
+    vdd_wave = pwl(vdd, time, NS)
+    columns = {
+        "v(pad)": pwl(pad, time, NS),
+        "v(vdd)": vdd_wave,
+        "v(source)": pwl(source, time, NS),
+        "i(vmeter)": pwl(clamp, time, NS),
+        "v(vssc)": 0.4 * pwl(clamp, time, NS),
+        "v(xdut.x)": vdd_wave / 4,
+        "v(xdut.vg1)": np.full_like(time, 1.8),
+        "v(xdut.vg2)": vdd_wave / 2,
+    }
+    if not with_vssc:
+        del columns["v(vssc)"]
+    writer.table(case, "pulse.txt", time, columns)
+    writer.log(case, len(time))
+
+
+def ramp_case(writer, case, worst_first=True, with_gate=True):
+    """Supply ramp from 0 to 3.47 V over 1 us from 0.1 us."""
+    writer.folder(case)
+    clamp_early, clamp_late = (-600 * UA, 400 * UA) if worst_first else (400 * UA, -600 * UA)
+    rail_early, rail_late = (50 * UA, 40 * UA) if worst_first else (40 * UA, 50 * UA)
+    gate_early, gate_late = (0.25, 0.2) if worst_first else (0.2, 0.25)
+
+    # Rail current and gate also dip below zero, further than they rise
+    supply = [(0, 0), (0.1, 0), (1.1, 3.47), (3.1, 3.47)]
+    clamp = [(0, 0), (0.3, 0), (0.4, clamp_early), (0.5, 0), (0.8, 0), (0.9, clamp_late), (1.0, 0), (3.1, 0)]
+    rail = [(0, 0), (0.1, 0), (0.3, rail_early), (0.5, 10 * UA), (0.9, rail_late), (1.1, -80 * UA),
+            (1.2, 0.5 * UA), (3.1, 0.5 * UA)]
+    gate = [(0, 0), (0.35, 0), (0.4, gate_early), (0.45, 0), (0.85, 0), (0.9, gate_late), (0.95, 0),
+            (1.5, -0.3), (1.6, 0), (3.1, 0)]
+    time = grid(0.02, 3.1, US, supply, clamp, rail, gate)
+    columns = {
+        "v(pad)": pwl(supply, time, US),
+        "i(vrail)": pwl(rail, time, US),
+        "i(vmeter)": pwl(clamp, time, US),
+        "v(xdut.trigl)": pwl(gate, time, US) / 2,
+        "v(xdut.vg1)": pwl(gate, time, US),
+    }
+    if not with_gate:
+        del columns["v(xdut.vg1)"]
+    writer.table(case, "ramp.txt", time, columns)
+    writer.log(case, len(time))
 
 
 def hbm_case(writer, case, worst_first=True, with_x=True):
@@ -392,7 +454,7 @@ def broken_static_cases(writer):
 
 
 def release_case(writer, case, first_scale=1.0, second_scale=1.0, latched=True, rail_tail="settles", blip=False,
-                 swing=False):
+                 swing=False, clamp_tail="falls", worst_first=True):
     """Two clamp pulses starting at 1.001 us and 11.001 us."""
     writer.folder(case)
     first = [(1.002, 1.0), (1.05, 1.2), (1.1, 1.0), (1.15, 1.5), (1.2, 1.0), (2.9, 1.0)]
@@ -401,7 +463,14 @@ def release_case(writer, case, first_scale=1.0, second_scale=1.0, latched=True, 
     if blip:
         first += [(2.95, 0.3), (2.951, 0.7), (2.953, 0.7), (2.954, 0.3)]
     second = [(11.002, 1.0), (11.05, 1.1), (11.1, 0.8)]
-    clamp = ([(0, 0), (1.0, 0)] + [(time, value * first_scale) for time, value in first] + [(3.0, 0), (11.0, 0)]
+
+    # Clamp current after the first pulse, back above 10 mA from 3.45 us to 3.55 us as it rebounds
+    hold = {
+        "falls": [(3.0, 0), (11.0, 0)],
+        "rebounds": [(3.0, 0), (3.4, 0), (3.5, 20 * MA), (3.6, 0), (11.0, 0)],
+        "held": [(3.0, 20 * MA), (11.0, 20 * MA)],
+    }[clamp_tail]
+    clamp = ([(0, 0), (1.0, 0)] + [(time, value * first_scale) for time, value in first] + hold
              + [(time, value * second_scale) for time, value in second] + [(11.2, 0), (12, 0)])
     tail = {
         "settles": [(3.6, 1 * UA), (11.0, 1 * UA)],
@@ -417,8 +486,11 @@ def release_case(writer, case, first_scale=1.0, second_scale=1.0, latched=True, 
             + [(11.002, 1.0), (11.1, 0.8), (11.2, 1 * UA), (12, 1 * UA)])
     vg1 = [(0, 0), (1.0, 0), (1.002, 2.0), (1.101, 2.0), (1.121, 1.8 if latched else 0.9), (2.9, 1.5),
            (3.0, 0.011), (11.0, 0.001), (11.002, 2.0), (11.2, 0), (12, 0)]
+
+    # Pad peaks on the second edge, twice from 25 ns to the end of the second pulse, and after it
+    early, late = (2.9, 2.8) if worst_first else (2.8, 2.9)
     pad = [(0, 3.3), (1.0, 3.3), (1.002, 4.5), (1.05, 2.0), (2.9, 2.0), (3.0, 3.3), (11.0, 3.3), (11.002, 4.6),
-           (11.05, 2.1), (11.2, 3.3), (12, 3.3)]
+           (11.02, 2.1), (11.04, early), (11.05, 2.1), (11.08, late), (11.09, 2.1), (11.2, 3.3), (12, 3.3)]
     a = [(0, 3.25), (1.0, 3.25), (1.002, 0.01), (2.9, 0.01), (3.0, 3.0), (11.0, 3.25), (11.002, 0.01),
          (11.2, 3.25), (12, 3.25)]
     trigl = [(0, 0), (1.0, 0), (1.002, 1.0), (1.1, 0.5), (3.0, 0.05), (11.0, 0.002), (11.002, 1.4), (11.2, 0),
@@ -439,6 +511,42 @@ def release_case(writer, case, first_scale=1.0, second_scale=1.0, latched=True, 
         "v(xdut.x)": pwl(mid, time, US),
         "v(xdut.vg2)": pwl(mid, time, US),
         "v(xdut.al)": pwl(mid, time, US),
+    })
+    writer.log(case, len(time))
+
+
+def release_repeat_case(writer, case, worst_first=True, pulses=2):
+    """Pulses from 3.3 V to 56 V starting at 1.00005 us and 4.00005 us, the second ending at 4.10015 us."""
+    writer.folder(case)
+    pad_early, pad_late = (2.95, 2.85) if worst_first else (2.85, 2.95)
+    peak_early, peak_late = (1.3, 1.25) if worst_first else (1.25, 1.3)
+    first_pad, first_clamp = (8.0, 1.4) if worst_first else (6.0, 1.2)
+    dip_early, dip_late = (0.9, 0.95) if worst_first else (0.95, 0.9)
+    first = [(1000, 3.3), (1000.1, 56), (1100.1, 56), (1100.2, 3.3)]
+    second = [(4000, 3.3), (4000.1, 56), (4100.1, 56), (4100.2, 3.3)]
+    source = [(0, 3.3)] + first + (second if pulses == 2 else []) + [(4600, 3.3)]
+
+    # Pad and clamp current peak higher in the first pulse than in the second in the first case, lower in the
+    # last, and fall after the source does. The clamp current passes 0.5 A 1.9 ns after the source's start.
+    pad = [(0, 3.3), (1000, 3.3), (1000.5, first_pad), (1003, 2.6), (1100.1, 2.6), (1100.3, 3.3), (4000, 3.3),
+           (4000.5, 7.2), (4003, 3.0), (4020, 3.1), (4026, 2.7), (4040, pad_early), (4050, 2.7), (4080, pad_late),
+           (4090, 2.7), (4100.2, 2.7), (4100.4, 3.6), (4110, 3.3), (4600, 3.3)]
+    clamp = [(0, 0), (1000, 0), (1001, first_clamp), (1100.1, 1.0), (1100.3, 0.1), (1500, 0), (4000, 0), (4005, peak_early),
+             (4010, 0.5), (4020, 1.0), (4040, 1.0), (4050, dip_early), (4060, peak_late), (4070, 1.0),
+             (4080, dip_late), (4090, 1.0), (4100.2, 1.0), (4100.4, 0), (4600, 0)]
+
+    # REL passes 0.45 V at the second start
+    rel = [(0, 0), (1000, 0), (1100, 1.0), (3500, 0.5), (4000.05, 0.45), (4100, 1.0), (4600, 1.0)]
+    gate = [(0, 0), (1000, 0), (1001, 1.8), (1500, 1.8), (1600, 0), (4000, 0), (4001, 1.8), (4600, 1.8)]
+    time = grid(10, 4600, NS, source, pad, clamp, rel, gate)
+    writer.table(case, "release_repeat.txt", time, {
+        "v(pad)": pwl(pad, time, NS),
+        "v(source)": pwl(source, time, NS),
+        "i(vrail)": -pwl(clamp, time, NS) / 2,
+        "i(vmeter)": pwl(clamp, time, NS),
+        "v(xdut.vg1)": pwl(gate, time, NS),
+        "v(xdut.rel)": pwl(rel, time, NS),
+        "v(xdut.trigl)": pwl(gate, time, NS) / 2,
     })
     writer.log(case, len(time))
 
@@ -537,6 +645,34 @@ def standby_case(writer, case, a=3.29, transient_op=False, bias=2.4 * UA):
     point = operating_point(3.3, 2.5 * UA, vg1=0.002, a=a, rel=0.001, extra=meters)
     writer.raw(case, "standby.raw", point, "Operating Point")
     writer.log(case, 1, transient_op)
+
+
+CAPACITANCE_FREQUENCIES = (10e3, 100e3, 1e6)
+
+
+def capacitance_case(writer, case, totals=(12e-12, 9e-12, 8.5e-12), returned=(0.5e-12, 0.4e-12, 0.35e-12),
+                     frequencies=CAPACITANCE_FREQUENCIES, vg1=0.001, transient_op=False):
+    """Idle point at 3.3 V and admittances from VDD at 10 kHz, 100 kHz and 1 MHz.
+
+    The rail sits at 0.9 - 0.2j of the source and the divider adds 0.2 uS of conductance, so a figure taken
+    from the current alone or from its real part is off.
+    """
+    writer.folder(case)
+    writer.raw(case, "capacitance_idle.raw", operating_point(3.3, 0.47 * UA, vg1=vg1), "Operating Point")
+    frequency = np.array(frequencies)
+    omega = 2 * np.pi * frequency
+    vdd = np.full(len(frequency), 0.9 - 0.2j)
+    rail = (0.2e-6 + 1j * omega * np.array(totals)) * vdd
+    meter = 1j * omega * np.array(returned) * vdd
+    writer.table(case, "capacitance.txt", frequency, {
+        "real(v(vdd))": vdd.real,
+        "imag(v(vdd))": vdd.imag,
+        "real(i(vrail))": rail.real,
+        "imag(i(vrail))": rail.imag,
+        "real(i(vmeter))": meter.real,
+        "imag(i(vmeter))": meter.imag,
+    }, scale="frequency")
+    writer.log(case, len(frequency), transient_op)
 
 
 MODEL_V_ON = 1.2
@@ -655,6 +791,9 @@ def main():
     esd_case(writer, "esd_no_settle", settles=False)
     esd2a_case(writer, "esd2a_first", worst_first=True)
     esd2a_case(writer, "esd2a_last", worst_first=False)
+    pulse_case(writer, "pulse_first", worst_first=True)
+    pulse_case(writer, "pulse_last", worst_first=False)
+    pulse_case(writer, "pulse_missing_column", with_vssc=False)
     hbm_case(writer, "hbm_first", worst_first=True)
     hbm_case(writer, "hbm_last", worst_first=False)
     hbm_case(writer, "hbm_missing_column", with_x=False)
@@ -662,18 +801,25 @@ def main():
     bounce_case(writer, "bounce_last", worst_first=False)
     bounce_step_case(writer, "bounce_step_first", worst_first=True)
     bounce_step_case(writer, "bounce_step_last", worst_first=False)
+    ramp_case(writer, "ramp_first", worst_first=True)
+    ramp_case(writer, "ramp_last", worst_first=False)
+    ramp_case(writer, "ramp_missing_column", with_gate=False)
     static_case(writer, "static_first", worst_first=True)
     static_case(writer, "static_last", worst_first=False)
     broken_static_cases(writer)
 
     release_case(writer, "release")
-    release_case(writer, "release_rebounds", rail_tail="rebounds")
+    release_case(writer, "release_rebounds", rail_tail="rebounds", clamp_tail="rebounds", worst_first=False)
+    release_case(writer, "release_held", clamp_tail="held")
     release_case(writer, "release_never_settles", rail_tail="never")
     release_case(writer, "release_low_clamp", first_scale=0.6)
     release_case(writer, "release_no_latch", latched=False)
     release_case(writer, "release_no_second", second_scale=0.3)
     release_case(writer, "release_blip", blip=True)
     release_case(writer, "release_swing", swing=True)
+    release_repeat_case(writer, "release_repeat_first", worst_first=True)
+    release_repeat_case(writer, "release_repeat_last", worst_first=False)
+    release_repeat_case(writer, "release_repeat_one_pulse", pulses=1)
 
     powerup_case(writer, "powerup", "powerup", 1.0, worst_first=True)
     powerup_case(writer, "powerup500", "powerup500", 0.5, worst_first=False)
@@ -695,6 +841,11 @@ def main():
     standby_case(writer, "standby_not_idle", a=2.0)
     standby_case(writer, "standby_transient_op", transient_op=True)
     standby_case(writer, "standby_meters_apart", bias=1.9 * UA)
+    capacitance_case(writer, "capacitance")
+    capacitance_case(writer, "capacitance_no_1mhz", frequencies=CAPACITANCE_FREQUENCIES[:2], totals=(12e-12, 9e-12),
+                     returned=(0.5e-12, 0.4e-12))
+    capacitance_case(writer, "capacitance_transient_op", transient_op=True)
+    capacitance_case(writer, "capacitance_not_idle", vg1=1.0)
     netlist_case(writer)
 
     model_case(writer, "model")
