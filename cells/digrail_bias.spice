@@ -22,7 +22,7 @@ XCU1 VDD MID sky130_fd_pr__cap_mim_m3_2 w=39.8 l=56.14 $ 4.50 pF, the left colum
 XCU2 VDD MID sky130_fd_pr__cap_mim_m3_2 w=19.04 l=39 $ 1.50 pF, narrowed over XCL2 so that the upper side makes 6.0 pF
 
 * Gate lift
-XCG VDD VG2 sky130_fd_pr__cap_mim_m3_1 w=67.28 l=14.68 $ 2.0 pF, about half of VG2's load, so the edge lifts VG2 toward 0.75 VDD while XPD is still open
+XCG VDD VG2 sky130_fd_pr__cap_mim_m3_1 w=67.28 l=14.68 $ 2.0 pF, about half of VG2's load, so a 100 ps edge lifts VG2 to about two thirds of VDD while XPD is still open
 
 * Lower ratio capacitor, 8.0 pF of lower MIM plates, equal to the upper side with the lift
 * MID's drift while the latch holds sets 8 pF a side. At 4 pF a side MID drifts half a volt

@@ -14,6 +14,6 @@ XCR REL VSS sky130_fd_pr__cap_mim_m3_1 w=38.72 l=25.26 $ 1.98 pF over the whole 
 XCR2 VSS REL sky130_fd_pr__cap_mim_m3_2 w=38.72 l=24.66 $ 1.93 pF stacked on XCR, REL on its bottom plate so that its VSS top plate shields REL from above, and with XCR a tau of 3 us keeps the shunt off through an unpowered discharge
 
 * Low-supply hold
-XRB VG1 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=17 $ 8 kohm holds VG1 under 0.16 V against the lift's coupling current on a 500 ns ramp at sf_hot, and no lower so that stage 2 still holds the latch in the tail of an HBM discharge at fs_cold
+XRB VG1 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=17 $ 8.5 kohm at tt holds VG1 near 0.17 V against the lift's coupling current on a 500 ns ramp at sf_hot, and no lower so that stage 2 still holds the latch in the tail of an HBM discharge at fs_cold
 
 .ends digrail_feedback

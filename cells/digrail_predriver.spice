@@ -8,7 +8,7 @@ XN1C A MID AL AL sky130_fd_pr__nfet_01v8 l=0.15 w=3 ad=0.87 as=0.87 pd=6.58 ps=6
 XN1 AL TRIGL VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ trigger input, 3 um puts the trip point at 0.75 to 0.85 V
 
 * Stage 2 inverter
-XP2 BH A VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=60 nf=6 ad=9.9 as=12.8 pd=61.98 ps=82.56 $ charges both clamp gates, about 7 pF, within 10 ns
+XP2 BH A VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=60 nf=6 ad=9.9 as=12.8 pd=61.98 ps=82.56 $ charges both clamp gates, about 7 pF when on, and on a powered rail their 3.5 pF of lift, within 10 ns
 XP2C VG1 MID BH BH sky130_fd_pr__pfet_01v8 l=0.15 w=60 nf=6 ad=9.9 as=12.8 pd=61.98 ps=82.56 $ cascode, own n-well on BH
 XN2C VG1 MID BL BL sky130_fd_pr__nfet_01v8 l=0.15 w=10 nf=2 ad=1.65 as=3.1 pd=10.66 ps=21.24 $ cascode, in deep n-well, holds VG1 low through bounce
 XN2 BL AL VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=10 nf=2 ad=1.65 as=3.1 pd=10.66 ps=21.24 $ pull-down, on while AL idles at MID

@@ -286,10 +286,10 @@ proc draw_digrail_clamp {} {
 
     # VSSC sheet over the lower device
     # From the source straps to the bottom edge, at the typical values of the
-    # kit's Magic technology file, 1944 via2 cuts of 4.5 ohm in parallel give
-    # 2.3 mohm and 4218 via3 cuts of 3.41 ohm give 0.8 mohm. The sheet is
+    # kit's Magic technology file, 1944 via2 cuts of 3.41 ohm in parallel give
+    # 1.8 mohm and 4218 via3 cuts of 3.41 ohm give 0.8 mohm. The sheet is
     # 65.95 um wide and 26.4 um long, 0.40 squares or 18.8 mohm at 47 mohm per
-    # square, counted over its whole length. That makes 21.9 mohm against
+    # square, counted over its whole length. That makes 21.4 mohm against
     # 50 mohm. Its narrowest cross-section is its width, where 2 A gives
     # 30 mA/um against 272 mA/um.
     rect metal4 $left $bottom $right $lower_top
@@ -297,9 +297,9 @@ proc draw_digrail_clamp {} {
 
     # VDD sheet over the upper device
     # From the drain straps to the top edge, at the same values, 2808 via2
-    # cuts give 1.6 mohm and 4710 via3 cuts give 0.7 mohm. The sheet is
+    # cuts give 1.2 mohm and 4710 via3 cuts give 0.7 mohm. The sheet is
     # 65.95 um wide and 27.78 um long, 0.42 squares or 19.8 mohm. That makes
-    # 22.1 mohm against 50 mohm, and 2 A across its width gives 30 mA/um.
+    # 21.7 mohm against 50 mohm, and 2 A across its width gives 30 mA/um.
     rect metal4 $left $upper_bottom $right $top
     rect via3 [expr {$left + 0.1}] [expr {$vdd_bottom + 0.1}] [expr {$right - 0.1}] [expr {$top - 0.1}]
 
@@ -328,7 +328,7 @@ proc draw_digrail_clamp {} {
     # cuts add 0.19 ohm at 0.38 ohm, 35 via3 cuts 0.10 ohm and 42 via2 cuts
     # 0.08 ohm at 3.41 ohm, 1.2 squares of metal3 0.06 ohm, 96 via1 cuts under
     # the via2 0.05 ohm at 4.5 ohm and 0.3 squares of metal1 to the bus
-    # 0.04 ohm. That makes 1.07 ohm, under 2 ps with the 1.46 pF.
+    # 0.04 ohm. That makes 1.07 ohm, under 2 ps with the 1.53 pF.
     set drop_bottom [expr {$lower_top + 0.4}]
     set drop_top [expr {$upper_bottom - 1.25}]
     rect metal5 [expr {$width + 0.41}] [expr {$drop_bottom - 0.2}] [expr {$right - 0.22}] $lift_bottom

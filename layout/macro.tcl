@@ -108,7 +108,7 @@ proc draw_digrail {} {
     # Channel tracks, left to right
     # VSS rises along the core's edge, where the feedback's plates do not
     # reach down. The VG1 riser keeps 1.4 um from the feedback's plates. VG2
-    # takes the last track below the VG1 feed, and TRIGL a track 0.3 um left
+    # takes the last track below the VG1 feed, and TRIGL a track 0.4 um left
     # of it above, which keeps its metal4 landing 1.2 um from the clamp's VDD
     # sheet, a capm2 bottom plate (cap2m.2b_a).
     set vss_track [expr {$core_width + 0.55}]
@@ -172,8 +172,8 @@ proc draw_digrail {} {
     # The track's 0.4 um of metal2 over 4.8 um to the riser is 1.5 ohm. The
     # riser is 1.4 um of metal3 over 26 um, 0.9 ohm, and the feed 1.4 um of
     # metal2 over 3.5 um, 0.3 ohm. Six via2 cuts at the riser's foot and nine
-    # at its head add 0.75 and 0.5 ohm, 3.9 ohm in all against the 5 ohm
-    # budget, at the kit's 0.125 and 0.047 ohm a square and 4.5 ohm a via2 cut.
+    # at its head add 0.57 and 0.38 ohm, 3.6 ohm in all against the 5 ohm
+    # budget, at the kit's 0.125 and 0.047 ohm a square and 3.41 ohm a via2 cut.
     lassign [at Xpredriver 23.87 12.8] track_end vg1_y
     lassign [at Xclamp -4.03 14.325] - clamp_vg1
     lassign [at Xfeedback 38.6 1.2] bar_end bar_y
@@ -191,8 +191,8 @@ proc draw_digrail {} {
     # VG2 from the predriver's riser to the clamp, over the predriver
     # 18 via3 cuts take the riser up to 1 um of metal4 over 21 um, 1.0 ohm.
     # Eight via3 cuts drop it to 1 um of metal3 over 8 um, 0.4 ohm, and six
-    # via2 cuts to the 1.4 um metal2 feed, 0.2 ohm. The cuts add 1.4 ohm at
-    # 3.4 ohm a via3 cut, 3.0 ohm in all.
+    # via2 cuts to the 1.4 um metal2 feed, 0.2 ohm. The cuts add 1.2 ohm at
+    # 3.41 ohm a via2 or via3 cut, 2.8 ohm in all.
     lassign [at Xpredriver 9.19 24.0] riser_x riser_y
     lassign [at Xclamp -4.03 42.625] - clamp_vg2
     rect metal3 [expr {$riser_x - 0.5}] [expr {$riser_y - 2.0}] [expr {$riser_x + 0.5}] [expr {$riser_y + 2.0}]
@@ -248,7 +248,7 @@ proc draw_digrail {} {
 
     # VSS track from the jog down to the bias's VSS plate
     # 0.9 um of metal3 over 30 um is 34 squares, 1.6 ohm, and four via2 cuts
-    # at the jog add 1.1 ohm. It carries the predriver's share of the gate
+    # at the jog add 0.85 ohm. It carries the predriver's share of the gate
     # charge back to the VSS pin, while the clamp ring takes the rest.
     rect metal3 [expr {$vss_track - 0.45}] [expr {$bias_height - 0.5}] [expr {$vss_track + 0.45}] [expr {$rail_y + 0.5}]
     rect metal2 [expr {$vss_track - 0.45}] [expr {$rail_y - 0.6}] [expr {$vss_track + 0.45}] [expr {$rail_y + 0.6}]
@@ -271,7 +271,7 @@ proc draw_digrail {} {
     # VDD runs along the clamp's lower long edge and VSSC along its upper one
     # up to the macro's top edge, both on metal4 over the clamp's sheets. The
     # path from the finger straps to them is then the clamp leaf's own count,
-    # 22.1 mohm on VDD and 21.9 mohm on VSSC against 50 mohm, so the benches
+    # 21.7 mohm on VDD and 21.4 mohm on VSSC against 50 mohm, so the benches
     # carry only their 0.2 ohm of bus. At 2 A each pin's 66 um edge carries
     # 30 mA/um, against the 272 mA/um that 40 times the kit's 6.8 mA/um
     # metal4 rating allows.
@@ -283,7 +283,7 @@ proc draw_digrail {} {
     # via3 row to the bias's VSS plate. MID's lower capacitors return about
     # 0.16 A for 100 ps through it on the 1 A edge, 1.5 mA/um of its width
     # against the 272 mA/um that the clamp's pins are held to. The
-    # predriver's share comes down the VSS track, 2.7 ohm from the jog, and
+    # predriver's share comes down the VSS track, 2.4 ohm from the jog, and
     # then down the plate's left column, 40 um of metal3 over 58 um, 1.5
     # squares or 0.07 ohm, to the strip.
     pin VSS metal4 0 0 $bias_width 2.0
