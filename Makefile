@@ -7,8 +7,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 WITH_VENV := PATH="$(CURDIR)/$(VENV)/bin:$$PATH"
 BENCH ?= esd
 CORNER ?= tt
+PARTS ?=
 
-.PHONY: all setup test model signoff sim schematic layout layout-plot crossings temperature characterise datasheet ramps bounce-sweep hbm ci clean
+.PHONY: all setup test model signoff sim records schematic layout ci clean
 
 all: signoff
 
@@ -42,25 +43,9 @@ signoff: setup layout model schematic
 sim: setup model
 	$(WITH_VENV) signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --out build/sim/$(BENCH)-$(CORNER)
 
-# Block benches at the corner crossings, outside CI
-crossings: setup
-	$(WITH_VENV) $(VENV)/bin/python scripts/crossings.py
-
-# Clamp voltage across temperature at each corner, outside CI
-temperature: setup layout
-	$(WITH_VENV) $(VENV)/bin/python scripts/temperature.py
-
-# Model figures at each corner and a release waveform, outside CI
-characterise: setup layout model
-	$(WITH_VENV) $(VENV)/bin/python scripts/characterise.py
-
-# Datasheet plots from the committed records, and the layout picture
-datasheet: setup layout-plot
-	$(WITH_VENV) $(VENV)/bin/python scripts/datasheet_plots.py
-
-# Model and transistor records under doc/records, outside CI
-ramps bounce-sweep hbm: setup layout model
-	$(WITH_VENV) $(VENV)/bin/python scripts/records.py $@
+# Every record, crossing and plot under doc/ rerun from the circuit at hand, outside CI
+records: setup layout model
+	$(WITH_VENV) $(VENV)/bin/python scripts/records.py $(PARTS)
 
 # Schematic of the whole macro for LVS, the top cell after its five leaves
 LEAVES := digrail_bias digrail_detector digrail_predriver digrail_feedback digrail_clamp
@@ -83,10 +68,6 @@ layout: schematic
 	cd build/layout/work && CELLS="$(CELLS)" magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/digrail.tcl </dev/null
 	rm -rf build/layout/work && mkdir -p build/layout/work
 	cd build/layout/work && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/digrail_macro.tcl </dev/null
-
-# Picture of the assembly for the documents
-layout-plot: layout
-	python3 scripts/layout_plot.py
 
 ci:
 	bash .ci/run

@@ -11,8 +11,13 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import provenance  # noqa: E402
+
 RECORDS = ROOT / "doc" / "records"
 DOC = ROOT / "doc"
+SCRIPT = "scripts/datasheet_plots.py"
 SIZE = (6, 4)
 DPI = 100
 
@@ -82,112 +87,128 @@ def finish(figure, axes, xlabel, ylabel, heading, **legend):
     figure.tight_layout()
 
 
+def by_corner(rows):
+    """Rows with every figure measured, grouped by corner in the order of the record."""
+    groups = {}
+    for row in rows:
+        if row["status"] != "failed" and all(value is not None for value in row.values()):
+            groups.setdefault(row["corner"], []).append(row)
+    if not groups:
+        raise RecordError("no measured row")
+    return groups
+
+
 # Clamp voltage against temperature
 def vclamp_temperature():
-    record = RECORDS / "vclamp_temperature.csv"
-    rows = read_record(record, {"corner": str, "temp_c": float, "vclamp_max_v": float})
-
+    rows = read_record(RECORDS / "vclamp_temperature.csv",
+                       {"corner": str, "temp_c": float, "vclamp_max_v": optional, "status": str})
     figure, axes = plt.subplots(figsize=SIZE, dpi=DPI)
-    for corner in dict.fromkeys(row["corner"] for row in rows):
-        points = sorted((row["temp_c"], row["vclamp_max_v"]) for row in rows if row["corner"] == corner)
+    for corner, mine in by_corner(rows).items():
+        points = sorted((row["temp_c"], row["vclamp_max_v"]) for row in mine)
         axes.plot([t for t, _ in points], [v for _, v in points], marker="o", label=corner)
     axes.set_xticks(sorted({row["temp_c"] for row in rows}))
-    finish(figure, axes, "Temperature (C)", "Clamp voltage at 1 A (V)",
-           "Clamp voltage from 25 ns, unpowered rail, extracted", title="Corner")
-    return figure, record
+    finish(figure, axes, "Temperature (C)", "Pad voltage from 25 ns at 1 A (V)",
+           "Clamp voltage across temperature, extracted macro", title="Corner")
+    return figure
 
 
-# Clamp I-V with the model's fitted line
+# Clamp I-V 25 ns into each pulse
 def clamp_iv():
-    record = RECORDS / "clamp_iv.csv"
-    rows = read_record(record, {"corner": str, "current_a": float, "vdd_v": float})
-    fits = {row["corner"]: row for row in read_record(RECORDS / "model.csv",
-                                                      {"corner": str, "v_on_v": float, "r_on_ohm": float})}
-
+    rows = read_record(RECORDS / "clamp_iv.csv",
+                       {"corner": str, "iclamp_25ns_a": optional, "vdd_25ns_v": optional, "status": str})
     figure, axes = plt.subplots(figsize=SIZE, dpi=DPI)
-    for corner in dict.fromkeys(row["corner"] for row in rows):
-        if corner not in fits:
-            raise RecordError(f"{RECORDS / 'model.csv'}: no fit for corner {corner}")
-        points = sorted((row["current_a"], row["vdd_v"]) for row in rows if row["corner"] == corner)
-        line, = axes.plot([v for _, v in points], [i for i, _ in points], marker="o", linestyle="none",
-                          label=f"{corner} extracted")
-        volts = [fits[corner]["v_on_v"] + fits[corner]["r_on_ohm"] * current for current in (0.25, 2.0)]
-        axes.plot(volts, [0.25, 2.0], color=line.get_color(), linewidth=1)
+    for corner, mine in by_corner(rows).items():
+        points = sorted((row["iclamp_25ns_a"], row["vdd_25ns_v"]) for row in mine)
+        axes.plot([v for _, v in points], [i for i, _ in points], marker="o", markersize=3, label=corner)
     finish(figure, axes, "Rail voltage at the clamp (V)", "Clamp current (A)",
-           "Clamp I-V 25 ns into each pulse, points extracted, lines fitted", fontsize="small")
-    return figure, record
+           "Clamp I-V 25 ns into each pulse, extracted macro", title="Corner", fontsize="small")
+    return figure
+
+
+# Peak clamp current of a sweep against its 1 mA limit
+def sweep(record, column, xlabel, heading, log_x):
+    rows = read_record(record, {"row": str, "corner": str, column: optional, "iclamp_peak_ua": optional,
+                                "status": str})
+    runs = [row for row in rows if row["row"] == "run"]
+    figure, axes = plt.subplots(figsize=SIZE, dpi=DPI)
+    for corner, mine in by_corner(runs).items():
+        points = sorted((row[column], row["iclamp_peak_ua"]) for row in mine)
+        axes.plot([x for x, _ in points], [y * 1e-3 for _, y in points], "-o", markersize=3, label=corner)
+    axes.axhline(1.0, color="grey", linestyle=":", label="1 mA")
+    if log_x:
+        axes.set_xscale("log")
+    axes.set_yscale("log")
+    finish(figure, axes, xlabel, "Peak clamp current (mA)", heading, fontsize="small")
+    return figure
+
+
+def ramps():
+    return sweep(RECORDS / "ramps.csv", "ramp_ns", "Ramp time from 0 to 3.47 V (ns)",
+                 "Power-up peak against ramp time, extracted macro", True)
+
+
+def bounce():
+    return sweep(RECORDS / "bounce_sweep.csv", "step_v", "Step on a 3.3 V rail (V)",
+                 "Bounce peak against step height, extracted macro", False)
 
 
 # Release on a powered rail
 def release():
-    record = RECORDS / "release.csv"
-    rows = read_record(record, {"time_us": float, "clamp_current_ma": float, "vg1_v": float, "rel_v": float})
-    time = [row["time_us"] for row in rows]
-
+    rows = read_record(RECORDS / "release_waveform.csv",
+                       {"corner": str, "time_us": optional, "clamp_current_a": optional, "vg1_v": optional,
+                        "status": str})
     figure, (current, gates) = plt.subplots(2, 1, sharex=True, figsize=SIZE, dpi=DPI)
-    current.plot(time, [abs(row["clamp_current_ma"]) + 1e-6 for row in rows])
+    for corner, mine in by_corner(rows).items():
+        time = [row["time_us"] for row in mine]
+        current.plot(time, [abs(row["clamp_current_a"]) * 1e3 + 1e-6 for row in mine], label=corner)
+        gates.plot(time, [row["vg1_v"] for row in mine], label=corner)
     current.set_yscale("log")
     current.set_ylabel("Clamp current (mA)")
-    current.set_title("Release after a 1 A pulse on a 3.3 V rail, tt, extracted")
+    current.set_title("Release after a 1 A pulse on a 3.3 V rail, extracted macro")
     current.grid(True, alpha=0.4)
-    gates.plot(time, [row["vg1_v"] for row in rows], label="VG1")
-    gates.plot(time, [row["rel_v"] for row in rows], label="REL")
     gates.set_xlabel("Time (us)")
-    gates.set_ylabel("Voltage (V)")
+    gates.set_ylabel("VG1 (V)")
     gates.grid(True, alpha=0.4)
-    gates.legend(fontsize="small")
+    gates.legend(fontsize="small", ncol=2)
     figure.tight_layout()
-    return figure, record
+    return figure
 
 
-# Power-up peak clamp current against ramp time
-def ramps():
-    record = RECORDS / "ramps.csv"
-    rows = read_record(record, {"row": str, "view": str, "corner": str, "ramp_ns": float,
-                                "iclamp_peak_ua": optional, "status": str})
-    runs = [row for row in rows if row["row"] == "run" and row["status"] != "failed"]
-    if not runs:
-        raise RecordError(f"{record}: no measured run")
-
-    figure, axes = plt.subplots(figsize=SIZE, dpi=DPI)
-    for view, style in (("model", "-o"), ("extracted", "--s")):
-        for index, corner in enumerate(dict.fromkeys(row["corner"] for row in rows)):
-            points = sorted((row["ramp_ns"], row["iclamp_peak_ua"]) for row in runs
-                            if row["view"] == view and row["corner"] == corner)
-            if points:
-                axes.plot([x for x, _ in points], [y * 1e-3 for _, y in points], style, color=f"C{index}",
-                          markersize=3, label=f"{view} {corner}")
-    axes.axhline(1.0, color="grey", linestyle=":", label="1 mA")
-    axes.set_xscale("log")
-    axes.set_yscale("log")
-    finish(figure, axes, "Ramp time from 0 to 3.47 V (ns)", "Peak clamp current (mA)",
-           "Power-up peak against ramp time", fontsize=7)
-    return figure, record
+# Image name, the function that draws it and the records that it reads
+PLOTS = {
+    "datasheet_vclamp_temperature.png": (vclamp_temperature, ["vclamp_temperature.csv"]),
+    "datasheet_clamp_iv.png": (clamp_iv, ["clamp_iv.csv"]),
+    "datasheet_ramps.png": (ramps, ["ramps.csv"]),
+    "datasheet_bounce.png": (bounce, ["bounce_sweep.csv"]),
+    "datasheet_release.png": (release, ["release_waveform.csv"]),
+}
 
 
-# Image name and the function that draws it
-PLOTS = [
-    ("datasheet_vclamp_temperature.png", vclamp_temperature),
-    ("datasheet_clamp_iv.png", clamp_iv),
-    ("datasheet_ramps.png", ramps),
-    ("datasheet_release.png", release),
-]
+def inputs(name):
+    """What one plot reads: its records and this script."""
+    if name not in PLOTS:
+        raise provenance.ProvenanceError(f"no plot is named {name}")
+    found = provenance.Inputs(files={f"doc/records/{record}" for record in PLOTS[name][1]})
+    found.files |= provenance.python_files(ROOT, SCRIPT)
+    return found
 
 
 def main():
-    for name, plot in PLOTS:
+    for name, (plot, records) in PLOTS.items():
         try:
-            figure, record = plot()
-        except RecordError as error:
+            lines = provenance.header(ROOT, f"plot:{name}", inputs(name))
+            figure = plot()
+        except (RecordError, provenance.ProvenanceError) as error:
             print(f"datasheet: cannot draw {name}: {error}", file=sys.stderr)
             return 1
 
-        # Save with the record it came from in a tEXt chunk
+        # Save with the records it came from and its provenance in text chunks
         path = DOC / name
-        note = f"Generated by make datasheet (scripts/datasheet_plots.py) from {record.relative_to(ROOT)}"
-        figure.savefig(path, dpi=DPI, metadata={"Comment": note, "Software": None})
+        note = f"Generated by make records (scripts/datasheet_plots.py) from doc/records/{', '.join(records)}"
+        metadata = {"Comment": note, "Software": None, "Provenance": "\n".join(f"# {line}" for line in lines)}
+        figure.savefig(path, dpi=DPI, metadata=metadata)
         plt.close(figure)
-        progress(f"wrote {path.relative_to(ROOT)} from {record.relative_to(ROOT)}")
+        progress(f"wrote {path.relative_to(ROOT)} from {', '.join(records)}")
     return 0
 
 

@@ -61,8 +61,21 @@ def test_main_fails_on_missing_record(tmp_path, monkeypatch, capsys):
     assert not list(tmp_path.iterdir())
 
 
-@pytest.mark.parametrize("name, plot", datasheet_plots.PLOTS)
-def test_draws_each_plot_from_the_committed_records(name, plot):
-    figure, record = plot()
-    assert record.is_file(), name
+def test_failed_rows_are_left_out(tmp_path):
+    path = tmp_path / "clamp_iv.csv"
+    path.write_text("# a record\ncorner,iclamp_25ns_a,vdd_25ns_v,status\ntt,1.0,2.1,measured\ntt,,,failed\n"
+                    "ss_hot,,,failed\n")
+    rows = datasheet_plots.read_record(path, {"corner": str, "iclamp_25ns_a": datasheet_plots.optional,
+                                              "vdd_25ns_v": datasheet_plots.optional, "status": str})
+    assert datasheet_plots.by_corner(rows) == {"tt": [rows[0]]}
+    with pytest.raises(datasheet_plots.RecordError, match="no measured row"):
+        datasheet_plots.by_corner(rows[1:])
+
+
+@pytest.mark.parametrize("name", list(datasheet_plots.PLOTS))
+def test_draws_each_plot_from_the_committed_records(name):
+    plot, records = datasheet_plots.PLOTS[name]
+    for record in records:
+        assert (datasheet_plots.RECORDS / record).is_file(), record
+    figure = plot()
     datasheet_plots.plt.close(figure)

@@ -1,140 +1,285 @@
-"""Arithmetic of the record script."""
+"""Records and their freshness."""
 
 import sys
 from pathlib import Path
 
 import pytest
 
-SCRIPTS = Path(__file__).resolve().parents[1] / "scripts"
+ROOT = Path(__file__).resolve().parents[1]
+SCRIPTS = ROOT / "scripts"
 if str(SCRIPTS) not in sys.path:
     sys.path.insert(0, str(SCRIPTS))
 
+import png_text  # noqa: E402
+import provenance  # noqa: E402
+import record_index  # noqa: E402
 import records  # noqa: E402
 
-HEADER = " time              v(pad)            i(vrail)          i(vmeter)"
-RAMP_ROWS = [
-    "0.0  0.0   0.0     0.0",
-    "1e-7 1.0   5.0e-5  2.0e-4",
-    "2e-7 2.0   3.0e-5 -3.0e-4",
-    "3e-7 3.47 -1.0e-5  1.0e-6",
+VERSIONS = {"kit": "sky130A test", "ngspice": "ngspice-45"}
+
+# A small project that one record reads part of
+TREE = {
+    "signoff/limits.toml": '[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 3.3\ntemp = 27\n',
+    "signoff/macro.toml": (
+        'include = "signoff/limits.toml"\n'
+        '[library]\ncells = ["top"]\nschematic = "cells/{cell}.spice"\nlayout = "build/{cell}.gds"\n'
+        '[spice]\noptions = "method=gear"\n'
+        '[[bench]]\nname = "pulse"\ndeck = "benches/pulse.sp"\npost = "python3 -m measure pulse"\n'
+        '[[bench]]\nname = "other"\ndeck = "benches/other.sp"\npost = "python3 -m measure other"\n'
+    ),
+    "benches/pulse.sp": "Pulse\n.include cells/top.spice\n.include benches/common.inc\n"
+                        ".include /opt/kit/models.spice\n.end\n",
+    "benches/common.inc": "* shared lines\n",
+    "benches/other.sp": "Other\n.include cells/top.spice\n.end\n",
+    "cells/top.spice": "* Top\n.subckt top VDD VSS\nXleaf VDD VSS leaf\n.ends top\n",
+    "cells/leaf.spice": "* Leaf\n.subckt leaf VDD VSS\nR1 VDD VSS 1k\n.ends leaf\n",
+    "cells/pad.spice": "* Pad, instantiated by nothing that the record reads\n.subckt pad P VDD\n.ends pad\n",
+    "layout/digrail.tcl": "source $root/layout/common.tcl\nforeach part {leaf} { source $root/layout/$part.tcl }\n",
+    "layout/digrail_macro.tcl": "source $root/layout/common.tcl\nsource $root/layout/macro.tcl\n",
+    "layout/common.tcl": "proc open_cell {name} {}\n",
+    "layout/macro.tcl": "proc draw_top {} {}\n",
+    "layout/leaf.tcl": "proc draw_leaf {} {}\n",
+    "layout/pad.tcl": "proc draw_pad {} {}\n",
+    "measure/__init__.py": '"""Figures."""\n',
+    "measure/__main__.py": '"""Command."""\nfrom .benches import BENCHES\n',
+    "measure/benches.py": '"""Benches."""\nfrom .waveform import read_table\nimport numpy\nBENCHES = {}\n',
+    "measure/waveform.py": '"""Waveforms."""\ndef read_table():\n    pass\n',
+    "measure/model.py": '"""Model bench, which the pulse record does not read."""\n',
+    "scripts/record.py": '"""Record."""\nimport helper\n',
+    "scripts/helper.py": '"""Helper."""\n',
+    "scripts/unused.py": '"""Another script."""\n',
+    "README.md": "# A project\n",
+}
+
+READ = [
+    "signoff/limits.toml", "signoff/macro.toml", "benches/pulse.sp", "benches/common.inc", "cells/top.spice",
+    "cells/leaf.spice", "layout/digrail.tcl", "layout/digrail_macro.tcl", "layout/common.tcl", "layout/macro.tcl",
+    "layout/leaf.tcl", "measure/__init__.py", "measure/__main__.py", "measure/benches.py", "measure/waveform.py",
+    "scripts/record.py", "scripts/helper.py",
 ]
+NOT_READ = ["benches/other.sp", "cells/pad.spice", "layout/pad.tcl", "measure/model.py", "scripts/unused.py",
+            "README.md"]
 
 
-def write_ramp(folder, rows=RAMP_ROWS, header=HEADER):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "ramp.txt").write_text("\n".join([header, *rows]) + "\n")
-    return folder
+def make_tree(root):
+    for relative, text in TREE.items():
+        path = root / relative
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+    return root
 
 
-def ramp_row(folder):
-    return records.Row("model", "tt", "1u", folder, "test")
+def pulse_digest(root, versions=VERSIONS):
+    inputs = provenance.bench_inputs(root, "signoff/macro.toml", ["pulse"])
+    inputs.files |= provenance.python_files(root, "scripts/record.py")
+    return provenance.digest(root, inputs, versions), inputs
 
 
-def test_spice_numbers():
+def test_record_reads_exactly_its_files(tmp_path):
+    _, inputs = pulse_digest(make_tree(tmp_path))
+    files = set(inputs.files)
+    assert files == set(READ) - {"signoff/limits.toml", "signoff/macro.toml"}
+    assert inputs.data["corners"] == [{"name": "tt", "process": "tt", "vdd": 3.3, "temp": 27}]
+    assert [bench["name"] for bench in inputs.data["signoff/macro.toml benches"]] == ["pulse"]
+
+
+@pytest.mark.parametrize("relative", [name for name in READ if not name.startswith("signoff/")])
+def test_edit_to_a_file_it_reads_makes_it_stale(tmp_path, relative):
+    root = make_tree(tmp_path)
+    before, _ = pulse_digest(root)
+    (root / relative).write_text((root / relative).read_text() + "\n* edited\n")
+    after, _ = pulse_digest(root)
+    assert after != before
+
+
+@pytest.mark.parametrize("relative", NOT_READ)
+def test_edit_to_a_file_it_does_not_read_leaves_it_fresh(tmp_path, relative):
+    root = make_tree(tmp_path)
+    before, _ = pulse_digest(root)
+    (root / relative).write_text((root / relative).read_text() + "\n* edited\n")
+    after, _ = pulse_digest(root)
+    assert after == before
+
+
+def test_corner_bench_and_settings_edits_make_it_stale(tmp_path):
+    root = make_tree(tmp_path)
+    before, _ = pulse_digest(root)
+    edits = [
+        ("signoff/limits.toml", "temp = 27", "temp = 28"),
+        ("signoff/macro.toml", 'options = "method=gear"', 'options = "method=trap"'),
+        ("signoff/macro.toml", "post = \"python3 -m measure pulse\"", "post = \"python3 -m measure pulse2\""),
+    ]
+    for relative, old, new in edits:
+        path = root / relative
+        text = path.read_text()
+        path.write_text(text.replace(old, new))
+        assert pulse_digest(root)[0] != before, relative
+        path.write_text(text)
+    assert pulse_digest(root)[0] == before
+
+
+def test_other_bench_and_new_leaf_leave_it_fresh(tmp_path):
+    root = make_tree(tmp_path)
+    before, _ = pulse_digest(root)
+    path = root / "signoff/macro.toml"
+    path.write_text(path.read_text().replace('deck = "benches/other.sp"', 'deck = "benches/other2.sp"'))
+    (root / "cells/new_leaf.spice").write_text("* New leaf\n.subckt new_leaf A\n.ends new_leaf\n")
+    (root / "layout/new_leaf.tcl").write_text("proc draw_new_leaf {} {}\n")
+    assert pulse_digest(root)[0] == before
+
+
+def test_tool_version_makes_it_stale(tmp_path):
+    root = make_tree(tmp_path)
+    before, _ = pulse_digest(root)
+    assert pulse_digest(root, {**VERSIONS, "ngspice": "ngspice-46"})[0] != before
+    assert pulse_digest(root, {**VERSIONS, "kit": "sky130A other"})[0] != before
+
+
+def test_missing_include_fails(tmp_path):
+    root = make_tree(tmp_path)
+    (root / "benches/common.inc").unlink()
+    with pytest.raises(provenance.ProvenanceError, match="benches/common.inc is missing"):
+        pulse_digest(root)
+
+
+def test_cell_without_layout_script_fails(tmp_path):
+    root = make_tree(tmp_path)
+    (root / "layout/leaf.tcl").write_text("proc draw_other {} {}\n")
+    with pytest.raises(provenance.ProvenanceError, match="no layout script draws leaf"):
+        pulse_digest(root)
+
+
+def test_recorded_lines():
+    text = "# Title\n# Record: ramps\n# Digest: sha256 " + "ab" * 32 + "\n# Reads: x\n"
+    assert provenance.recorded(text) == ("ramps", "ab" * 32)
+    assert provenance.recorded(".. Record: crossings\n.. Digest: sha256 " + "0" * 64 + "\n") == ("crossings", "0" * 64)
+    assert provenance.recorded("# Title\n# Digest: sha256 short\n") == (None, None)
+
+
+def test_png_text_round_trip(tmp_path):
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, _ = plt.subplots(figsize=(1, 1), dpi=20)
+    path = tmp_path / "plot.png"
+    figure.savefig(path, metadata={"Provenance": "# Record: plot:x\n# Digest: sha256 " + "1" * 64})
+    plt.close(figure)
+    assert provenance.recorded(png_text.read_text(path)["Provenance"]) == ("plot:x", "1" * 64)
+    (tmp_path / "text.png").write_text("not a picture")
+    with pytest.raises(ValueError, match="not a PNG"):
+        png_text.read_text(tmp_path / "text.png")
+
+
+# Freshness of the committed records
+
+
+def committed_provenance(path):
+    """Record name and digest that a committed record gives."""
+    text = png_text.read_text(path).get("Provenance", "") if path.suffix == ".png" else path.read_text()
+    return provenance.recorded(text)
+
+
+def records_pending():
+    """Reason that signoff/pending gives for stale records, or None."""
+    for line in (ROOT / "signoff" / "pending").read_text().splitlines():
+        key, _, reason = line.partition(" ")
+        if key == "records":
+            assert reason.strip(), "records stands in signoff/pending without a reason"
+            return reason.strip()
+    return None
+
+
+def test_committed_records_are_fresh():
+    stale, names = [], set()
+    versions = {}
+    for path in record_index.record_files():
+        relative = path.relative_to(ROOT)
+        print(f"freshness: {relative}", flush=True)
+        name, value = committed_provenance(path)
+        assert name and value, f"{relative} names no record and digest"
+        names.add(name)
+        inputs = record_index.record_inputs(name)
+        for tool in inputs.tools | {"kit"}:
+            versions.setdefault(tool, provenance.tool_version(tool))
+        expected = provenance.digest(ROOT, inputs, {tool: versions[tool] for tool in inputs.tools | {"kit"}})
+        if expected != value:
+            stale.append(f"{relative} ({name})")
+
+    # Every record is there
+    wanted = record_index.names()
+    assert not wanted - names, f"no committed record for {sorted(wanted - names)}"
+
+    reason = records_pending()
+    if stale and reason:
+        print(f"freshness: stale, listed in signoff/pending ({reason}): {', '.join(stale)}")
+    assert not stale or reason, f"stale records, rerun make records: {', '.join(stale)}"
+
+
+# Arithmetic of the record script
+
+
+def test_last_passing_in_both_orders():
+    results = [(0.4, True), (0.5, True), (0.6, False), (0.7, True)]
+    assert records.last_passing(results) == 0.5
+    assert records.last_passing(list(reversed(results))) == 0.7
+    assert records.last_passing([(0.4, False), (0.5, True)]) is None
+    assert records.last_passing([]) is None
+
+
+def test_spice_numbers_and_keys():
     assert records.spice_number("10u") == pytest.approx(10e-6)
     assert records.spice_number("500n") == pytest.approx(500e-9)
-    assert records.spice_number("1.5") == pytest.approx(1.5)
     assert records.spice_number("2meg") == pytest.approx(2e6)
+    assert records.spice_number("-40.0") == pytest.approx(-40.0)
     with pytest.raises(ValueError):
         records.spice_number("fast")
+    assert records._key({"ramp": "1u", "temp": "27"}) == records._key({"temp": "27.0", "ramp": "1e-06"})
+    assert records._key({"ramp": "1u"}) != records._key({"ramp": "1n"})
 
 
-def test_fastest_passing_ramp_in_both_orders():
-    results = [(10e-6, 5.0), (1e-6, 50.0), (100e-9, 900.0), (50e-9, 1500.0), (10e-9, 800.0)]
-    assert records.fastest_passing_ramp(results) == pytest.approx(100e-9)
-    assert records.fastest_passing_ramp(list(reversed(results))) == pytest.approx(100e-9)
+def test_post_log_is_read(tmp_path):
+    run = records.Run("tt", {}, tmp_path)
+    (tmp_path / "post.log").write_text(
+        "measure: reading esd2a.txt\nvclamp_max_v = 3.6784\ndevice_max_v = 3.24\n"
+        "esd2a worst device: xdut.xpredriver.xp2 (gate-source) at 10.2 ns\n"
+        "measure: esd2a fails: the pad is high\n")
+    records.read_post(run, "esd2a tt: vclamp_max_v=3.6784")
+    assert run.figures == {"vclamp_max_v": pytest.approx(3.6784), "device_max_v": pytest.approx(3.24)}
+    assert records.worst_device(run) == ["xdut.xpredriver.xp2 (gate-source) at 10.2 ns"]
+    assert run.failures == ["the pad is high"]
+    assert run.status() == "fails" and not run.error
 
 
-def test_fastest_passing_ramp_edges():
-    assert records.fastest_passing_ramp([(1e-6, 10.0), (10e-9, 999.0)]) == pytest.approx(10e-9)
-    assert records.fastest_passing_ramp([(1e-6, 1000.0), (10e-9, 1000.001)]) == pytest.approx(1e-6)
-    assert records.fastest_passing_ramp([(10e-6, 1200.0), (10e-9, 10.0)]) is None
+@pytest.mark.parametrize("text, reason", [
+    (None, "no figures, signoff sim printed: esd tt: failed"),
+    ("measure: esd: cannot measure: esd.txt: missing file\n", "cannot measure"),
+    ("measure: reading esd.txt\n", "post.log holds no figure"),
+], ids=["no_log", "cannot_measure", "no_figure"])
+def test_unmeasured_run_fails(tmp_path, text, reason):
+    if text is not None:
+        (tmp_path / "post.log").write_text(text)
+    run = records.read_post(records.Run("tt", {}, tmp_path), "esd tt: failed")
+    assert run.status() == "failed"
+    assert reason in run.error
+    assert run.value("vclamp_max_v") is None
 
 
-def test_failed_ramp_stops_the_search():
-    results = [(10e-6, 5.0), (1e-6, None), (100e-9, 10.0)]
-    assert records.fastest_passing_ramp(results) == pytest.approx(10e-6)
-    assert records.fastest_passing_ramp([(10e-6, None), (1e-6, 5.0)]) is None
+def test_settle_times_at_one_ohm(tmp_path):
+    path = tmp_path / "powered_rail.csv"
+    path.write_text("# a record\ncorner,rsupply_ohm,settle_us,status\ntt,0.3,4.0,measured\ntt,1,2.5,measured\n"
+                    "ss_hot,1,,failed\nss_hot,3,1.0,measured\n")
+    assert records.settle_times(path) == {"tt": 2.5}
 
 
-def test_largest_passing_step_in_both_orders():
-    results = [(0.4, 200.0), (0.5, 400.0), (0.6, 1200.0), (0.7, 900.0)]
-    assert records.largest_passing_step(results) == pytest.approx(0.5)
-    assert records.largest_passing_step(list(reversed(results))) == pytest.approx(0.5)
-    assert records.largest_passing_step([(0.5, 10.0), (0.4, None)]) is None
-    assert records.largest_passing_step([(0.4, 1500.0)]) is None
-
-
-def test_ramp_figures_take_clamp_magnitude_and_rail_maximum(tmp_path):
-    figures = records.ramp_figures(write_ramp(tmp_path))
-    assert figures["iclamp_peak_ua"] == pytest.approx(300.0)
-    assert figures["irail_peak_ua"] == pytest.approx(50.0)
-
-
-def test_measured_rows_are_judged_against_1_ma(tmp_path):
-    row = records.measure_row(ramp_row(write_ramp(tmp_path / "low")), records.SWEEPS["ramps"])
-    assert row.status == "pass"
-    high = [line.replace("-3.0e-4", "-1.2e-3") for line in RAMP_ROWS]
-    row = records.measure_row(ramp_row(write_ramp(tmp_path / "high", high)), records.SWEEPS["ramps"])
-    assert row.status == "over"
-    assert row.figures["iclamp_peak_ua"] == pytest.approx(1200.0)
-
-
-def test_missing_record_fails_the_row(tmp_path):
-    row = records.measure_row(ramp_row(tmp_path), records.SWEEPS["ramps"])
-    assert row.status == "failed"
-    assert "missing file" in row.reason
-
-
-def test_garbled_record_fails_the_row(tmp_path):
-    garbled = RAMP_ROWS[:2] + ["2e-7 2.0 3.0e-5 oops"] + RAMP_ROWS[3:]
-    row = records.measure_row(ramp_row(write_ramp(tmp_path, garbled)), records.SWEEPS["ramps"])
-    assert row.status == "failed"
-    assert "not a number" in row.reason
-
-
-def test_short_row_and_missing_column_fail(tmp_path):
-    short = RAMP_ROWS[:2] + ["2e-7 2.0 3.0e-5"]
-    row = records.measure_row(ramp_row(write_ramp(tmp_path / "short", short)), records.SWEEPS["ramps"])
-    assert row.status == "failed"
-    header = HEADER.replace("i(vmeter)", "i(vother)")
-    row = records.measure_row(ramp_row(write_ramp(tmp_path / "column", header=header)), records.SWEEPS["ramps"])
-    assert row.status == "failed"
-    assert "i(vmeter)" in row.reason
-
-
-def test_summary_marks_failed_runs():
-    sweep = records.SWEEPS["bounce-sweep"]
-    rows = [
-        records.Row("model", corner, value, Path("."), "test", figures, status)
-        for corner in records.CORNERS
-        for value, figures, status in (
-            ("0.4", {"iclamp_peak_ua": 100.0}, "pass"),
-            ("0.5", {}, "failed"),
-            ("0.6", {"iclamp_peak_ua": 200.0}, "pass"),
-        )
-    ]
-    summary = records.summaries(sweep, rows)
-    tt = next(line for line in summary if line[1] == "model" and line[2] == "tt")
-    assert tt[3] == "0.4"
-    assert "0.5" in tt[-2]
-    extracted = next(line for line in summary if line[1] == "extracted")
-    assert extracted[3] == "" and extracted[-3] == "failed"
-
-
-def test_parameter_set_once():
-    deck = "title\n.param ramp=1u\n.param vrail=3.47\n"
-    assert ".param ramp=10n\n" in records.set_parameter(deck, "ramp", "10n")
-    with pytest.raises(ValueError):
-        records.set_parameter(deck, "step", "0.4")
-
-
-def test_hbm_figures_of_a_known_case(cases):
-    figures = records.hbm_figures(cases / "hbm_first")
-    assert figures["vclamp_max_v"] == pytest.approx(3.5)
-    assert figures["vpeak_v"] == pytest.approx(6.0)
-
-
-def test_card_line_joins_continuations():
-    card = "* fitted at tt\n.model digrail_model digrail (v_on=1.6\n+ r_on=0.8)\n.end\n"
-    assert records.card_line(card) == ".model digrail_model digrail (v_on=1.6 r_on=0.8)"
+def test_extracted_device_told_by_its_schematic_nets():
+    devices = records.schematic_devices()
+    line = "xdut.x37 (vgd) at 10.477 ns, drain vdd, gate xdut.a, source xdut.bh, body vdd"
+    assert records.describe_device(line, devices) == "XP2 of the predriver, gate A to source VDD, at 10.477 ns"
+    line = "xdut.x37 (vgs) at 1 ns, drain xdut.bh, gate xdut.a, source vdd, body vdd"
+    assert records.describe_device(line, devices) == "XP2 of the predriver, gate A to source VDD, at 1 ns"
+    line = "xdut.x5 (vds) at 2 ns, drain vdd, gate xdut.vg2, source xdut.x, body xdut.x"
+    assert records.describe_device(line, devices) == "XMU of the clamp, drain VDD to source X, at 2 ns"
+    unknown = "xdut.x9 (vgs) at 2 ns, drain xdut.q, gate xdut.r, source xdut.s, body 0"
+    assert records.describe_device(unknown, devices) == unknown

@@ -1,11 +1,12 @@
-Digrail model power-up ramp of any length
-* The run folder holds the model card and a .spiceinit that loads the compiled model.
-.include digrail_model.inc
+Digrail power-up ramp of any length
+.include cells/digrail.spice
+.param vrail=3.47
 .param ramp=1u
-.options method=gear
+.include benches/idle.inc
 
-* Model on the clamp bus
-Ndut vdd 0 vssc digrail_model
+* Device under test on the clamp bus
+Xdut vdd 0 vssc digrail
+.include benches/junctions.inc
 Vrail pad rail 0
 Rbus rail vdd 0.2
 Vmeter vssc 0 0
@@ -21,6 +22,6 @@ Rsupply supply pad 1
 set wr_singlescale
 set wr_vecnames
 tran 1n $&stop
-wrdata ramp.txt v(pad) i(vrail) i(vmeter) v(ndut#trigger) v(ndut#gate) v(ndut#timing)
+wrdata ramp.txt v(pad) i(vrail) i(vmeter) v(xdut.trigl) v(xdut.vg1)
 .endc
 .end
