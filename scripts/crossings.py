@@ -211,8 +211,10 @@ def main(argv=None):
         progress(f"crossing {name}: {about}")
         code, figures, rows, command = simulate(config, name, benches, corner, at=at, samples=0, cores=args.cores)
         body += section(f"{name}: {about}", command, code, figures, rows, netlists(name))
+        held = [row[0] for row in rows if row[0] in restricted and not row[7].startswith("met")]
         if code != 0:
-            exits.append(f"{name} (exit {code})")
+            why = f", on rows held at named corners only: {'; '.join(held)}" if held else ""
+            exits.append(f"{name} (exit {code}{why})")
         missed += [f"{name}: {row[0]}" for row in rows if row[0] not in restricted and not row[7].startswith("met")]
 
     # Mismatch on the trip point and the release timer
