@@ -297,7 +297,12 @@ def digest(root, inputs, tool_versions):
 
 
 def commit(root, files):
-    """Short commit of the tree, and whether any of the files differs from it."""
+    """Short commit of the tree, and whether any of the files differs from it.
+
+    Records under doc/ that a record reads were written by the same run of make records,
+    so only the other files count.
+    """
+    files = [name for name in files if not name.startswith("doc/")]
     try:
         head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True,
                               text=True, check=True).stdout.strip()
