@@ -355,12 +355,12 @@ class Part:
     files: list = field(default_factory=list)
     tools: set = field(default_factory=set)
 
-    def inputs(self):
+    def inputs(self, root=ROOT):
         text = RECORDS_TEXT if self.config == RECORDS_CONFIG else None
-        inputs = provenance.bench_inputs(ROOT, self.config, self.benches, self.extracted, text)
-        inputs.files |= provenance.python_files(ROOT, SCRIPT)
+        inputs = provenance.bench_inputs(root, self.config, self.benches, self.extracted, text)
+        inputs.files |= provenance.python_files(root, SCRIPT)
         for pattern in self.files:
-            inputs.files |= {rel(path) for path in ROOT.glob(pattern)}
+            inputs.files |= {path.relative_to(root).as_posix() for path in Path(root).glob(pattern)}
         inputs.tools |= self.tools
         return inputs
 

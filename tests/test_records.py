@@ -217,6 +217,32 @@ def test_committed_records_are_fresh():
     assert not stale or reason, f"stale records, rerun make records: {', '.join(stale)}"
 
 
+def test_committed_record_goes_stale_in_a_copy(tmp_path):
+    import shutil
+    import subprocess
+
+    # A copy of the tracked tree, in which the ratings record is fresh
+    tracked = subprocess.run(["git", "ls-files"], cwd=ROOT, capture_output=True, text=True, check=True).stdout
+    for relative in tracked.split():
+        if (ROOT / relative).is_file():
+            (tmp_path / relative).parent.mkdir(parents=True, exist_ok=True)
+            shutil.copy2(ROOT / relative, tmp_path / relative)
+    part = records.PARTS["ratings"][0]
+    name, value = committed_provenance(tmp_path / "doc" / "records" / "ratings.csv")
+    versions = provenance.versions(part.inputs(tmp_path).tools)
+    assert name == "ratings"
+    assert provenance.digest(tmp_path, part.inputs(tmp_path), versions) == value
+
+    # A bench that the record does not run leaves it fresh
+    (tmp_path / "benches" / "hbm.sp").write_text((ROOT / "benches" / "hbm.sp").read_text() + "* edited\n")
+    assert provenance.digest(tmp_path, part.inputs(tmp_path), versions) == value
+
+    # A comment in a leaf of the macro makes it stale
+    clamp = tmp_path / "cells" / "digrail_clamp.spice"
+    clamp.write_text(clamp.read_text() + "* edited\n")
+    assert provenance.digest(tmp_path, part.inputs(tmp_path), versions) != value
+
+
 # Arithmetic of the record script
 
 
