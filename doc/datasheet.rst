@@ -5,13 +5,15 @@ Digrail is an active ESD power clamp for a 3.3 V I/O rail in SKY130. It is
 built from 1.8 V devices stacked two high, so that no device sees more than
 1.98 V while the rail is powered. An RC detector sees the fast edge of a
 discharge, a stacked predriver drives both clamp gates towards the rail, and a
-latch holds them there for the whole pulse. A timer then lets the latch go, so
-a pulse on a powered rail cannot hold the rail down.
+latch holds them there for the whole pulse. Within the edge itself a capacitor
+from VDD to each clamp gate lifts both gates, and a divider keeps the trigger
+node at about half of the edge. A timer then lets the latch go, so a pulse on a
+powered rail cannot hold the rail down.
 
-This guide gives you the ports and operating conditions, then every figure of
-the specification and of the recorded sweeps, the layout and the views that
-you place it with. Each figure names its view (extracted, schematic or model)
-and the run that made it.
+This guide gives you the ports and operating conditions, the ratings, the
+figures that you need to place the clamp on a chip's rail, then every figure of
+the specification, the layout and the views. Each table names its view
+(extracted, schematic or model) and the run that made it.
 
 Ports
 -----
@@ -49,8 +51,6 @@ Operating conditions
      - 3.13 to 3.47 V
    * - Temperature
      - -40 to 125 C
-   * - Discharge current checked
-     - up to 2 A, 25 ns into a pulse on an unpowered rail
 
 The clamp bus between the pad and VDD is taken as 0.2 ohm in every run, since
 extraction gives capacitance only. ngspice has no junction breakdown, so no
@@ -59,17 +59,9 @@ figure here relies on snapback.
 Runs
 ----
 
-The electrical characteristics and the area table come from run F, on the
-circuit as it now stands. Every other figure below predates it. Runs S, C, T,
-R, B and H were made before the gate lifts, the switch from VG1 to VG2, the
-8 kohm hold, TRIGL's divider, the 7 Mohm divider and the stacked capacitors
-went in, and they are rerun in the next step.
-
-Every figure below comes from one of these runs. A run on the extracted view
-simulates the five leaf cells as extracted from their drawn layouts with
-capacitance, joined by the schematic top cell. A run on the extracted macro
-simulates the whole drawn and wired macro as extracted. Every bench adds the
-deep n-well junctions of the clamp, which extraction does not give.
+Every figure below comes from one of two runs. Both simulate the circuit as
+drawn and extracted with capacitance, and every bench adds the deep n-well
+junctions of the clamp, which extraction does not give.
 
 .. list-table::
    :header-rows: 1
@@ -77,49 +69,557 @@ deep n-well junctions of the clamp, which extraction does not give.
    * - Run
      - Command
      - View
-     - Made
-   * - F
-     - ``signoff run`` on each of the three configurations, as
-       ``make signoff`` runs them
-     - extracted, and extracted macro
-     - commit 1de13b3
-   * - S
-     - the same
-     - extracted, and extracted macro
-     - commit ca91e08
-   * - C
-     - ``make characterise``
-     - extracted and model
-     - 2026-12-23, records ``model.csv``, ``clamp_iv.csv`` and ``release.csv``
-   * - T
-     - ``make temperature``
-     - extracted
-     - 2026-12-23, record ``vclamp_temperature.csv``
+     - Commit
    * - R
-     - ``make ramps``
-     - model, and extracted at tt and sf_hot
-     - 2026-12-23, record ``ramps.csv``
-   * - B
-     - ``make bounce-sweep``
-     - model, and extracted at tt and sf_hot
-     - 2026-12-23, record ``bounce_sweep.csv``
-   * - H
-     - ``make hbm``
-     - model, and extracted at tt
-     - 2026-12-23, record ``hbm.csv``
+     - ``make records``, which writes the records under ``doc/records/``
+     - the extracted macro, and the extracted leaves for the standby
+       current, the model's fits and the crossings
+     - c803904
+   * - F
+     - ``signoff run`` on each of the three configurations
+     - the extracted leaves, and the extracted macro for its own rows
+     - 1de13b3
 
-Records live in ``doc/records/`` and say in their first lines how they were
-made. The corners are those of the sign-off: tt at 3.3 V and 27 C, ss_hot at
-3.13 V and 125 C, ff_hot at 3.47 V and 125 C, fs_cold at 3.13 V and -40 C,
-and sf_hot at 3.47 V and 125 C. Benches whose supply the specification fixes
-use that supply at every corner.
+The circuit and its layout are the same in both runs. The commits between them
+changed comments, documents and the record benches only. Each record names its
+commit and a digest of the files that it read in its first lines, and a test
+checks that digest against the tree. The corners are those of the sign-off:
+tt at 3.3 V and 27 C, ss_hot at 3.13 V and 125 C, ff_hot at 3.47 V and 125 C,
+fs_cold at 3.13 V and -40 C, and sf_hot at 3.47 V and 125 C. Benches whose
+supply the specification fixes use that supply at every corner.
+
+Ratings
+-------
+
+Digrail is rated by the current that it carries on an unpowered rail from a
+generator of 50 ohm with a 100 ps edge, 100 ns long. The table gives the pad
+voltage from 25 ns to the end of the pulse, the pad's peak within the edge, and
+the largest gate-source, gate-drain, gate-bulk or drain-source voltage of any
+1.8 V device, with the device and the pair named (run R, extracted macro, record
+``ratings.csv``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 24 24
+
+   * - Rating
+     - Figure
+     - tt
+     - Worst of five corners
+   * - 1 A
+     - Pad voltage from 25 ns
+     - 2.32 V
+     - 2.60 V at ss_hot
+   * - 1 A
+     - Pad peak within the edge
+     - 4.36 V
+     - 4.63 V at ff_hot
+   * - 1 A
+     - Largest 1.8 V device voltage over the whole pulse
+     - 3.35 V, XP2 from gate A to VDD
+     - 3.56 V at ss_hot, XP2 from gate A to VDD
+   * - 2 A
+     - Pad voltage from 25 ns
+     - 3.68 V
+     - 4.38 V at ff_hot
+   * - 2 A
+     - Largest 1.8 V device voltage from 25 ns
+     - 3.24 V, XP2 from gate A to VDD
+     - 3.92 V at ff_hot, XML from gate VG1 to VSSC
+   * - 2 A
+     - Pad peak within the edge
+     - 6.50 V
+     - 7.18 V at ff_hot
+   * - 2 A
+     - Largest 1.8 V device voltage over the whole pulse
+     - 5.00 V, XP2 from gate A to VDD
+     - 5.72 V at ff_hot, XP2 from gate A to VDD
+
+A human-body-model discharge of V volts peaks at V / 1.5 kohm with a rise of 2
+to 10 ns, so a 2 kV discharge peaks at 1.33 A. In those terms the 1 A rating is
+a 1.5 kV discharge and the 2 A rating a 3 kV discharge at the clamp's pins, with
+an edge 20 to 100 times steeper than the model's. At 2 A the pad stays within
+4.5 V from 25 ns and no device passes 4.0 V from then on, but within the 100 ps
+edge the stage 2 pull-up XP2 holds more than 4.0 V from its gate A to VDD at
+every corner. Digrail is therefore rated for 2 A only from 25 ns, and for 1 A
+over the whole pulse. A pad adds its own diode to these figures.
+
+At 2.2 A, the peak of a 3.3 kV discharge, Digrail's pad reaches 4.00 V from
+25 ns at tt and 4.88 V at ff_hot (run R, record ``clamp_iv.csv``), above the
+4.5 V of the specification, so 2.2 A is not rated.
+
+Placing the clamp
+-----------------
+
+The figures of this section are what you need to place Digrail on a chip's
+rail.
+
+Idle capacitance
+~~~~~~~~~~~~~~~~
+
+The clamp loads VDD with the capacitance below at its idle point on a 3.3 V
+rail, from the small-signal current at 100 kHz (run R, extracted macro, record
+``capacitance.csv``). Most of it returns to VSS. The bias's two capacitor
+sides sit in series from VDD to VSS, so they add about 4 pF. The part that returns
+through VSSC is the gate and junction capacitance of the lower clamp device.
+At 1 MHz each figure is within 2 % of these.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VDD in all
+     - VDD to VSS
+     - VDD to VSSC
+   * - tt
+     - 8.52 pF
+     - 8.18 pF
+     - 0.34 pF
+   * - ss_hot
+     - 9.42 pF
+     - 9.08 pF
+     - 0.34 pF
+   * - ff_hot
+     - 7.64 pF
+     - 7.29 pF
+     - 0.35 pF
+   * - fs_cold
+     - 7.77 pF
+     - 7.43 pF
+     - 0.34 pF
+   * - sf_hot
+     - 9.32 pF
+     - 8.98 pF
+     - 0.34 pF
+
+Standby current
+~~~~~~~~~~~~~~~
+
+The standby current below is the rail current at idle (run R, extracted
+leaves, record ``standby.csv``). Below 125 C it is mostly the divider's.
+At 125 C the off current of the stage 2 pull-up XP2 and of the clamp pair adds
+to it, most at ff_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 3.3 V, -40 C
+     - 3.3 V, 27 C
+     - 3.3 V, 125 C
+     - 3.47 V, -40 C
+     - 3.47 V, 27 C
+     - 3.47 V, 125 C
+   * - tt
+     - 0.477 uA
+     - 0.470 uA
+     - 1.46 uA
+     - 0.502 uA
+     - 0.496 uA
+     - 1.61 uA
+   * - ss_hot
+     - 0.433 uA
+     - 0.422 uA
+     - 0.628 uA
+     - 0.456 uA
+     - 0.444 uA
+     - 0.670 uA
+   * - ff_hot
+     - 0.541 uA
+     - 0.619 uA
+     - 6.82 uA
+     - 0.570 uA
+     - 0.669 uA
+     - 8.00 uA
+   * - fs_cold
+     - 0.560 uA
+     - 0.565 uA
+     - 2.44 uA
+     - 0.589 uA
+     - 0.597 uA
+     - 2.70 uA
+   * - sf_hot
+     - 0.419 uA
+     - 0.414 uA
+     - 1.27 uA
+     - 0.441 uA
+     - 0.436 uA
+     - 1.38 uA
+
+Latch on a powered rail
+~~~~~~~~~~~~~~~~~~~~~~~
+
+A discharge on a powered rail sets the latch as it does on an unpowered one.
+The latch then holds whatever current your supply gives until the release
+timer ends it, so the clamp draws that current from the rail for a couple of
+microseconds. The table gives the clamp's mean current over that hold, the
+hold from the pulse's end to the release, and the charge that the clamp draws,
+for three supply resistances (run R, extracted macro, record
+``powered_rail.csv``). The bench is the release bench: 3.3 V through the
+supply resistance and a bias tee of 100 nH with 100 ohm across it, and a 1 A
+pulse of 100 ns through 50 ohm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Supply resistance
+     - Mean clamp current
+     - Hold
+     - Charge
+     - Current 20 ns after the pulse
+   * - tt
+     - 0.3 ohm
+     - 1.26 A
+     - 1.78 us
+     - 2.23 uC
+     - 0.758 A
+   * - tt
+     - 1 ohm
+     - 0.896 A
+     - 1.90 us
+     - 1.70 uC
+     - 0.638 A
+   * - tt
+     - 3 ohm
+     - 0.445 A
+     - 2.33 us
+     - 1.04 uC
+     - 0.454 A
+   * - ss_hot
+     - 0.3 ohm
+     - 1.07 A
+     - 2.39 us
+     - 2.55 uC
+     - 0.611 A
+   * - ss_hot
+     - 1 ohm
+     - 0.809 A
+     - 2.52 us
+     - 2.04 uC
+     - 0.532 A
+   * - ss_hot
+     - 3 ohm
+     - 0.468 A
+     - 2.67 us
+     - 1.25 uC
+     - 0.399 A
+   * - ff_hot
+     - 0.3 ohm
+     - 1.03 A
+     - 1.56 us
+     - 1.62 uC
+     - 0.639 A
+   * - ff_hot
+     - 1 ohm
+     - 0.803 A
+     - 1.66 us
+     - 1.33 uC
+     - 0.550 A
+   * - ff_hot
+     - 3 ohm
+     - 0.483 A
+     - 1.76 us
+     - 0.853 uC
+     - 0.402 A
+   * - fs_cold
+     - 0.3 ohm
+     - 1.37 A
+     - 1.30 us
+     - 1.78 uC
+     - 0.789 A
+   * - fs_cold
+     - 1 ohm
+     - 0.896 A
+     - 1.45 us
+     - 1.30 uC
+     - 0.653 A
+   * - fs_cold
+     - 3 ohm
+     - 0.405 A
+     - 0.870 us
+     - 0.352 uC
+     - 0.446 A
+   * - sf_hot
+     - 0.3 ohm
+     - 1.10 A
+     - 2.47 us
+     - 2.71 uC
+     - 0.688 A
+   * - sf_hot
+     - 1 ohm
+     - 0.826 A
+     - 2.68 us
+     - 2.22 uC
+     - 0.592 A
+   * - sf_hot
+     - 3 ohm
+     - 0.469 A
+     - 2.96 us
+     - 1.39 uC
+     - 0.434 A
+
+Once the latch has let go, REL takes a few microseconds to discharge, and the
+shunt on the lower clamp gate is still partly on. A second pulse then still
+clamps. The table gives the pad voltage from 25 ns of a second 1 A pulse that
+starts 1 us and 3 us after the first release has settled, and 10 us after the
+first pulse as in the release bench (run R, extracted macro, supply of 1 ohm,
+record ``second_pulse.csv``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 1 us after the release
+     - 3 us after the release
+     - 10 us after the first pulse
+     - REL at 1 us after
+   * - tt
+     - 2.94 V
+     - 2.83 V
+     - 2.82 V
+     - 0.62 V
+   * - ss_hot
+     - 3.11 V
+     - 3.00 V
+     - 3.00 V
+     - 0.72 V
+   * - ff_hot
+     - 3.08 V
+     - 2.98 V
+     - 2.98 V
+     - 0.62 V
+   * - fs_cold
+     - 2.87 V
+     - 2.85 V
+     - 2.81 V
+     - 0.55 V
+   * - sf_hot
+     - 3.14 V
+     - 2.92 V
+     - 2.92 V
+     - 0.68 V
+
+Resistance of the ground bus
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The discharge returns through VSSC, while the trigger circuit and the
+substrate sit on VSS. Your ESD ground bus joins the two, and its resistance
+adds to the pad voltage. The table gives the largest resistance from VSSC to
+VSS at which the 1 A pulse still holds the pad at 4.5 V or less from 25 ns,
+measured against VSS, with the resistance in the bench (run R, extracted macro,
+a sweep in steps of 0.1 ohm from 1.5 ohm, record ``vssc_resistance.csv``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Largest VSSC to VSS resistance
+   * - tt
+     - 2.1 ohm
+   * - ss_hot
+     - 1.8 ohm
+   * - ff_hot
+     - 1.9 ohm
+   * - fs_cold
+     - 2.2 ohm
+   * - sf_hot
+     - 2 ohm
+
+Normal operation
+----------------
+
+On a powered rail the clamp idles with both gates low and draws the standby
+current above. A power-up ramp is too slow to trip the detector, and a step on
+the rail couples into the clamp's gates without tripping it. The table gives
+the fastest ramp from 0 to 3.47 V through 1 ohm, and the largest step up and
+back on a 3.3 V rail with 1 ns edges, for which the clamp current at VSSC stays
+at 1 mA or less, together with every slower ramp or smaller step of the sweep
+(run R, extracted macro, records ``ramps.csv`` and ``bounce_sweep.csv``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_hot
+     - fs_cold
+     - sf_hot
+   * - Fastest ramp from 0 to 3.47 V
+     - 200 ns
+     - 200 ns
+     - 200 ns
+     - 100 ns
+     - 300 ns
+   * - Largest bounce step on 3.3 V
+     - 1.1 V
+     - 1.1 V
+     - 1.1 V
+     - 1.2 V
+     - 1 V
+
+.. image:: datasheet_ramps.png
+   :alt: Peak clamp current against ramp time at each corner
+
+.. image:: datasheet_bounce.png
+   :alt: Peak clamp current against bounce step at each corner
+
+The clamp current on a step includes the displacement current of the lower
+clamp gate's lift through the lower device's gate capacitance to VSSC. On a
+1.2 V step the meter reads 1.0 to 1.2 mA (record ``bounce_sweep.csv``), and a
+trial on the extracted macro of commit a2f383a found that current to be the
+lift's displacement current, not conduction.
+
+Discharge
+---------
+
+A discharge on an unpowered rail lifts the detector node past the trip point
+of stage 1 within the first nanosecond. Within the edge itself the lift
+capacitors raise both clamp gates, and TRIGL's divider keeps the trigger node
+at about half of the edge. The predriver then drives the lower clamp gate to
+the rail, the switch XPD takes the upper gate with it, and the latch holds both
+until the pulse ends.
+
+.. image:: datasheet_clamp_iv.png
+   :alt: Clamp current against rail voltage at each corner
+
+The points are the rail voltage at the clamp 25 ns into pulses of 0.25 to
+2.2 A (run R, extracted macro, record ``clamp_iv.csv``). The pad voltage from
+25 ns at each current is given below. The source is set for the current into
+a 4.5 V pad, so the clamp carries a few percent more.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source current at a 4.5 V pad
+     - tt
+     - ss_hot
+     - ff_hot
+     - fs_cold
+     - sf_hot
+   * - 1 A
+     - 2.32 V
+     - 2.60 V
+     - 2.52 V
+     - 2.23 V
+     - 2.44 V
+   * - 1.5 A
+     - 2.96 V
+     - 3.36 V
+     - 3.35 V
+     - 2.80 V
+     - 3.18 V
+   * - 2 A
+     - 3.68 V
+     - 4.18 V
+     - 4.38 V
+     - 3.46 V
+     - 3.99 V
+   * - 2.2 A
+     - 4.00 V
+     - 4.52 V
+     - 4.88 V
+     - 3.76 V
+     - 4.34 V
+
+The clamp voltage at 1 A from 25 ns across temperature comes from the same
+run. Each corner keeps its process, supply, R and C, and only the temperature
+changes (record ``vclamp_temperature.csv``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - -40 C
+     - 27 C
+     - 125 C
+   * - tt
+     - 2.19 V
+     - 2.32 V
+     - 2.50 V
+   * - ss_hot
+     - 2.31 V
+     - 2.42 V
+     - 2.60 V
+   * - ff_hot
+     - 2.07 V
+     - 2.15 V
+     - 2.52 V
+   * - fs_cold
+     - 2.23 V
+     - 2.37 V
+     - 2.57 V
+   * - sf_hot
+     - 2.21 V
+     - 2.27 V
+     - 2.44 V
+
+.. image:: datasheet_vclamp_temperature.png
+   :alt: Clamp voltage at 1 A against temperature at each process corner
+
+HBM-shaped discharge
+~~~~~~~~~~~~~~~~~~~~
+
+A discharge of 1 A peak with a 10 ns rise and a 150 ns decay gives the figures
+below (run R, extracted macro, record ``hbm.csv``). The pad voltage from 25 ns
+is the figure of the function rows. MID drifts while the latch holds, by the
+figure given.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Pad from 25 ns
+     - Peak pad voltage
+     - MID drift
+   * - tt
+     - 2.18 V
+     - 2.49 V
+     - 142 mV
+   * - ss_hot
+     - 2.44 V
+     - 2.75 V
+     - 160 mV
+   * - ff_hot
+     - 2.36 V
+     - 2.63 V
+     - 151 mV
+   * - fs_cold
+     - 2.11 V
+     - 2.49 V
+     - 138 mV
+   * - sf_hot
+     - 2.29 V
+     - 2.60 V
+     - 149 mV
+
+In the tail of the discharge the rail falls so low that the stage 2 cascodes,
+whose gates sit at MID, can no longer pull the gate down. The gate then decays
+through the 8.5 kohm hold resistor, so the clamp stays on until the discharge
+has ended.
+
+Release on a powered rail
+-------------------------
+
+After a discharge on a powered rail, the release timer charges REL from the
+lower clamp gate VG1 with a time constant of about 3 us. Once REL reaches the
+shunt's threshold, the shunt pulls VG1 down and the clamp lets go. The plot
+gives the clamp current and VG1 at each corner on the release bench with a
+1 ohm supply (run R, extracted macro, record ``release_waveform.csv``).
+
+.. image:: datasheet_release.png
+   :alt: Clamp current and VG1 after a 1 A pulse on a 3.3 V rail at each corner
+
+The pulse starts at 1 us. The clamp lets go 1.4 to 2.7 us after the pulse
+ends, and the rail current settles within 10 uA of standby with no rebound.
 
 Electrical characteristics
 --------------------------
 
-Run F judged every row at all five corners, and every row was met. The
-standby row under the kit's own clamp is the project's, and is given with
-the specification's rows.
+Run F judged every row of the specification at all five corners, and every
+row was met. The standby row under the kit's own clamp is the project's, and
+is given with the specification's rows.
 
 .. list-table::
    :header-rows: 1
@@ -210,262 +710,10 @@ the specification's rows.
      - 75.4 uA
      - 84.3 uA at ss_hot
    * - Model agreement
-     - Model against extracted clamp voltage at 1 A, from the model bench of run F
+     - Model against extracted clamp voltage at 1 A, from the model bench
      - 8 % max
      - 3.1 %
      - 5.1 % at fs_cold
-
-Normal operation
-----------------
-
-On a powered rail the clamp idles with both gates low and draws the standby
-current of the mid-rail divider. A power-up ramp is too slow to trip the
-detector, and the table of run R below gives the fastest ramp that keeps the
-clamp current under 1 mA at each corner. A step on the rail couples into the
-clamp's gate and bus capacitance without tripping it. About 130 uA of the
-bounce current on the extracted layout flows through the 0.66 pF between the
-middle node of the stack and the VSSC bus and sheet, which the meter at VSSC
-reads as clamp current.
-
-Power-up ramps
-~~~~~~~~~~~~~~
-
-Run R ramps the rail from 0 to 3.47 V through 1 ohm in 10 us down to 10 ns.
-The clamp current is the current at VSSC, since the rail current also
-charges the rail capacitance. The table gives the fastest ramp of the sweep
-for which it and every slower ramp keep the clamp current at 1 mA or less.
-
-.. list-table::
-   :header-rows: 1
-
-   * - View
-     - tt
-     - ss_hot
-     - ff_hot
-     - fs_cold
-     - sf_hot
-   * - Model
-     - 500 ns
-     - 500 ns
-     - 500 ns
-     - 200 ns
-     - 500 ns
-   * - Extracted
-     - 200 ns
-     - not run
-     - not run
-     - not run
-     - 500 ns
-
-.. image:: datasheet_ramps.png
-   :alt: Peak clamp current against ramp time at each corner
-
-The model is pessimistic at tt, where it fires on the 200 ns ramp and the
-extracted circuit does not. Below a rail of 1.4 V its trip point and its
-stage 2 are extrapolated from the fits, and there the circuit's stage 2
-barely lifts the gate.
-
-Supply bounce
-~~~~~~~~~~~~~
-
-Run B steps a 3.3 V rail up and back by 0.4 to 1.5 V with 1 ns edges through
-1 ohm. The table gives the largest step of the sweep for which it and every
-smaller step keep the clamp current at 1 mA or less.
-
-.. list-table::
-   :header-rows: 1
-
-   * - View
-     - tt
-     - ss_hot
-     - ff_hot
-     - fs_cold
-     - sf_hot
-   * - Model
-     - 0.9 V
-     - 0.9 V
-     - 0.8 V
-     - 1.1 V
-     - 0.8 V
-   * - Extracted
-     - 0.9 V
-     - not run
-     - not run
-     - not run
-     - 0.8 V
-
-Below the largest step the model's clamp current is a few microamperes,
-1.7 uA at tt on the 400 mV step against 201 uA extracted, largely because
-the model has no capacitance from the middle of the stack to VSSC.
-
-Discharge
----------
-
-A discharge on an unpowered rail lifts the detector node past the trip point
-of stage 1 within the first nanosecond. Within the edge itself the lift
-capacitors raise both clamp gates, and TRIGL's divider keeps the trigger node
-at about half of the edge. The predriver then drives the lower clamp gate to
-the rail, the switch XPD takes the upper gate with it, and the latch holds both
-until the pulse ends. The figures of this section predate the lifts, the switch
-and the divider, when the upper gate sat one threshold below the lower.
-
-.. image:: datasheet_clamp_iv.png
-   :alt: Clamp current against rail voltage at each corner
-
-The points are the rail voltage at the clamp 25 ns into pulses of 0.25 to 2 A
-(run C, extracted), and the lines are the model's fitted on-voltage and
-on-resistance. Each run ends before its pulse falls, and the sweep stops at
-2 A, since a pulse above 2 A on this clamp has been seen to stall ngspice at
-its falling edge and that stall is not explained.
-
-The clamp voltage at 1 A from 25 ns on, across temperature, comes from run T
-on the extracted view. Each process corner keeps its own R and C, and only
-the temperature changes.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Process corner
-     - -40 C
-     - 27 C
-     - 125 C
-   * - tt
-     - 2.653 V
-     - 2.676 V
-     - 2.690 V
-   * - ss
-     - 2.858 V
-     - 2.844 V
-     - 2.852 V
-   * - ff
-     - 2.403 V
-     - 2.460 V
-     - 2.668 V
-   * - fs
-     - 2.652 V
-     - 2.682 V
-     - 2.704 V
-   * - sf
-     - 2.657 V
-     - 2.673 V
-     - 2.679 V
-
-.. image:: datasheet_vclamp_temperature.png
-   :alt: Clamp voltage at 1 A against temperature at each process corner
-
-The first nanosecond of the pulse has no limit, because the source and the
-rail capacitance set it. Run S prints it from the esd bench on the extracted
-leaves, with each clamp device's largest drain-source voltage over the whole
-pulse, the time that either spends above 4 V, and the upper device's mean
-share of the stack voltage from 25 ns to the pulse's end.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Peak pad voltage
-     - Time above 8 V
-     - Time to 4.5 V
-     - Upper device
-     - Lower device
-     - Time above 4 V
-     - Upper share
-   * - tt
-     - 9.05 V
-     - 0.11 ns
-     - 0.99 ns
-     - 5.03 V
-     - 4.06 V
-     - 0.92 ns
-     - 0.86
-   * - ss_hot
-     - 9.55 V
-     - 0.17 ns
-     - 1.17 ns
-     - 5.07 V
-     - 4.42 V
-     - 1.07 ns
-     - 0.83
-   * - ff_hot
-     - 8.63 V
-     - 0.09 ns
-     - 0.92 ns
-     - 4.83 V
-     - 3.87 V
-     - 0.80 ns
-     - 0.78
-   * - fs_cold
-     - 8.77 V
-     - 0.08 ns
-     - 0.87 ns
-     - 4.90 V
-     - 3.95 V
-     - 0.83 ns
-     - 0.88
-   * - sf_hot
-     - 9.37 V
-     - 0.15 ns
-     - 1.10 ns
-     - 5.20 V
-     - 4.23 V
-     - 1.02 ns
-     - 0.82
-
-The upper device peaks about 0.1 ns into the edge, while the lower gate is
-still rising. On the extracted macro the same figures lie within 0.04 V and
-0.01 ns of these at every corner.
-
-HBM-shaped discharge
-~~~~~~~~~~~~~~~~~~~~
-
-Run H discharges 1 A peak into the unpowered rail with a 10 ns rise and a
-150 ns decay. The pad voltage after 25 ns is the figure of the function rows,
-which run S met at every corner on the extracted view.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Run
-     - Pad voltage after 25 ns
-     - Peak pad voltage
-   * - Extracted, tt
-     - 2.49 V
-     - 3.48 V
-   * - Model, tt
-     - 2.55 V
-     - 3.51 V
-   * - Model, ss_hot
-     - 2.67 V
-     - 3.45 V
-   * - Model, ff_hot
-     - 2.58 V
-     - 3.19 V
-   * - Model, fs_cold
-     - 2.54 V
-     - 3.49 V
-   * - Model, sf_hot
-     - 2.53 V
-     - 3.45 V
-
-In the tail of the discharge the rail falls to about 1.5 V. The stage 2
-cascodes then cannot pull the gate down, and the gate decays through the
-100 kohm hold resistor, so the clamp stays on until the discharge has ended.
-
-Release on a powered rail
--------------------------
-
-A discharge on a powered rail sets the latch as it does on an unpowered one,
-and the rail then holds the clamp on. The release timer charges REL from the
-lower clamp gate VG1 with a time constant of about 3 us, and once REL reaches
-the shunt's threshold the shunt pulls VG1 down and the clamp lets go.
-
-.. image:: datasheet_release.png
-   :alt: Clamp current, VG1 and REL after a 1 A pulse on a 3.3 V rail
-
-The waveform is the release bench at tt on the extracted view (run C). The
-pulse starts at 1 us. After it, the clamp draws about 1.1 A from the rail
-through the supply's 1 ohm, which holds the pad near 2.2 V, until REL reaches
-about 0.84 V. The clamp lets go about 1.8 us after the pulse ends.
 
 Behavioural model
 -----------------
@@ -473,7 +721,7 @@ Behavioural model
 ``model/digrail.va`` models the clamp from its three ports, and ``make model``
 compiles it with OpenVAF into ``build/model/digrail.osdi``. It is continuous
 in time and has no events. Its internal nodes are the trigger node, the clamp
-gate and the release timer.
+gate and the release timer. No figure of the sections above comes from it.
 
 .. list-table::
    :header-rows: 1
@@ -509,9 +757,9 @@ gate and the release timer.
        and the rail capacitance ``c_rail``
 
 The model bench (``model`` in the sign-off configuration) fits the parameters
-at each corner from runs of the extracted blocks. It then simulates the model
+at each corner from runs of the extracted leaves. It then simulates the model
 and the extracted circuit on the same 1 A pulse and compares their clamp
-voltages from 25 ns on.
+voltages from 25 ns on, as the model_agreement row takes them.
 
 .. list-table::
    :header-rows: 1
@@ -519,12 +767,11 @@ voltages from 25 ns on.
    * - Parameter
      - Fitted from
    * - ``v_on``, ``r_on``
-     - a straight line through the clamp I-V from 0.25 to 2 A
+     - a straight line through the clamp I-V from 0.2 to 1.95 A
    * - ``tau_detector``
-     - the decay of the trigger node after a 300 mV step on an idle rail
+     - the decay of the trigger node after a step on an idle rail
    * - ``v_trip``, ``k_trip``, ``w_trip``
-     - sweeps of the trigger node into the loaded predriver on rails of 1.5,
-       2.4 and 3.3 V
+     - sweeps of the trigger node into the loaded predriver on three rails
    * - ``tau_rise``, ``v_rise``, ``tau_fall``, ``v_fall``
      - the rise of the clamp gate after a trigger pulse on rails of 1.4 and
        3.3 V, and its fall on rails of 2.4 and 3.3 V
@@ -533,14 +780,14 @@ voltages from 25 ns on.
    * - ``tau_release``
      - the release timer charging after a step on the gate
    * - ``i_standby``, ``c_rail``
-     - the operating point at the corner's supply and a 100 mV ramp from it
+     - the operating point at the corner's supply and a ramp from it
 
 The thresholds ``v_rise`` and ``v_fall`` are the fit's figures, not device
 thresholds, and ``v_rise`` comes out below zero at ff_hot, where the pull-up
-hardly weakens on a low rail. The other parameters are set in the model and
-are not fitted. ``c_detector``, ``c_gate``, ``r_bleed``, ``r_shunt`` and
-``c_timer`` come from the schematic, and ``v_release`` is the level of REL at
-which the clamp let go in run C at tt. Run C gave these fits.
+hardly weakens on a low rail. ``c_detector``, ``c_gate``, ``r_bleed``,
+``r_shunt``, ``c_timer`` and ``v_release`` are set in the model and are not
+fitted. The model bench of run R gave these fits (extracted leaves, record
+``model_fit.csv``).
 
 .. list-table::
    :header-rows: 1
@@ -552,23 +799,23 @@ which the clamp let go in run C at tt. Run C gave these fits.
      - fs_cold
      - sf_hot
    * - v_on (V)
-     - 1.208
-     - 1.107
-     - 0.896
-     - 1.309
-     - 1.037
+     - 1.13
+     - 1.01
+     - 0.820
+     - 1.30
+     - 0.933
    * - r_on (ohm)
-     - 1.233
-     - 1.480
-     - 1.598
-     - 1.118
-     - 1.400
+     - 1.01
+     - 1.36
+     - 1.54
+     - 0.800
+     - 1.29
    * - tau_detector (ns)
-     - 30.1
-     - 40.0
-     - 24.6
-     - 22.2
-     - 40.6
+     - 44.7
+     - 53.2
+     - 34.1
+     - 36.7
+     - 54.7
    * - v_trip (V)
      - 0.803
      - 0.762
@@ -586,31 +833,31 @@ which the clamp let go in run C at tt. Run C gave these fits.
      - 27.5
      - 33.2
      - 17.7
-     - 28.5
+     - 28.4
    * - tau_rise (ns)
-     - 1.27
-     - 1.47
-     - 0.96
-     - 1.43
-     - 1.13
+     - 1.85
+     - 2.47
+     - 1.71
+     - 1.85
+     - 2.01
    * - v_rise (V)
-     - 0.572
-     - 0.310
-     - -0.056
-     - 0.595
-     - 0.309
+     - 0.533
+     - 0.174
+     - -0.502
+     - 0.582
+     - 0.153
    * - tau_fall (ns)
-     - 4.02
-     - 4.99
-     - 2.95
-     - 8.20
-     - 2.93
+     - 6.99
+     - 9.12
+     - 5.06
+     - 14.4
+     - 4.97
    * - v_fall (V)
-     - 0.941
-     - 0.764
-     - 0.530
-     - 1.138
-     - 0.405
+     - 0.930
+     - 0.753
+     - 0.542
+     - 1.15
+     - 0.424
    * - v_hold (V)
      - 0.727
      - 0.698
@@ -618,51 +865,53 @@ which the clamp let go in run C at tt. Run C gave these fits.
      - 0.811
      - 0.632
    * - r_hold (kohm)
-     - 5.62
-     - 8.66
-     - 4.40
-     - 4.26
-     - 7.55
+     - 4.17
+     - 5.76
+     - 3.05
+     - 3.53
+     - 5.09
    * - tau_release (us)
-     - 3.23
-     - 4.22
-     - 2.70
-     - 2.38
-     - 4.36
+     - 3.21
+     - 4.20
+     - 2.69
+     - 2.37
+     - 4.34
    * - i_standby (uA)
-     - 0.93
-     - 0.96
-     - 8.61
-     - 1.06
-     - 1.78
+     - 0.470
+     - 0.584
+     - 8.10
+     - 0.531
+     - 1.38
    * - c_rail (pF)
-     - 6.48
-     - 6.99
-     - 6.33
-     - 6.07
-     - 6.90
+     - 8.25
+     - 9.03
+     - 7.88
+     - 7.61
+     - 8.94
    * - Model clamp voltage (V)
-     - 2.693
-     - 2.842
-     - 2.757
-     - 2.675
-     - 2.695
+     - 2.39
+     - 2.63
+     - 2.62
+     - 2.34
+     - 2.48
    * - Extracted clamp voltage (V)
-     - 2.676
-     - 2.852
-     - 2.689
-     - 2.652
-     - 2.679
-   * - Error
-     - 0.63 %
-     - 0.34 %
-     - 2.56 %
-     - 0.88 %
-     - 0.58 %
+     - 2.32
+     - 2.60
+     - 2.54
+     - 2.23
+     - 2.44
+   * - Error (%)
+     - 3.14
+     - 0.809
+     - 3.11
+     - 5.11
+     - 1.45
 
-The clamp I-V bends upwards, most at ff_hot, so the straight line lies above
-it near 1 A and the model's clamp voltage is high there. No run compares the
-model's release on a powered rail with the circuit's.
+The model does not yet stand for the circuit beyond the figure that it is
+fitted to. Its gate turns on at a fixed level, every capacitor of it returns to
+VSS, it has no VG2 node, and it has not been compared with the circuit's
+release on a powered rail. Use it for the clamp voltage of a discharge, and the
+records of this datasheet for everything else.
 
 To use the model in ngspice, load the compiled file before the circuit is
 read, with ``osdi build/model/digrail.osdi`` in a ``.spiceinit`` or
@@ -673,11 +922,13 @@ place the clamp as ``Nclamp VDD VSS VSSC digrail_model``.
 Area and layout
 ---------------
 
-The macro is 110.0 by 126.4 um, under the kit's own thick-oxide clamp of
-about 15,000 um2. Its five leaves are drawn on their own and placed and wired
-in the macro, which is clean in DRC and matches its schematic in LVS as one
-block. Every capacitor is a stack of the kit's two MIM layers over the
-devices or the divider's poly, which sets the bias's footprint.
+The macro is 110.0 by 126.4 um, 13,907 um2. The kit's I/O library gives its
+own thick-oxide clamp ``sky130_fd_io__top_hvclamp`` a size of 75 by 200 um in
+its LEF, 15,000 um2. Digrail's five leaves are drawn on their own and placed
+and wired in the macro. In run F every leaf and the macro had no DRC error in
+Magic or KLayout and matched its schematic in LVS. Every capacitor is a stack of
+the kit's two MIM layers over the devices or the divider's poly, which sets the
+bias's footprint.
 
 .. list-table::
    :header-rows: 1
@@ -706,11 +957,13 @@ The divider lies along the bottom, the clamp above it at the right with VDD
 towards the divider, and the detector, predriver and feedback at the clamp's
 gate side. The clamp's VDD and VSSC buses are strapped by metal4 sheets over
 its two devices. From the finger straps to the pins the metal counts
-22.1 mohm on VDD and 21.9 mohm on VSSC by squares and cuts, and at 2 A no
+21.7 mohm on VDD and 21.4 mohm on VSSC by squares and cuts, and at 2 A no
 cross-section carries more than 30 mA/um. The VG1 and VG2 routes from the
-predriver to the clamp count 3.4 and 2.9 ohm. Extraction gives capacitance
-only, so these resistances are not simulated, and the benches keep their
-0.2 ohm of clamp bus.
+predriver to the clamp count 3.6 and 2.8 ohm. These counts use the typical
+sheet and via resistances of the kit's Magic technology file and are given
+beside each route in the layout scripts. Extraction gives capacitance only, so
+these resistances are not simulated, and the benches keep their 0.2 ohm of
+clamp bus.
 
 Views
 -----
@@ -758,9 +1011,9 @@ You place Digrail with the views below. Those under ``build/`` are made by
 What these figures leave out
 ----------------------------
 
-No run covers snapback, junction breakdown, self-heating or pulses above 2 A.
-Extraction gives capacitance only, so the clamp bus and the metal of the
-macro add no resistance beyond the 0.2 ohm in every bench. Their resistance
-is counted by squares and cuts instead. The model is
-fitted on an unpowered rail and at the corner's supply, and was compared with
-the circuit on the 1 A pulse and on the sweeps of runs R, B and H alone.
+No run covers snapback, junction breakdown or self-heating. Extraction gives
+capacitance only, so the clamp bus and the metal of the macro add no
+resistance beyond the 0.2 ohm in every bench. Their resistance is counted by
+squares and cuts instead. A discharge on a powered rail is given here by its
+latch figures only. The voltage that its edge puts on each device is not yet
+judged.

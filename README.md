@@ -12,7 +12,7 @@ Within the edge of a discharge, before the predriver has acted, a capacitor
 from VDD to each clamp gate lifts both gates, and a capacitive divider halves
 the share of the edge that reaches the trigger node TRIGL. A switch from VG1 to
 VG2 then takes the upper gate to the rail with the lower one, so no 1.8 V
-device holds more than 4 V on the 1 A edge.
+device holds more than 4 V on the 1 A edge of an unpowered rail.
 
 The mid-rail divider is 7 Mohm of high-resistance poly, so the clamp draws
 0.47 uA on a 3.3 V rail at 27 C (extracted leaves, run 1de13b3), and every
@@ -43,7 +43,9 @@ thick-oxide clamp, and brings all three pins out on metal4.
 
 Every row of the specification is met, and so is every binding row of the
 project's own. The figures below come from run 1de13b3, `signoff run` on each
-of the three configurations at all five corners at commit 1de13b3. The rows of
+of the three configurations at all five corners at commit 1de13b3. Later
+commits changed comments, documents and the records' own benches, not the
+circuit or its layout. The rows of
 `signoff/digrail.toml` and `signoff/digrail_layout.toml` simulate the five leaf
 cells as extracted from their drawn layouts with capacitance only, joined by
 the schematic top cell. The rows marked macro simulate the whole drawn and
@@ -87,13 +89,15 @@ and a stretch row gates nothing.
 The edge rows judge the circuit against a 100 ps edge, where the pad and
 every node that follows it peak before the latch has settled. On the 1 A edge
 the worst device is the stage 2 pull-up XP2, from its gate A to VDD while A
-falls, and TRIGL peaks at 2.15 V at tt and 2.45 V at ss_hot. Before the gate
+falls, and TRIGL peaks at 2.15 V at tt and 2.45 V at ss_hot (run 1de13b3,
+extracted macro). Before the gate
 lifts and TRIGL's divider (run 0e9cec7 on the extracted macro) the pad peaked
 at 9.04 V at tt and 9.53 V at ss_hot, and the stage 1 input XN1 held 8.58 V
 and 9.09 V from gate to source. The 1.2 V bounce step no longer sets the latch,
 as it did in run 0e9cec7 at 1.4 A, but the lift's coupling onto VG1 and the
 lower device's gate displacement current still take the clamp meter to
-1.0 to 1.2 mA. The bounce figures include that displacement current.
+0.97 to 1.19 mA (run 1de13b3, extracted macro). The bounce figures include
+that displacement current.
 
 In run 1de13b3, on the extracted leaves, standby at tt is almost all the
 divider's 0.463 uA. At ff_hot the standby bench breaks its 8.00 uA down by
@@ -102,13 +106,61 @@ pull-up XP2, 0.84 uA in the clamp pair and 0.52 uA in the divider. Before
 the divider grew (run 1a27247, extracted) standby was 0.93 uA at tt and
 8.52 uA at ff_hot, and the macro was 18,852 um2.
 
-The datasheet's figures other than its electrical and area tables, the
-records under `doc/records/` and the crossing record `doc/crossings.rst` were
-made before the gate lifts, the switch, TRIGL's divider and the 7 Mohm
-divider, in runs on commit ca91e08 and on 2026-12-22 and 2026-12-23. They predate this circuit and are rerun in the
-next step. The model's figures among them predate it too, and the model bench
-of run 1de13b3 fits the model to this circuit at each corner for
-model_agreement.
+## Ratings
+
+The datasheet rates Digrail from run R, `make records` at commit c803904
+on the extracted macro, whose circuit and layout are those of run 1de13b3.
+Pulses come from 50 ohm with a 100 ps edge and last 100 ns on an unpowered
+rail. A human-body-model discharge of 2 kV peaks at 1.33 A, so 1 A is the
+peak of a 1.5 kV discharge and 2 A that of a 3 kV discharge.
+
+| Rating | Figure | Extracted at tt | Worst of five corners |
+|---|---|---|---|
+| 1 A | Pad voltage from 25 ns | 2.32 V | 2.60 V at ss_hot |
+| 1 A | Largest 1.8 V device voltage over the whole pulse | 3.35 V, XP2 gate to VDD | 3.56 V at ss_hot, XP2 |
+| 2 A | Pad voltage from 25 ns | 3.68 V | 4.38 V at ff_hot |
+| 2 A | Largest 1.8 V device voltage from 25 ns | 3.24 V, XP2 gate to VDD | 3.92 V at ff_hot, XML gate to VSSC |
+| 2 A | Pad peak within the edge | 6.50 V | 7.18 V at ff_hot |
+| 2 A | Largest 1.8 V device voltage over the whole pulse | 5.00 V, XP2 gate to VDD | 5.72 V at ff_hot, XP2 |
+
+Digrail is therefore rated for 1 A over the whole pulse and for 2 A from 25 ns. Within
+the edge of a 2 A pulse XP2 passes the 4.0 V device budget at every corner,
+which stays open with the circuit step for discharges on a powered rail and at
+2 A. The datasheet also gives what you need to place the clamp on a rail: its
+idle capacitance, its standby current across supply and temperature, the
+current, hold and charge of the latch on a powered rail, a second pulse after
+a release, and the largest resistance from VSSC to VSS at which 1 A still
+holds 4.5 V (1.8 ohm at ss_hot).
+
+## Records
+
+`make records` reruns every record under `doc/records/`, the crossing record
+`doc/crossings.rst`, the datasheet's plots and the layout picture from the
+circuit at hand, with one ngspice thread a run and up to 8 runs at once. Each
+record names in its first lines the commit and a digest of exactly the files
+that it reads and of the tool versions, and `make test` recomputes every digest
+from the tree. A record whose run failed keeps its failed row with the reason.
+Run R took 8 min 12 s on 8 cores, of which the crossings took 193 s and the
+bounce sweep 96 s.
+
+| Record | What it sweeps | View |
+|---|---|---|
+| `ratings.csv` | 1 A and 2 A pulses, with the worst device named | extracted macro |
+| `vclamp_temperature.csv` | the 1 A pulse at -40, 27 and 125 C | extracted macro |
+| `clamp_iv.csv` | pulses of 0.25 to 2.2 A | extracted macro |
+| `vssc_resistance.csv` | the 1 A pulse with 0 to 2.3 ohm from VSSC to VSS | extracted macro |
+| `capacitance.csv` | small-signal capacitance at idle on 3.3 V | extracted macro |
+| `standby.csv` | standby at 3.3 and 3.47 V and at -40, 27 and 125 C | extracted leaves |
+| `powered_rail.csv`, `release_waveform.csv` | the release bench with 0.3, 1 and 3 ohm of supply | extracted macro |
+| `second_pulse.csv` | a second pulse 1 and 3 us after the release, and at 11 us | extracted macro |
+| `ramps.csv` | power-up ramps of 10 us to 10 ns | extracted macro |
+| `bounce_sweep.csv` | bounce steps of 0.4 to 1.5 V | extracted macro |
+| `hbm.csv` | the HBM-shaped discharge | extracted macro |
+| `model_fit.csv` | the model bench's fits and agreement | extracted leaves |
+| `doc/crossings.rst` | each block's shortest bench at the corner crossings and with mismatch | extracted leaves |
+
+Every record runs at all five corners. The model is fitted and judged in its
+own bench, and no record is drawn from it.
 
 ## Layout
 
@@ -118,8 +170,8 @@ model_agreement.
 Magic, and then the macro `digrail` in a Magic session of its own, which
 reads the leaves' GDS and wires them. The macro is 110.0 by 126.4 um,
 13,907 um2 (`digrail.area_um2` of run 1de13b3), 1.09 times the 12,779 um2
-that its leaves sum to, against about 15,000 um2 for the kit's own
-thick-oxide clamp.
+that its leaves sum to. The kit's I/O library LEF gives its own thick-oxide
+clamp `sky130_fd_io__top_hvclamp` 75 by 200 um, 15,000 um2.
 
 The leaves' sizes below are their `area_um2` figures of run 1de13b3.
 
@@ -143,8 +195,8 @@ script prints the capm and capm2 area of each net.
 Above the bias the clamp sits at the right, flipped so that VDD faces the
 bias and VSSC the top edge, and the core column sits at its gate side: the
 detector and the predriver side by side, the feedback above both. The
-detector sits 3.4 um above the predriver, which keeps its n-well 4.5 um from
-the predriver's deep n-well. VG1, VG2, X, TRIGL and VSS cross a 4.8 um
+detector sits 3.4 um above the row, which keeps its n-well 4.5 um from the
+predriver's deep n-well. VG1, VG2, X, TRIGL and VSS cross a 4.8 um
 channel between the core and the clamp, which keeps the two deep n-wells
 6.3 um apart. Each route's width, length and resistance are given beside it
 in `layout/macro.tcl`.
@@ -155,17 +207,19 @@ gate's bus. VG2's lift is the bias's own plate, which a metal3 branch of the
 VG2 route reaches at the bias's top edge.
 
 The route resistances below are counted by squares and cuts from the drawn
-widths in `layout/macro.tcl` and the clamp's script, not extracted.
+widths in `layout/macro.tcl` and the clamp's script, at the typical sheet and
+via resistances of the kit's Magic technology file (3.41 ohm a via2 or via3
+cut), not extracted.
 
 | Route | Resistance by squares and cuts | Budget |
 |---|---|---|
-| VG1, predriver track to clamp feed | 3.9 ohm | 5 ohm |
-| VG2, predriver riser to clamp feed, and its branch to the lift | 3.0 ohm, 3.5 ohm in all | 5 ohm |
+| VG1, predriver track to clamp feed | 3.6 ohm | 5 ohm |
+| VG2, predriver riser to clamp feed | 2.8 ohm | 5 ohm |
 | VG1 lift, metal5 plates to the gate bus | 1.07 ohm | |
 | VDD strap, predriver risers to the clamp's sheet | 0.57 ohm | |
-| VSS track, predriver rail to the bias's VSS plate | 2.7 ohm | |
-| VDD, finger straps to pin | 22.1 mohm | 50 mohm |
-| VSSC, finger straps to pin | 21.9 mohm | 50 mohm |
+| VSS track, predriver rail to the bias's VSS plate | 2.4 ohm | |
+| VDD, finger straps to pin | 21.7 mohm | 50 mohm |
+| VSSC, finger straps to pin | 21.4 mohm | 50 mohm |
 
 Metal4 sheets over the clamp's two devices carry VDD and VSSC from every
 comb column through via3 to the pins, so at 2 A no cross-section carries more
@@ -175,8 +229,8 @@ via3 row to its VSS plate. On the 1 A edge it carries about 0.16 A for
 100 ps from MID's lower capacitors (8 pF taking about 2 V, by hand), 1.5 mA/um
 of its width.
 
-The macro is clean in KLayout's and Magic's DRC and matches its schematic in
-LVS as one block, and every leaf does so on its own. The clamp's 960 fingers
+In run 1de13b3 the macro had no error in KLayout's or Magic's DRC and matched
+its schematic in LVS as one block, and every leaf did so on its own. The clamp's 960 fingers
 would each be a device in an extracted netlist, so `make layout` writes the
 clamp's and the macro's netlists itself with Magic's merge of parallel
 devices and the same capacitors, and the configurations simulate those
@@ -217,29 +271,10 @@ make test
 ```
 
 While designing, `make sim BENCH=release CORNER=fs_cold` runs one bench at one
-corner and leaves its waveforms in `build/sim/`. `make crossings` runs each
-block's shortest bench at the corner crossings, outside CI, and writes the
-record `doc/crossings.rst`. `make layout-plot` redraws the layout picture.
-`bash .ci/run` runs everything that CI runs.
-
-Three targets run longer sweeps outside CI on the Verilog-A model at every
-corner, with the extracted transistors at one or two corners beside it as a
-check. Each first fits the model at every corner with the model bench, then
-writes a CSV record and a plot under `doc/records/`. A run or a figure that
-fails is kept in the record as a failed row with its reason, and the target
-then exits non-zero.
-
-| Target | Sweep | Transistor corners | Record |
-|---|---|---|---|
-| `make ramps` | Power-up ramp time, peak clamp and rail current | tt, sf_hot | `doc/records/ramps.csv` |
-| `make bounce-sweep` | Bounce step height, peak clamp current | tt, sf_hot | `doc/records/bounce_sweep.csv` |
-| `make hbm` | HBM-shaped discharge, pad voltage | tt | `doc/records/hbm.csv` |
-
-Two more targets record figures for the datasheet on the extracted view.
-`make characterise` runs the model bench at every corner and the release
-bench at tt, and `make temperature` runs the esd bench at -40, 27 and 125 C
-at every corner. `make datasheet` draws the datasheet's plots from the
-records, and the layout picture.
+corner and leaves its waveforms in `build/sim/`. `make records` reruns every
+record, the crossings and the plots, as the section Records describes, and
+`make records PARTS="ramps bounce"` reruns some of them. `bash .ci/run` runs
+everything that CI runs.
 
 ## Sign-off
 
@@ -259,9 +294,9 @@ specification not yet built, each with its reason, and CI prints it.
 | `layout/` | The Magic layout scripts, with one part per block and one for the macro's wiring |
 | `views/` | The macro's xschem symbol `digrail.sym` and SystemVerilog blackbox `digrail.sv` |
 | `model/` | The Verilog-A model of the clamp |
-| `benches/` | One ngspice testbench per figure group, the model bench's block decks and the record sweeps' decks |
+| `benches/` | One ngspice testbench per figure group, the model bench's block decks and the decks that only the records run |
 | `measure/` | Figure extraction, run after each bench, and the model bench with its fits |
-| `scripts/` | Crossing runs, record sweeps and plots |
+| `scripts/` | `make records`: the record sweeps, the crossing runs, the plots and each record's digest |
 | `tests/` | Tests of the figure extraction, and the planted faults |
 | `signoff/` | Sign-off configurations, the locked limits and the pending list |
 | `build/` | Built, never committed: the GDS of every cell, the macro's LEF `build/layout/digrail.lef`, its extracted netlist `build/layout/digrail.spice` and the LVS schematic `build/schematic/digrail.spice` |
