@@ -51,7 +51,7 @@ def main(argv=None):
 
     add_text(Path(args.out), "Comment", NOTE)
     lines = provenance.header(ROOT, "layout_picture", inputs())
-    add_text(Path(args.out), "Provenance", "\n".join(f"# {line}" for line in lines))
+    add_text(Path(args.out), "Provenance", "\n".join(provenance.marked(lines)))
     print(f"layout_plot: wrote {args.out}", flush=True)
     return 0
 

@@ -327,6 +327,11 @@ def header(root, name, inputs):
     ]
 
 
+def marked(lines, mark="#"):
+    """Provenance lines as comments of a record's format, a CSV's # or an RST file's .."""
+    return [f"{mark} {line}" for line in lines]
+
+
 def recorded(text):
     """Record name and digest that a record's provenance lines give, or None for each that is absent."""
     name = RECORD_LINE.search(text)

@@ -156,6 +156,13 @@ def test_recorded_lines():
     assert provenance.recorded("# Title\n# Digest: sha256 short\n") == (None, None)
 
 
+def test_marked_lines_are_read_back():
+    lines = ["Record: hbm", "Commit: abc1234", "Digest: sha256 " + "2" * 64]
+    assert provenance.recorded("\n".join(provenance.marked(lines))) == ("hbm", "2" * 64)
+    assert provenance.recorded("\n".join(provenance.marked(lines, ".."))) == ("hbm", "2" * 64)
+    assert provenance.marked(["a"], "..") == [".. a"]
+
+
 def test_png_text_round_trip(tmp_path):
     import matplotlib
 
