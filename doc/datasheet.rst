@@ -74,7 +74,7 @@ junctions of the clamp, which extraction does not give.
      - ``make records``, which writes the records under ``doc/records/``
      - the extracted macro, and the extracted leaves for the standby
        current, the model's fits and the crossings
-     - c803904
+     - daf1902
    * - F
      - ``signoff run`` on each of the three configurations
      - the extracted leaves, and the extracted macro for its own rows

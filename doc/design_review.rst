@@ -27,7 +27,7 @@ same benches on the wired macro before the edge changes, with the new device
 scan and 2 A deck run on it through ``signoff sim`` for comparison. Run F is
 ``signoff run`` on each of the three configurations at commit 1de13b3, after
 the standby and area step, on the extracted leaves and the extracted macro.
-Run R is ``make records`` at commit c803904, on the extracted macro, and on
+Run R is ``make records`` at commit daf1902, on the extracted macro, and on
 the extracted leaves for the standby current, the model bench and the
 crossings. Its circuit and layout are those of run F. Figures of R1 to R9 come
 from the reviewers' work by hand at the plan review.
@@ -391,7 +391,7 @@ from the reviewers' work by hand at the plan review.
        the extracted macro at every corner (the standby current, the model
        bench and the crossings on the extracted leaves), and no record is
        drawn from the model. Each record names its commit and a digest of
-       what it reads. Run R took 8 min 12 s on 8 cores. The model's own part
+       what it reads. Run R took 7 min 22 s on 8 cores. The model's own part
        is open for the model's step.
      - run R; the freshness test of the committed records; the model's
        figures are listed with the model's step

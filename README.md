@@ -108,7 +108,7 @@ the divider grew (run 1a27247, extracted) standby was 0.93 uA at tt and
 
 ## Ratings
 
-The datasheet rates Digrail from run R, `make records` at commit c803904
+The datasheet rates Digrail from run R, `make records` at commit daf1902
 on the extracted macro, whose circuit and layout are those of run 1de13b3.
 Pulses come from 50 ohm with a 100 ps edge and last 100 ns on an unpowered
 rail. A human-body-model discharge of 2 kV peaks at 1.33 A, so 1 A is the
@@ -140,8 +140,8 @@ circuit at hand, with one ngspice thread a run and up to 8 runs at once. Each
 record names in its first lines the commit and a digest of exactly the files
 that it reads and of the tool versions, and `make test` recomputes every digest
 from the tree. A record whose run failed keeps its failed row with the reason.
-Run R took 8 min 12 s on 8 cores, of which the crossings took 193 s and the
-bounce sweep 96 s.
+Run R took 7 min 22 s on 8 cores, of which the crossings took 174 s and the
+bounce sweep 84 s.
 
 | Record | What it sweeps | View |
 |---|---|---|
