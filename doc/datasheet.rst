@@ -249,15 +249,16 @@ to it, most at ff_hot.
 Latch on a powered rail
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-A discharge on a powered rail sets the latch as it does on an unpowered one.
-The latch then holds whatever current your supply gives until the release
-timer ends it, so the clamp draws that current from the rail for a couple of
-microseconds. The table gives the clamp's mean current over that hold, the
-hold from the pulse's end to the release, and the charge that the clamp draws,
-for three supply resistances (run R, extracted macro, record
-``powered_rail.csv``). The bench is the release bench: 3.3 V through the
-supply resistance and a bias tee of 100 nH with 100 ohm across it, and a 1 A
-pulse of 100 ns through 50 ohm.
+A discharge on a powered rail sets the latch as it does on an unpowered one. On
+the release bench the latch holds whatever current your supply gives for a
+couple of microseconds. A weaker supply can hold it longer. At sf and -40 C on
+the extracted macro, a 10 ohm supply with no bias tee keeps the clamp on past
+the 5 us release time, which is rated for the release bench's supply only. The
+table gives the clamp's mean current over that hold, the hold from the pulse's
+end to the release, and the charge that the clamp draws, for three supply
+resistances (run R, extracted macro, record ``powered_rail.csv``). The bench is
+the release bench: 3.3 V through the supply resistance and a bias tee of 100 nH
+with 100 ohm across it, and a 1 A pulse of 100 ns through 50 ohm.
 
 .. list-table::
    :header-rows: 1
@@ -670,7 +671,7 @@ is given with the specification's rows.
      - 0.58 uA
      - 13.4 uA at ff_hot
    * - Release time
-     - After a 1 A pulse on 3.3 V, settling to 10 uA of standby
+     - After a 1 A pulse on 3.3 V through 1 ohm and the 100 nH bias tee, settling to 10 uA of standby
      - 5 us max
      - 1.92 us
      - 2.70 us at sf_hot

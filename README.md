@@ -61,7 +61,7 @@ and a stretch row gates nothing.
 | powerup_settle | Rail current 2 us after the ramp, less standby | 0.0003 uA | 0.047 uA at ff_hot |
 | bounce, bounce_macro (own, macro) | Peak clamp current, 400 mV step | 339 uA | 365 uA at sf_hot |
 | static_trigger | Peak rail current, 3.47 to 4.0 V at 1 V/ms | 0.58 uA | 13.4 uA at ff_hot |
-| release_settle | Settling time after a 1 A pulse on 3.3 V | 1.92 us | 2.70 us at sf_hot |
+| release_settle | Settling time after a 1 A pulse on 3.3 V through 1 ohm and the 100 nH bias tee | 1.92 us | 2.70 us at sf_hot |
 | release_ringing | Rebounds out of the 10 uA band | 0 | 0 |
 | oxide_stress | Largest 1.8 V device voltage at 3.47 V | 1.735 V | 1.750 V at ff_hot |
 | oxide_stress_mismatch | The same over 20 mismatch samples | 1.737 V | tt only |
